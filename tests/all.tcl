@@ -1,0 +1,127 @@
+#!/usr/bin/env tclsh
+package require tcltest
+namespace import ::tcltest::*
+
+set tests [file dirname [file normalize [info script]]]
+set top [file dirname $tests]
+set scratch [file join $top build tests]
+file mkdir $scratch
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# a bench's control block run on a circuit whose figures are known
+proc bench_figures {bench circuit} {
+    global top tests scratch
+    set deck [read_file [file join $top benches $bench.sp]]
+    set start [string first .control $deck]
+    set end [string first .endc $deck]
+    if {$start < 0 || $end < 0} {error "$bench has no control block"}
+    set name [file rootname [file tail $circuit]]
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set body [read_file [file join $tests cases $circuit]]
+    write_file [file join $folder $name.sp] "$body\n[string range $deck $start [expr {$end + 4}]]\n.end\n"
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    if {$failed} {error "ngspice failed on $name: $output"}
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> figure value]} {
+            dict set result $figure $value
+        }
+    }
+    return $result
+}
+
+proc within {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# hand calculation of the reference loop
+proc reference_loop {} {
+    set pi [expr {acos(-1)}]
+    set rp [expr {200e3 * 50e3 / (200e3 + 50e3)}]
+    set dc [expr {1e-3 * $rp}]
+    set w1 [expr {1.0 / ($rp * 3e-12)}]
+    set w2 [expr {1.0 / (1e3 * 10e-12)}]
+    set low 1.0
+    set high 1e12
+    for {set i 0} {$i < 200} {incr i} {
+        set w [expr {sqrt($low * $high)}]
+        set gain [expr {$dc / sqrt((1 + ($w/$w1)**2) * (1 + ($w/$w2)**2))}]
+        if {$gain > 1} {set low $w} else {set high $w}
+    }
+    set margin [expr {180 - (atan($w/$w1) + atan($w/$w2)) * 180 / $pi}]
+    return [list [expr {$w / (2 * $pi)}] $margin]
+}
+
+test tian-margin {loop margin of the buffer_loop bench on a known loop} -body {
+    lassign [reference_loop] ugf margin
+    set figures [bench_figures buffer_loop tian_loop.cir]
+    list [within [dict get $figures loop_ugf_hz] $ugf 0.02] \
+        [expr {abs([dict get $figures loop_pm_deg] - $margin) < 1.0}]
+} -result {1 1}
+
+test tian-dc-gain {loop gain at 10 Hz equals g times the joined resistance} -body {
+    set figures [bench_figures buffer_loop tian_loop.cir]
+    expr {abs([dict get $figures loop_dc_db] - 20 * log10(40)) < 0.1}
+} -result 1
+
+test buffer-figures {buffer bench figures on known sources and impedance} -body {
+    set figures [bench_figures buffer buffer_figures.cir]
+    set z1meg [expr {1234 / sqrt(1 + (2 * acos(-1) * 1e6 * 100e-12 * 1234)**2)}]
+    list [within [dict get $figures ro_buf_ohm] 1234 0.01] \
+        [within [dict get $figures z_1mhz_ohm] $z1meg 0.01] \
+        [within [dict get $figures pass_ma] 5 0.001] \
+        [dict get $figures vg_min_v] [dict get $figures vg_max_v]
+} -result {1 1 1 0.5 1.9}
+
+foreach {order circuit} {first gate_dip_first.cir last gate_dip_last.cir} {
+    test gate-undershoot-$order "the deeper of two dips is reported, deeper dip $order" -body {
+        set figures [bench_figures pass_transient $circuit]
+        within [dict get $figures gate_undershoot_mv] 20 0.01
+    } -result 1
+}
+
+test headroom-garbled {a probe deck that ngspice cannot read fails the headroom run} -body {
+    exec tclsh [file join $top sweeps headroom run.tcl] [file join $tests cases garbled.sp]
+} -returnCodes error -match glob -result {*printed no figures or an error*}
+
+test headroom-missing {a missing probe deck fails the headroom run} -body {
+    exec tclsh [file join $top sweeps headroom run.tcl] [file join $tests cases missing.sp]
+} -returnCodes error -match glob -result {*no such file*}
+
+test pass-netlist {the pass netlist holds 150 fingers of 200 um at 0.22 um} -body {
+    set width 0
+    set fingers 0
+    set lengths {}
+    foreach line [split [read_file [file join $top cells ldo_pass.spice]] \n] {
+        if {[regexp {w=(\d+) l=([0-9.]+) nf=(\d+)} $line -> w l nf]} {
+            if {$w > 1000} {error "instance over the model's 1000 um"}
+            incr width $w
+            incr fingers $nf
+            lappend lengths $l
+        }
+    }
+    list $width $fingers [lsort -unique $lengths]
+} -result {30000 150 0.22}
+
+set total $::tcltest::numTests(Total)
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

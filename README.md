@@ -1,0 +1,41 @@
+# Swelt
+
+Swelt turns a regulator specification into sized, simulated and laid-out SKY130 circuits: an LDO with buffer frequency compensation after the paper "LDO Linear Regulator Using Efficient Buffer Frequency Compensation", the sub-1 V bandgap that feeds it and a 5-bit reference selector, for sensor domains that are power-gated every 1 ms.
+
+The first two cells of the LDO core exist. `ldo_buffer` is the PMOS-input buffer with the two shunt feedback loops of the paper (Section III), and `ldo_pass` is the sky130_fd_pr__pfet_01v8 pass device. Both are drawn by Magic Tcl scripts from the kit's device generators. The sizing tool, the error amplifier, the reference and the selector are not built yet, and signoff/pending lists every item still open.
+
+## Commands
+
+    make          # builds the netlists and layouts, extracts them and prints the buffer figures at tt
+    make check    # runs the tests and `signoff run signoff/ldo.toml`
+
+`make headroom` runs the model probes behind doc/headroom.rst. `make check` prints signoff/pending before it calls signoff.
+
+## Tools
+
+The project needs these tools on PATH, with the sky130A kit under PDK_ROOT (default /opt/pdk):
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off command: DRC, LVS, extraction and every specification row |
+| ngspice | benches and model probes |
+| Magic | layouts, from the kit's device generators |
+| netgen, KLayout | run by `signoff` for LVS and DRC |
+| tclsh with tcltest | the netlist generator, the probe runner and the tests |
+| make, bc | the build and the bench timing |
+
+Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | schematics as SPICE subcircuits (`ldo_buffer.spice` is hand-written, `ldo_pass.spice` is written by `ldo_pass.tcl`) |
+| `layout/` | Magic Tcl layout scripts |
+| `benches/` | ngspice testbenches that signoff runs |
+| `sweeps/headroom/` | model probes of the headroom report and their runner |
+| `signoff/` | `ldo.toml`, the locked `ldo.limits.toml` and `pending` |
+| `tests/` | tcltest suite, `cases/` of own inputs, `fixtures/` of files from elsewhere, `faults/` of planted patches |
+| `doc/` | headroom report and design review |
+
+Layouts, extracted netlists and simulation output are written to `build/` and never committed.
