@@ -20,12 +20,12 @@ meas tran gate_final_v find v(gate) at=11u
 meas tran gate_min_v min v(gate) from=1u to=11u
 let ring=(gate_final_v-gate_min_v)*1e3
 echo "gate_undershoot_mv = $&ring"
-meas tran pass_peak_ma max i(vdrain) from=1u to=11u
-let peak=pass_peak_ma*1e3
-echo "pass_peak_current_ma = $&peak"
+meas tran peak_current_a max i(vdrain) from=1u to=11u
+let peak=peak_current_a*1e3
+echo "pass_peak_ma = $&peak"
 let band=gate_final_v+0.01
-meas tran gate_settle_s when v(gate)=band fall=last
-let settle=(gate_settle_s-1u)*1e6
+meas tran gate_band_s when v(gate)=band fall=last
+let settle=(gate_band_s-1u)*1e6
 echo "gate_settle_us = $&settle"
 .endc
 .end
