@@ -3,7 +3,6 @@ export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = ldo_buffer ldo_pass
 CONFIG = signoff/ldo.toml
-BENCHES = buffer buffer_loop pass_transient
 
 .PHONY: all netlists layouts figures headroom tests check bench-times clean
 
@@ -22,10 +21,11 @@ build/gds/%.gds: layout/%.tcl cells/%.spice
 	$(MAGIC) $< > build/gds/$*.out 2>&1 || (tail -20 build/gds/$*.out; exit 1)
 	test -s $@
 
-figures: layouts
-	signoff extract $(CONFIG) $(CELLS)
-	signoff sim $(CONFIG) buffer --corner tt
-	signoff sim $(CONFIG) buffer_loop --corner tt
+# schematic figures at tt, because signoff sim extracts the 150 pass fingers again (about 4 min)
+figures: netlists
+	signoff sim $(CONFIG) buffer --corner tt --schematic
+	signoff sim $(CONFIG) buffer_loop --corner tt --schematic
+	signoff sim $(CONFIG) pass_transient --corner tt --schematic
 
 headroom:
 	tclsh sweeps/headroom/run.tcl
@@ -39,13 +39,8 @@ check: netlists layouts tests
 	signoff run $(CONFIG)
 	$(MAKE) --no-print-directory bench-times
 
-# one corner of each bench again on the extracted cells, timed for the run-time budget
 bench-times:
-	@for bench in $(BENCHES); do \
-		start=$$(date +%s.%N); \
-		signoff sim $(CONFIG) $$bench --corner tt > build/bench_$$bench.out 2>&1 || { cat build/bench_$$bench.out; exit 1; }; \
-		echo "bench $$bench at tt: $$(echo "$$(date +%s.%N) - $$start" | bc) s"; \
-	done
+	tclsh benches/times.tcl
 
 clean:
 	rm -rf build

@@ -119,6 +119,44 @@ test pass-netlist {the pass netlist holds 150 fingers of 200 um at 0.22 um} -bod
     list $width $fingers [lsort -unique $lengths]
 } -result {30000 150 0.22}
 
+# run folders with deck and log stamps set by touch
+proc fake_runs {name stamps} {
+    global scratch
+    set root [file join $scratch $name]
+    file delete -force $root
+    set index 0
+    foreach {deck log} $stamps {
+        set run [file join $root bench run$index]
+        file mkdir $run
+        foreach file {run.sp run.log} time [list $deck $log] {
+            if {$time ne ""} {
+                close [open [file join $run $file] w]
+                exec touch -d @$time [file join $run $file]
+            }
+        }
+        incr index
+    }
+    return $root
+}
+
+foreach {order stamps} {
+    longer_first {1000 1007.5 2000 2002}
+    longer_last {1000 1002 2000 2007.5}
+} {
+    test times-$order "the longest of two runs is reported, $order" -body {
+        exec tclsh [file join $top benches times.tcl] [fake_runs $order $stamps]
+    } -result {bench bench: 2 runs, 9.5 s in all, longest 7.5 s}
+}
+
+test times-missing-log {a run without its log fails} -body {
+    exec tclsh [file join $top benches times.tcl] [fake_runs missing_log {1000 1002 2000 {}}]
+} -returnCodes error -match glob -result {*no file*run.log*}
+
+test times-empty {a folder without benches fails} -body {
+    file mkdir [file join $scratch empty_times]
+    exec tclsh [file join $top benches times.tcl] [file join $scratch empty_times]
+} -returnCodes error -match glob -result {*no bench folders*}
+
 set total $::tcltest::numTests(Total)
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
