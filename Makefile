@@ -21,7 +21,7 @@ build/gds/%.gds: layout/%.tcl cells/%.spice
 	$(MAGIC) $< > build/gds/$*.out 2>&1 || (tail -20 build/gds/$*.out; exit 1)
 	test -s $@
 
-# schematic figures at tt, because signoff sim extracts the 150 pass fingers again (about 4 min)
+# schematic figures at tt, because signoff sim extracts the 168 pass fingers again (about 4 min)
 figures: netlists
 	signoff sim $(CONFIG) buffer --corner tt --schematic
 	signoff sim $(CONFIG) buffer_loop --corner tt --schematic

@@ -1,11 +1,11 @@
 #!/usr/bin/env tclsh
 # writes the pass device netlist to the file named, by default cells/ldo_pass.spice
 # the kit's models take at most 1000 um of total width on one instance,
-# so the 150 fingers are written as repeated instances of five fingers
+# so the fingers are written as repeated instances of four
 
-set fingers 150
+set fingers 168
 set finger_width 200
-set per_instance 5
+set per_instance 4
 set length 0.22
 
 set path [file join [file dirname [info script]] ldo_pass.spice]

@@ -22,7 +22,7 @@ First review
      - bench yes, tool and core not yet
    * - R2
      - ff_hot, VIN 1.98 V, code 0, 0 mA. At L = 0.15 um the pass device leaks 34 nA/um, more than the divider draws, and VOUT climbs at no load.
-     - L = 0.22 um from the leakage probe, 1.07 uA at 30,000 um and VSG 50 mV. VG,max of at least VIN - 50 mV.
+     - L = 0.22 um from the leakage probe, 1.05 uA at 33,600 um and VSG 50 mV. VG,max of at least VIN - 50 mV.
      - Probe pass_leak in make headroom. Row vg_max, which is missed at ff_hot (see R11). Tool case that rejects L = 0.15 um, and load_regulation at ff_hot.
      - probe and row yes, tool and row not yet
    * - R3
@@ -52,7 +52,7 @@ First review
      - not yet
    * - R8
      - CI on two cores. A pass device of 1,090 fingers took 2.2 s per simulated us, and the wake runs alone were about 82 minutes.
-     - The pass device is 150 fingers of 200 um, as few as its gate resistance allows (doc/headroom.rst).
+     - The pass device is 168 fingers of 200 um, as few as its gate resistance allows (doc/headroom.rst).
      - The pass_transient bench on the extracted cells, timed by make bench-times in the CI log.
      - yes
    * - R9

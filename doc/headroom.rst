@@ -67,38 +67,40 @@ The pass device is a sky130_fd_pr__pfet_01v8 sized at a gate voltage of 0.55 V, 
      - leakage (nA/um)
      - leakage at that width
    * - 0.18
-     - 1.773
-     - 2.200
-     - 10,640
-     - 1.207
-     - 12.8 uA
+     - 1.665
+     - 2.068
+     - 11,320
+     - 1.088
+     - 12.3 uA
    * - 0.20
-     - 0.958
-     - 1.122
-     - 20,860
-     - 0.130
-     - 2.71 uA
+     - 0.889
+     - 1.042
+     - 22,460
+     - 0.115
+     - 2.58 uA
    * - 0.21
-     - 0.799
-     - 0.928
-     - 25,200
-     - 0.063
-     - 1.60 uA
+     - 0.739
+     - 0.860
+     - 27,200
+     - 0.056
+     - 1.52 uA
    * - 0.22
-     - 0.681
-     - 0.792
-     - 29,540
-     - 0.036
-     - 1.05 uA
+     - 0.629
+     - 0.732
+     - 31,950
+     - 0.031
+     - 1.00 uA
    * - 0.25
-     - 0.473
-     - 0.573
-     - 40,840
-     - 0.011
-     - 0.43 uA
+     - 0.435
+     - 0.529
+     - 44,270
+     - 0.009
+     - 0.41 uA
 
-The wake condition sets the width everywhere, by a factor of 3.4 to 3.7 over the drive condition. L = 0.21 um is the shortest length that meets all three, with 20% of leakage margin. The pass device is drawn at L = 0.22 um and 30,000 um, which gives 20.4 mA of drive, 23.8 mA of wake current and 1.07 uA of leakage, with twice the leakage margin for 18% more gate area. The leakage condition assumes VG,max = VIN - 50 mV, which the buffer does not reach at ff_hot (see above).
+The probes use the finger of the cell (200 um, four fingers on one instance), because a 10 um finger carries 8% to 13% more current per um at these biases. A first sizing from 10 um probes left the cell short of 23.4 mA, which the test that simulates the whole cell at the wake condition (pass-wake-current in tests/all.tcl) showed.
 
-The 30,000 um are 150 fingers of 200 um. A finger has 909 squares of poly at 48.2 Ohm per square (the kit's Magic extraction value), so its gate resistance seen from contacts at both ends is 43.8 kOhm / 12 = 3.65 kOhm. The model's oxide of 4.148 nm gives 8.33 fF/um2 and 0.37 pF of gate per finger, which puts the pole of a finger near 120 MHz. That is 24 times the highest p3 of 5 MHz that the loop can ask for, and longer fingers were not used for that reason. Each finger carries 37 uA at 5.5 mA. The kit's models take at most 1000 um on one instance, so the schematic holds 30 instances of five fingers, written by ``cells/ldo_pass.tcl``.
+The wake condition sets the width everywhere, by a factor of 3.4 to 3.7 over the drive condition. L = 0.21 um is the shortest length that meets all three, with 24% of leakage margin. The pass device is drawn at L = 0.22 um and 33,600 um, which gives 21.1 mA of drive, 24.6 mA of wake current and 1.05 uA of leakage, with about twice the leakage margin for about 25% more gate area. The leakage condition assumes VG,max = VIN - 50 mV, which the buffer does not reach at ff_hot (see above).
 
-At 5 mA and VIN 1.62 V the buffer bench gives a pass gate voltage of 0.626 V at ss_cold and 0.81 V at tt (``vg_load_v``).
+The 33,600 um are 168 fingers of 200 um. A finger has 909 squares of poly at 48.2 Ohm per square (the kit's Magic extraction value), so its gate resistance seen from contacts at both ends is 43.8 kOhm / 12 = 3.65 kOhm. The model's oxide of 4.148 nm gives 8.33 fF/um2 and 0.37 pF of gate per finger, which puts the pole of a finger near 120 MHz. That is 24 times the highest p3 of 5 MHz that the loop can ask for, and longer fingers were not used for that reason. Each finger carries 33 uA at 5.5 mA. The kit's models take at most 1000 um on one instance, so the schematic holds 42 instances of four fingers, written by ``cells/ldo_pass.tcl``. The layout places four devices of 42 fingers side by side, so that no p-diffusion lies more than 15 um from an n-tap.
+
+At 5 mA and VIN 1.62 V the buffer bench gives a pass gate voltage of 0.631 V at ss_cold and 0.815 V at tt (``vg_load_v``).

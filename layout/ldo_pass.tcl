@@ -1,7 +1,7 @@
 set finger_width 200
 set length 0.22
-set fingers 50
-set devices 3
+set fingers 42
+set devices 4
 set stripes 20
 set half_strap 0.13
 set clearance 0.3

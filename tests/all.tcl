@@ -104,7 +104,7 @@ test headroom-missing {a missing probe deck fails the headroom run} -body {
     exec tclsh [file join $top sweeps headroom run.tcl] [file join $tests cases missing.sp]
 } -returnCodes error -match glob -result {*no such file*}
 
-test pass-netlist {the pass netlist holds 150 fingers of 200 um at 0.22 um} -body {
+test pass-netlist {the pass netlist holds 168 fingers of 200 um at 0.22 um} -body {
     set width 0
     set fingers 0
     set lengths {}
@@ -117,7 +117,7 @@ test pass-netlist {the pass netlist holds 150 fingers of 200 um at 0.22 um} -bod
         }
     }
     list $width $fingers [lsort -unique $lengths]
-} -result {30000 150 0.22}
+} -result {33600 168 0.22}
 
 # run folders with deck and log stamps set by touch
 proc fake_runs {name stamps} {
@@ -156,6 +156,33 @@ test times-empty {a folder without benches fails} -body {
     file mkdir [file join $scratch empty_times]
     exec tclsh [file join $top benches times.tcl] [file join $scratch empty_times]
 } -returnCodes error -match glob -result {*no bench folders*}
+
+# the pass cell against the per-um figures of doc/headroom.rst
+proc pass_cell {name process temp vin vgate vdrain} {
+    global top tests scratch
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    set map [list @MODELS@ $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
+        @PROCESS@ $process @TEMP@ $temp @CELLS@ [file join $top cells] \
+        @VIN@ $vin @VGATE@ $vgate @VDRAIN@ $vdrain]
+    write_file [file join $folder $name.sp] [string map $map [read_file [file join $tests cases pass_cell.sp]]]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    if {$failed || ![regexp {pass_current_a = ([-+0-9.eE]+)} $output -> current]} {
+        error "pass cell run $name failed: $output"
+    }
+    return $current
+}
+
+test pass-wake-current {the cell carries 0.732 uA/um times 33,600 um at the wake condition} -body {
+    within [pass_cell pass_wake ss -40 1.62 0.55 1.2] [expr {0.732498e-6 * 33600}] 0.02
+} -result 1
+
+test pass-leakage {the cell leaks 0.0313 nA/um times 33,600 um at ff_hot} -body {
+    within [pass_cell pass_leak ff 125 1.98 1.93 0.8] [expr {0.0313266e-9 * 33600}] 0.02
+} -result 1
 
 set total $::tcltest::numTests(Total)
 set passed $::tcltest::numTests(Passed)

@@ -5,7 +5,7 @@
 vsource source 0 1.62
 vgate gate 0 {vgate}
 vdrain drain 0 {1.62-vsd}
-xpass drain gate source source sky130_fd_pr__pfet_01v8 w=10 l={length} nf=1
+xpass drain gate source source sky130_fd_pr__pfet_01v8 w=1000 l={length} nf=5
 
 .control
 set num_threads=1
@@ -17,7 +17,7 @@ foreach l 0.18 0.2 0.21 0.22 0.23 0.25
       alterparam vsd=$v
       reset
       op
-      let density=abs(i(vdrain))/10*1e6
+      let density=abs(i(vdrain))/1000*1e6
       echo "pass l=$l vg=$vg vsd=$v ua_per_um = $&density"
     end
   end

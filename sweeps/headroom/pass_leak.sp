@@ -5,7 +5,7 @@
 vsource source 0 1.98
 vgate gate 0 {1.98-vsg}
 vdrain drain 0 0.8
-xpass drain gate source source sky130_fd_pr__pfet_01v8 w=10 l={length} nf=1
+xpass drain gate source source sky130_fd_pr__pfet_01v8 w=1000 l={length} nf=5
 
 .control
 set num_threads=1
@@ -15,7 +15,7 @@ foreach l 0.15 0.18 0.2 0.21 0.22 0.23 0.25
     alterparam vsg=$v
     reset
     op
-    let density=abs(i(vdrain))/10*1e9
+    let density=abs(i(vdrain))/1000*1e9
     echo "leak l=$l vsg=$v na_per_um = $&density"
   end
 end

@@ -9,7 +9,7 @@ The first two cells of the LDO core exist. `ldo_buffer` is the PMOS-input buffer
     make          # builds the netlists and layouts and prints the bench figures at tt
     make check    # runs the tests and `signoff run signoff/ldo.toml`
 
-`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 150 pass fingers. `make check` prints signoff/pending, runs every bench on the extracted cells at every corner through `signoff run`, and prints the wall time of each bench. `make headroom` runs the model probes behind doc/headroom.rst.
+`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs every bench on the extracted cells at every corner through `signoff run`, and prints the wall time of each bench. `make headroom` runs the model probes behind doc/headroom.rst.
 
 ## Tools
 
