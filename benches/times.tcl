@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# prints the wall time of every bench from the run folders that signoff left,
-# taking each run from the time its deck was written to the last write of its log
 
 proc stamp {path} {
     if {![file exists $path]} {error "no file $path"}
@@ -21,6 +19,7 @@ foreach bench $benches {
         puts stderr "times: no runs under $bench"
         exit 1
     }
+    # a run lasts from the write of its deck to the last write of its log
     foreach run $runs {
         set seconds [expr {[stamp $run/run.log] - [stamp $run/run.sp]}]
         set total [expr {$total + $seconds}]

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# writes the pass device netlist to the file named, by default cells/ldo_pass.spice
 # the kit's models take at most 1000 um of total width on one instance,
 # so the fingers are written as repeated instances of four
 

@@ -34,7 +34,7 @@ M1 is a sky130_fd_pr__pfet_01v8_lvt of 50/0.35 (five fingers of 10 um) in an n-w
 
 With the amplifier floor of 0.1 V, 50/0.35 gives 0.52 V by hand and the buffer bench gives VG,min = 0.548 V at ss_cold and 1.62 V, which meets the limit of 0.6 V. The other corners give 0.27 V to 0.36 V. A length of 0.5 um would leave no margin at ss_cold, and 100/0.35 doubles the input capacitance for 26 mV.
 
-The buffer cannot reach VG,max at ff_hot. With the buffer input at VIN and the source at VIN - 50 mV, M1 of 50/0.35 still conducts 13.4 uA at ff_hot (run ``m1_vsg``, ``leak_ua``), far more than the 2 uA that the fold carries, so the shunt loops hold the gate down. The buffer bench gives VG,max = 1.766 V at ff_hot and 1.98 V, against the limit of 1.93 V. Every other corner reaches at least 1.955 V. A longer M1 leaks less (1.28 uA at 50/0.5) but misses VG,min at ss_cold, so no size of M1 meets both limits. The vg_max row stays in signoff/pending until the amplifier and the buffer are sized together.
+The buffer cannot reach VG,max at ff_hot. With the buffer input at VIN and the source at VIN - 50 mV, M1 of 50/0.35 still conducts 13.4 uA at ff_hot (run ``m1_vsg``, ``leak_ua``), far more than the 2 uA that the fold carries, so the shunt loops hold the gate down. The buffer bench gives VG,max = 1.766 V at ff_hot and 1.98 V, against the limit of 1.93 V, and every other corner reaches at least 1.955 V. On the extracted cells ``signoff run`` gives VG,min = 0.540 V and VG,max = 1.764 V at the same corners. A longer M1 leaks less (1.28 uA at 50/0.5) but misses VG,min at ss_cold, and no size in the probe meets both limits. The vg_max row stays in signoff/pending until the amplifier and the buffer are sized together.
 
 Pass device
 -----------

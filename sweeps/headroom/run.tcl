@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# runs every probe deck at every corner, one folder and one ngspice thread per run
 
 set here [file dirname [file normalize [info script]]]
 set top [file dirname [file dirname $here]]
