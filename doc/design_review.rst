@@ -98,7 +98,7 @@ R11 was found while the buffer was sized. R12 to R16 were found by reading the p
    * - R14
      - The buffer's own loops, which the probe at VSENSE does not see. The first buffer draft had high-impedance nodes at the shunt gate and at the second loop's node Y, and Tian's probe at the shunt gate gave negative phase margins at ss_cold, tt and ff_hot (a probe of that draft, which was not kept).
      - A diode at the shunt gate sets its resistance, and 2.9 pF at Y makes the second loop slow. The shunt gate is split into two pins, SHUNT_DRIVE and SHUNT_GATE, that the level above joins.
-     - Row buffer_loop_margin of at least 45 degrees at every corner and at 0.005, 1 and 5 mA, and the pass gate undershoot of pass_transient.
+     - Row buffer_loop_margin of at least 45 degrees at every corner and at 0.005, 1 and 5 mA (worst 72.4 degrees at ff_cold and 5 mA on the extracted cells in the CI run of ``signoff run``), and the pass gate undershoot of pass_transient.
      - yes
    * - R15
      - -40 C with the bandgap amplifier's offset of the wrong sign. With both PNP branches off, all current flows in the R2 resistors, start-up may release, and the reference can stay there.
