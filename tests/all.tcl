@@ -20,6 +20,18 @@ proc write_file {path text} {
     close $channel
 }
 
+# one ngspice run in its own folder
+proc run_deck {folder name text} {
+    file mkdir $folder
+    write_file [file join $folder $name.sp] $text
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    if {$failed} {error "ngspice failed on $name: $output"}
+    return $output
+}
+
 # a bench's control block run on a circuit whose figures are known
 proc bench_figures {bench circuit} {
     global top tests scratch
@@ -28,15 +40,9 @@ proc bench_figures {bench circuit} {
     set end [string first .endc $deck]
     if {$start < 0 || $end < 0} {error "$bench has no control block"}
     set name [file rootname [file tail $circuit]]
-    set folder [file join $scratch $name]
-    file mkdir $folder
     set body [read_file [file join $tests cases $circuit]]
-    write_file [file join $folder $name.sp] "$body\n[string range $deck $start [expr {$end + 4}]]\n.end\n"
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $name.sp 2>@1} output]
-    cd $here
-    if {$failed} {error "ngspice failed on $name: $output"}
+    set output [run_deck [file join $scratch $name] $name \
+        "$body\n[string range $deck $start [expr {$end + 4}]]\n.end\n"]
     set result {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> figure value]} {
@@ -160,17 +166,12 @@ test times-empty {a folder without benches fails} -body {
 # the pass cell against the per-um figures of doc/headroom.rst
 proc pass_cell {name process temp vin vgate vdrain} {
     global top tests scratch
-    set folder [file join $scratch $name]
-    file mkdir $folder
     set map [list @MODELS@ $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
         @PROCESS@ $process @TEMP@ $temp @CELLS@ [file join $top cells] \
         @VIN@ $vin @VGATE@ $vgate @VDRAIN@ $vdrain]
-    write_file [file join $folder $name.sp] [string map $map [read_file [file join $tests cases pass_cell.sp]]]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $name.sp 2>@1} output]
-    cd $here
-    if {$failed || ![regexp {pass_current_a = ([-+0-9.eE]+)} $output -> current]} {
+    set output [run_deck [file join $scratch $name] $name \
+        [string map $map [read_file [file join $tests cases pass_cell.sp]]]]
+    if {![regexp {pass_current_a = ([-+0-9.eE]+)} $output -> current]} {
         error "pass cell run $name failed: $output"
     }
     return $current

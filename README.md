@@ -22,7 +22,7 @@ The project needs these tools on PATH, with the sky130A kit under PDK_ROOT (defa
 | Magic | layouts, from the kit's device generators |
 | netgen, KLayout | run by `signoff` for LVS and DRC |
 | tclsh with tcltest | the netlist generator, the probe runner and the tests |
-| make, bc | the build and the bench timing |
+| make | the build |
 
 Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
