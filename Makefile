@@ -4,7 +4,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 CELLS = ldo_buffer ldo_pass
 CONFIG = signoff/ldo.toml
 
-.PHONY: all netlists layouts figures headroom tests check bench-times clean
+.PHONY: all netlists layouts figures headroom tests check bench-times p3-hand clean
 
 all: netlists layouts figures
 
@@ -37,7 +37,10 @@ check: netlists layouts tests
 	@echo "pending items:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
-	$(MAKE) --no-print-directory bench-times
+	$(MAKE) --no-print-directory bench-times p3-hand
+
+p3-hand:
+	tclsh benches/p3_hand.tcl build/signoff/ldo/spec/values.csv build/signoff/ldo/netlists/ldo_pass.spice cells/ldo_pass.spice
 
 bench-times:
 	tclsh benches/times.tcl

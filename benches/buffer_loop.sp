@@ -1,4 +1,4 @@
-* buffer_loop: loop gain of the buffer's shunt loops, broken where they share the shunt gate
+* buffer_loop: loop gain of the buffer's shunt loops, broken where they share the feedback gate
 .param vdd=1.8 load_ma=5 load_current={load_ma*1m} vout=1.2 inject=0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ldo_buffer.spice

@@ -8,7 +8,7 @@ vsupply vin 0 {vdd}
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 ibias vin ibias 1u
 vbuffer in 0 {vin_buffer}
-xbuffer in gate vin 0 en ibias shunt shunt ldo_buffer
+xbuffer in gate vin 0 en ibias fb fb ldo_buffer
 xpass gate vin drain 0 ldo_pass
 vdrain drain load 0
 rload load 0 {rload}
@@ -23,8 +23,8 @@ echo "gate_undershoot_mv = $&ring"
 meas tran peak_current_a max i(vdrain) from=1u to=11u
 let peak=peak_current_a*1e3
 echo "pass_peak_ma = $&peak"
-let band=gate_final_v+0.01
-meas tran gate_band_s when v(gate)=band fall=last
+let gate_error=abs(v(gate)-gate_final_v)
+meas tran gate_band_s when gate_error=0.01 cross=last
 let settle=(gate_band_s-1u)*1e6
 echo "gate_settle_us = $&settle"
 .endc

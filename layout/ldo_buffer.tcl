@@ -1,42 +1,53 @@
 # device sizes: type, finger width, length, fingers
 array set device {
-    xm1    {pfet_01v8_lvt 10 0.35 5}
-    xmp3   {pfet_01v8 1 2 1}
-    xmpx   {pfet_01v8 3 2 1}
-    xmpc   {pfet_01v8 2 2 1}
-    xmp0   {pfet_01v8 2 2 1}
-    xmp1   {pfet_01v8 6 2 1}
-    xmpb   {pfet_01v8 1 0.15 1}
-    xmpi   {pfet_01v8 1 0.15 1}
-    xmpe   {pfet_01v8 4 0.15 1}
-    mirror {nfet_01v8 2 2 4}
-    xmnc   {nfet_01v8 1 4 1}
-    xmni   {nfet_01v8 1 0.15 1}
-    xmnb   {nfet_01v8 1 0.15 1}
-    xmnx   {nfet_01v8 1 0.15 1}
-    shunt  {nfet_01v8_lvt 2 0.5 8}
-    xmcg   {nfet_01v8_lvt 2 0.5 2}
-    xm4    {nfet_01v8_lvt 2 0.5 2}
+    pair      {pfet_01v8_lvt 5 0.5 10}
+    tail      {pfet_01v8 2 2 7}
+    sources   {pfet_01v8 2 2 2}
+    xmpe      {pfet_01v8 4 0.15 1}
+    xmpb      {pfet_01v8 1 0.15 1}
+    xmpy      {pfet_01v8 1 0.15 1}
+    xmpi      {pfet_01v8 1 0.15 1}
+    xm4       {pfet_01v8 5 0.5 2}
+    mirror    {nfet_01v8 2 2 6}
+    xmnr      {nfet_01v8 2 2 1}
+    xmnc      {nfet_01v8 2 1 1}
+    fold      {nfet_01v8_lvt 2 2 4}
+    shunt     {nfet_01v8 1 1 5}
+    xmnb      {nfet_01v8 1 0.15 1}
+    xmnx      {nfet_01v8 1 0.15 1}
+    xmni      {nfet_01v8 1 0.15 1}
 }
-set cap_width 27
-set cap_length 27
+set resistor_segments 8
+set feedback_cap 20
+set bypass_cap 27
 
 # rings: tap net, then each device with its strip nets from left to right and its gate
-# mirror draws xmn0, both fingers of xmna and xmnp in one diffusion, and shunt draws xmd,
-# the six fingers of xm2 and xm3, so that each mirror keeps one gate pitch and orientation
+# The pair runs xm1 xm1b xm1b xm1 xm1 xm1b xm1b xm1 on shared source strips between two
+# dummies tied to A, so it lists a gate for each finger. Fold holds both xmcg and both xm3
+# and sits in the top row beside the other devices on Y. Tail holds xmp0, the four xmpt and
+# both xmpx, sources holds xmpc and xmp3, mirror holds xmn0, the four xmna and xmnp, and
+# shunt holds xmd and the four xm2. xm4 is two fingers of 5 um.
 set top_rings {
-    {OUT {{xm1 {OUT A OUT A OUT A} IN}}}
-    {VIN {{xmp3 {VIN Y} PB} {xmpx {VIN SHUNT_DRIVE} PB} {xmpc {VIN CG} PB} {xmp0 {VIN PB} PB}
-          {xmp1 {VIN OUT} PB} {xmpb {VIN PB} EN} {xmpi {VIN ENB} EN} {xmpe {VIN OUT} EN}}}
+    {VSS {{fold {A D A Y A} CG} {xmnc {CG VSS} CG}}}
+    {VIN {{xm4 {OUT VIN OUT} Y} {xmpy {Y VIN} EN} {xmpb {VIN PB} EN} {xmpi {VIN ENB} EN}
+          {xmpe {VIN OUT} EN} {sources {Y VIN CG} PB} {tail {PB VIN D VIN S VIN S VIN} PB}}}
+    {S {{pair {A A S VSS S A S VSS S A A} {A IN FB_GATE FB_GATE IN IN FB_GATE FB_GATE IN A}}}}
 }
 set bottom_rings {
-    {VSS {{mirror {IBIAS VSS A VSS PB} IBIAS} {xmnc {VSS CG} CG} {xmni {VSS ENB} EN}
-          {xmnb {VSS IBIAS} ENB} {xmnx {VSS SHUNT_GATE} ENB}}}
-    {VSS {{shunt {SHUNT_GATE VSS OUT VSS OUT VSS OUT VSS Y} SHUNT_GATE}
-          {xmcg {A SHUNT_DRIVE A} CG} {xm4 {OUT VIN OUT} Y}}}
+    {VSS {{mirror {IBIAS VSS A VSS A VSS PB} IBIAS} {xmnr {VSS FB_DRIVE} IBIAS}
+          {shunt {D VSS OUT VSS OUT VSS} D} {xmnb {VSS IBIAS} ENB} {xmnx {VSS D} ENB}
+          {xmni {VSS ENB} EN}}}
 }
-set tracks {IN A OUT Y SHUNT_DRIVE CG PB ENB EN VIN IBIAS SHUNT_GATE VSS}
-set ports {IN OUT VIN VSS EN IBIAS SHUNT_DRIVE SHUNT_GATE}
+
+# resistor chains: segment length, the net at the start of the first segment and at the end
+# of the last
+set level_shift {54 OUT FB_DRIVE}
+set zero {110 Y Z}
+
+# Y takes the top track with a free one below it, because every femtofarad on that
+# high-impedance node costs phase margin in the second loop
+set tracks {Y - VIN IN FB_GATE A S OUT FB_DRIVE D CG PB ENB EN IBIAS Z VSS}
+set ports {IN OUT VIN VSS EN IBIAS FB_DRIVE FB_GATE}
 set track_pitch 0.46
 
 # drawing helpers
@@ -47,7 +58,8 @@ proc point {x y} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    box values [um [expr {min($x1, $x2)}]]um [um [expr {min($y1, $y2)}]]um \
+        [um [expr {max($x1, $x2)}]]um [um [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -134,17 +146,64 @@ proc gate_groups {members} {
     return $groups
 }
 
+# two gates in one diffusion
+# The first gate's fingers rise on metal1 to a bar beyond the second's, and the second
+# gate's bar is local interconnect nearer the contacts, clear of the first gate's contact
+# heads. Each bar ends in a stub beside the device. A finger whose gate is the net on both
+# its sides is an end dummy and is tied to the end strip.
+proc split_gate {strips gates gate_line far_edge sign channel_line} {
+    global drops
+    set pitch [expr {[lindex $strips 1 1] - [lindex $strips 0 1]}]
+    set metal_line [expr {$gate_line + $sign * 0.7}]
+    set local_line [expr {$gate_line + $sign * 0.36}]
+    set metal_stub [expr {[lindex $strips end 1] + 0.45}]
+    set local_stub [expr {$metal_stub + 0.6}]
+    set bars {}
+    for {set k 0} {$k < [llength $gates]} {incr k} {
+        set net [lindex $gates $k]
+        lassign [lrange $strips $k [expr {$k + 1}]] left right
+        set centre [expr {[lindex $left 1] + $pitch / 2.0}]
+        if {$net eq [lindex $left 0] && $net eq [lindex $right 0]} {
+            set tie [lindex [expr {$k == 0 ? $left : $right}] 1]
+            rect m1 $tie [expr {$gate_line - 0.115}] $centre [expr {$gate_line + 0.115}]
+            rect m1 [expr {$tie - 0.115}] $far_edge [expr {$tie + 0.115}] \
+                [expr {$gate_line + $sign * 0.115}]
+            continue
+        }
+        if {[dict size $bars] == 0} {
+            dict set bars $net [list m1 0.115 $metal_line [expr {$centre - 0.115}]]
+        } elseif {![dict exists $bars $net]} {
+            dict set bars $net [list li 0.085 $local_line [expr {$centre - 0.085}]]
+        }
+        lassign [dict get $bars $net] layer half bar_line
+        rect $layer [expr {$centre - $half}] $gate_line [expr {$centre + $half}] $bar_line
+    }
+    lassign [dict keys $bars] first second
+    lassign [dict get $bars $first] - half - start
+    rect m1 $start [expr {$metal_line - $half}] [expr {$metal_stub + 0.13}] \
+        [expr {$metal_line + $half}]
+    lassign [dict get $bars $second] - half - start
+    rect li $start [expr {$local_line - $half}] [expr {$local_stub + $half}] \
+        [expr {$local_line + $half}]
+    via mcon $local_stub $local_line
+    lappend drops [list $first $metal_stub $metal_line {} $channel_line]
+    lappend drops [list $second $local_stub $local_line {} $channel_line]
+    return $local_stub
+}
+
 # one row of rings beside the channel
-# devices align on their far diffusion edge and take gate contacts on that side only, so
-# every strip and gate stub can drop straight into the channel; strips of the tap net tie
-# the ring where they cross it
+# Devices align on their far diffusion edge and take gate contacts on that side only, so
+# every strip and gate stub can drop straight into the channel. Strips of the tap net tie
+# the ring where they cross it.
 proc row {rings side x edge ring_gap} {
     global device geometry drops
     set sign [expr {$side eq "top" ? 1 : -1}]
     set channel_line [expr {$edge - $sign * (0.5 + [widest $rings])}]
+    set outer $channel_line
     foreach ring $rings {
         lassign $ring tap members
         set ring_left [expr {$x - 0.5}]
+        set far_offset 0.58
         foreach group [gate_groups $members] {
 
             # devices and diode ties
@@ -176,7 +235,14 @@ proc row {rings side x edge ring_gap} {
                 set x [expr {$right + 0.6}]
             }
 
-            # gate bar, with a stub where no diode feeds it
+            # split gate, or gate bar with a stub where no diode feeds it
+            if {[llength $gate] > 1} {
+                set stub [split_gate $strips $gate $gate_line $edge $sign $channel_line]
+                set right [expr {$stub + 0.13}]
+                set x [expr {$stub + 0.6}]
+                set far_offset 1.28
+                continue
+            }
             set bar_end [lindex $strips end 1]
             if {[lsearch -index 0 $strips $gate] < 0} {
                 set stub [expr {$bar_end + 0.45}]
@@ -190,20 +256,69 @@ proc row {rings side x edge ring_gap} {
         }
 
         set ring_right [expr {$right + 0.5}]
-        set far_line [expr {$gate_line + $sign * 0.58}]
+        set far_line [expr {$gate_line + $sign * $far_offset}]
         ring $tap $ring_left [expr {min($channel_line, $far_line)}] $ring_right \
             [expr {max($channel_line, $far_line)}]
+        set outer [expr {$sign > 0 ? max($outer, $far_line) : min($outer, $far_line)}]
         set x [expr {$ring_right + $ring_gap + 0.5}]
     }
-    return [list $channel_line $ring_right]
+    return [list $channel_line $ring_right $outer]
+}
+
+# one resistor chain beside the channel
+# The generator draws the segments side by side in a p-tap ring. Turned a quarter, they run
+# along the channel and are joined end to end on metal1 from the channel side outwards, so
+# both ends of the chain leave on the side named by end and the ring ties to VSS at the
+# other end.
+proc chain {resistor side end face line} {
+    global drops resistor_segments
+    lassign $resistor length first last
+    set cell ldo_buffer_res_high_po_0p35_l$length
+    generate $cell res_high_po_0p35 [list l $length nx $resistor_segments guard 1]
+    lassign [extent m1] head_x1 - head_x2 head_end
+    set ring_half [expr {[lindex [extent li] 2] - 0.085}]
+    set half_length [lindex [extent] 3]
+    set pitch [expr {($head_x2 - $head_x1 - 0.25) / ($resistor_segments - 1)}]
+
+    load ldo_buffer
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set direction [expr {$end eq "left" ? -1 : 1}]
+    set centre_x [expr {$face - $direction * $half_length}]
+    set centre_y [expr {$line + $sign * $ring_half}]
+    point $centre_x $centre_y
+    getcell $cell 90 child 0 0
+    set first_y [expr {$centre_y - $sign * ($resistor_segments - 1) / 2.0 * $pitch}]
+    set last_y [expr {$first_y + $sign * ($resistor_segments - 1) * $pitch}]
+
+    # links between segments, in the netlist order
+    for {set i 0} {$i < $resistor_segments - 1} {incr i} {
+        set y [expr {$first_y + $sign * $i * $pitch}]
+        set toward [expr {$i % 2 ? $direction : -$direction}]
+        set link [expr {$centre_x + $toward * $head_end}]
+        rect m1 $link [expr {$y - $sign * 0.125}] [expr {$link - $toward * 0.5}] \
+            [expr {$y + $sign * ($pitch + 0.125)}]
+    }
+
+    # chain ends, the last one outermost, and ring tie
+    set outside [expr {$centre_x + $direction * $head_end}]
+    foreach net [list $first $last] y [list $first_y $last_y] step {0.4 0.9} {
+        set x [expr {$outside + $direction * $step}]
+        rect m1 [expr {$outside - $direction * 0.5}] [expr {$y - 0.13}] \
+            [expr {$x + $direction * 0.13}] [expr {$y + 0.13}]
+        lappend drops [list $net $x $y {} {}]
+    }
+    set tie [expr {$centre_x - $direction * ($head_end - 1.0)}]
+    lappend drops [list VSS $tie $line VSS $line]
+    return [expr {$outside + $direction * (0.4 - 0.13)}]
 }
 
 load ldo_buffer
 set drops {}
 
-# transistors
-# the two n-wells keep nwell.2a apart, which sets the 1.85 um between their ring lines
+# transistors and the level shift chain above the channel
+# the n-wells keep nwell.2a apart, which sets the 1.85 um between ring lines
 lassign [row $top_rings top 0 0 1.85] top_channel top_right
+set chain_end [chain $level_shift top left [expr {$top_right + 1.5}] $top_channel]
 
 # channel tracks from the top row down
 set track_y {}
@@ -212,9 +327,14 @@ foreach net $tracks {
     dict set track_y $net $y
     set y [expr {$y - $track_pitch}]
 }
+set tracks [lsearch -all -inline -not -exact $tracks -]
 
+# transistors below the channel, clear of the chain's ends
 set bottom_edge [expr {$y + $track_pitch - 1.05 - [widest $bottom_rings]}]
-row $bottom_rings bottom [expr {$top_right + 0.7}] $bottom_edge 0.6
+lassign [row $bottom_rings bottom [expr {$chain_end + 0.6}] $bottom_edge 0.6] - - bottom_outer
+
+# zero chain below them, its ends out left of the top row's drops to keep Y short
+chain $zero bottom left -1.0 [expr {$bottom_outer - 0.9}]
 
 # drops into the channel
 load ldo_buffer
@@ -228,36 +348,60 @@ foreach drop $drops {
     dict lappend reach $net $x
 }
 
-# mim capacitors over the transistors
-# no via2 may sit under a mim cap, so the top plates meet on metal4 across a gap between
-# the caps, where the Y stack keeps the capm.11 spacing, and VSS reaches each bottom plate
-# on its contact strip beside the cap
-generate ldo_buffer_cap cap_mim_m3_1 [list w $cap_width l $cap_length]
+# mim capacitors over the transistors and resistors, centred as a group
+# No via2 may sit under a mim cap, so each bottom plate takes its via2 on the contact strip
+# beside the cap. The bypass top plates meet on metal4 across a gap where the Z stack keeps
+# the capm.11 spacing. The OUT stack of the feedback cap sits in a 3 um gap before the next
+# strip, because unrelated metal3 must keep 1.2 um from a bottom plate (capm.2b).
+generate ldo_buffer_bypass_cap cap_mim_m3_1 [list w $bypass_cap l $bypass_cap]
 lassign [extent mimcap] cap_x1 cap_y1 cap_x2 cap_y2
+set plate_strip [expr {[lindex [extent m3] 2] - $cap_x2}]
+generate ldo_buffer_feedback_cap cap_mim_m3_1 [list w $feedback_cap l $feedback_cap]
+lassign [extent mimcap] feedback_x1 feedback_y1 feedback_x2 feedback_y2
+lassign [extent m3] feedback_plate_x1 - feedback_plate_x2 -
 load ldo_buffer
 lassign [extent] left bottom right top
-set centre_x [expr {($left + $right) / 2.0}]
-set cap_y [expr {($bottom + $top - $cap_y1 - $cap_y2) / 2.0}]
 set gap 4.0
+set stack_gap 3.0
+set feedback_width [expr {$feedback_plate_x2 - $feedback_plate_x1}]
+# the centre is snapped to 10 nm so that the caps and the bridge between them share a grid
+set centre_x [expr {round(($left + $right + $stack_gap + $feedback_width) * 50) / 100.0}]
+set cap_y [expr {($bottom + $top - $cap_y1 - $cap_y2) / 2.0}]
 point [expr {$centre_x + $gap / 2 - $cap_x1}] $cap_y
-getcell ldo_buffer_cap child 0 0
+getcell ldo_buffer_bypass_cap child 0 0
 point [expr {$centre_x - $gap / 2 + $cap_x1}] $cap_y
-getcell ldo_buffer_cap h child 0 0
+getcell ldo_buffer_bypass_cap h child 0 0
+set bypass_left [expr {$centre_x - $gap / 2 - ($cap_x2 - $cap_x1) - $plate_strip}]
+set feedback_right [expr {$bypass_left - $stack_gap - ($feedback_x1 - $feedback_plate_x1)}]
+set feedback_y [expr {($bottom + $top - $feedback_y1 - $feedback_y2) / 2.0}]
+point [expr {$feedback_right + $feedback_x1}] $feedback_y
+getcell ldo_buffer_feedback_cap h child 0 0
 
-# Y stack and top plate bridge
-set y [dict get $track_y Y]
+# Z stack and bypass top plate bridge
+set y [dict get $track_y Z]
 via via2 $centre_x $y
 via via3 $centre_x $y
 rect m4 [expr {$centre_x - $gap / 2 - 0.3}] [expr {$y - 1}] \
     [expr {$centre_x + $gap / 2 + 0.3}] [expr {$y + 1}]
-dict lappend reach Y $centre_x
+dict lappend reach Z $centre_x
 
-# bottom plates to VSS
+# OUT stack and feedback top plate
+set x [expr {$bypass_left - $stack_gap / 2}]
+set y [dict get $track_y OUT]
+via via2 $x $y
+via via3 $x $y
+rect m4 [expr {$feedback_right - 0.5}] [expr {$y - 1}] [expr {$x + 0.165}] [expr {$y + 1}]
+dict lappend reach OUT $x
+
+# bottom plates to VIN and FB_DRIVE
 set plate [expr {$gap / 2 + $cap_x2 - $cap_x1 + 0.45}]
 foreach x [list [expr {$centre_x - $plate}] [expr {$centre_x + $plate}]] {
-    via via2 $x [dict get $track_y VSS]
-    dict lappend reach VSS $x
+    via via2 $x [dict get $track_y VIN]
+    dict lappend reach VIN $x
 }
+set x [expr {$feedback_right - ($feedback_x2 - $feedback_x1) - 0.45}]
+via via2 $x [dict get $track_y FB_DRIVE]
+dict lappend reach FB_DRIVE $x
 
 # track metal and ports
 set left [lindex [extent] 0]

@@ -86,19 +86,61 @@ test tian-dc-gain {loop gain at 10 Hz equals g times the joined resistance} -bod
     expr {abs([dict get $figures loop_dc_db] - 20 * log10(40)) < 0.1}
 } -result 1
 
-test buffer-figures {buffer bench figures on known sources and impedance} -body {
+test buffer-figures {buffer bench figures on known sources and impedances} -body {
     set figures [bench_figures buffer buffer_figures.cir]
-    set z1meg [expr {1234 / sqrt(1 + (2 * acos(-1) * 1e6 * 100e-12 * 1234)**2)}]
+    set pi [expr {acos(-1)}]
+    set z1meg [expr {1234 / sqrt(1 + (2 * $pi * 1e6 * 100e-12 * 1234)**2)}]
+    set corner [expr {1 / (2 * $pi * 1234 * 100e-12)}]
+    set lag200k [expr {atan(2 * $pi * 2e5 * 1e3 * 0.5e-9) * 180 / $pi}]
+    set lag1meg [expr {atan(2 * $pi * 1e6 * 1e3 * 0.5e-9) * 180 / $pi}]
     list [within [dict get $figures ro_buf_ohm] 1234 0.01] \
         [within [dict get $figures z_1mhz_ohm] $z1meg 0.01] \
+        [within [dict get $figures p3_hz] $corner 0.01] \
+        [within [dict get $figures gate_lag_200k_deg] $lag200k 0.01] \
+        [within [dict get $figures gate_lag_1meg_deg] $lag1meg 0.01] \
+        [within [dict get $figures p3_phase_hz] [expr {1 / (2 * $pi * 1e3 * 0.5e-9)}] 0.01] \
         [within [dict get $figures pass_ma] 5 0.001] \
-        [dict get $figures vg_min_v] [dict get $figures vg_max_v]
-} -result {1 1 1 0.5 1.9}
+        [within [dict get $figures pass_off_ua] 1.5 0.001] \
+        [within [dict get $figures buffer_ua] 12 0.001] \
+        [dict get $figures vin_load_v] [dict get $figures vg_min_v] [dict get $figures vg_max_v]
+} -result {1 1 1 1 1 1 1 1 1 0.7 0.5 1.9}
 
-foreach {order circuit} {first gate_dip_first.cir last gate_dip_last.cir} {
+# magnitude of the notched gate impedance of tests/cases/p3_notch.cir
+proc notch_impedance {frequency} {
+    set w [expr {2 * acos(-1) * $frequency}]
+    set trap_x [expr {$w * 1e-3 - 1 / ($w * 633.3e-12)}]
+    set trap_g [expr {200 / (200**2 + $trap_x**2)}]
+    set trap_b [expr {-$trap_x / (200**2 + $trap_x**2)}]
+    set g [expr {1 / 1234.0 + $trap_g}]
+    set b [expr {$w * 100e-12 + $trap_b}]
+    expr {1 / sqrt($g**2 + $b**2)}
+}
+
+test p3-first-fall {the 3 dB corner is the first fall below the low-frequency impedance, here the trap below the roll-off} -body {
+    set target [expr {[notch_impedance 10] / sqrt(2)}]
+    set low 1e4
+    set high 2e5
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[notch_impedance $middle] > $target} {set low $middle} else {set high $middle}
+    }
+    set figures [bench_figures buffer p3_notch.cir]
+    list [within [dict get $figures p3_hz] $middle 0.03] [expr {[dict get $figures p3_hz] < 1e6}]
+} -result {1 1}
+
+test p3-no-corner {a gate node that never falls 3 dB prints no p3 figure} -body {
+    dict exists [bench_figures buffer p3_resistive.cir] p3_hz
+} -result 0
+
+foreach {order circuit settle} {first gate_dip_first.cir 1.5 last gate_dip_last.cir 3.5} {
     test gate-undershoot-$order "the deeper of two dips is reported, deeper dip $order" -body {
         set figures [bench_figures pass_transient $circuit]
         within [dict get $figures gate_undershoot_mv] 20 0.01
+    } -result 1
+
+    test gate-settle-$order "settling counts the last exit from the 10 mV band on either side, deeper dip $order" -body {
+        set figures [bench_figures pass_transient $circuit]
+        within [dict get $figures gate_settle_us] $settle 0.01
     } -result 1
 }
 
@@ -109,6 +151,23 @@ test headroom-garbled {a probe deck that ngspice cannot read fails the headroom 
 test headroom-missing {a missing probe deck fails the headroom run} -body {
     exec tclsh [file join $top sweeps headroom run.tcl] [file join $tests cases missing.sp]
 } -returnCodes error -match glob -result {*no such file*}
+
+# a second simulation of the ceiling probe: ac output resistance at the knee it reports
+test ceiling-knee {at the reported ceiling the branch keeps about a tenth of its mid-rail output resistance} -body {
+    set output [exec tclsh [file join $top sweeps headroom run.tcl] \
+        [file join $top sweeps headroom amp_ceiling.sp]]
+    if {![regexp {tt ceiling vin=1.98 drop_v = ([-+0-9.eE]+)} $output -> drop]} {
+        error "no tt figure at 1.98 V in: $output"
+    }
+    set map [list @MODELS@ $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
+        @PROCESS@ tt @TEMP@ 27 @KNEE@ [expr {1.98 - $drop}]]
+    set output [run_deck [file join $scratch ceiling_check] ceiling_check \
+        [string map $map [read_file [file join $tests cases ceiling_check.sp]]]]
+    regexp {mid_ohm = ([-+0-9.eE]+)} $output -> mid
+    regexp {knee_ohm = ([-+0-9.eE]+)} $output -> knee
+    set ratio [expr {$knee / $mid}]
+    expr {$ratio > 0.07 && $ratio < 0.14}
+} -result 1
 
 test pass-netlist {the pass netlist holds 168 fingers of 200 um at 0.22 um} -body {
     set width 0
@@ -124,6 +183,46 @@ test pass-netlist {the pass netlist holds 168 fingers of 200 um at 0.22 um} -bod
     }
     list $width $fingers [lsort -unique $lengths]
 } -result {33600 168 0.22}
+
+# the p3 hand check on a values table written here, against 16.748 MHz by hand:
+# 2/3 x 33,600 um x 0.22 um x 8.163 fF/um2 = 40.23 pF, overlap 3.53 pF, wiring 10 pF,
+# and sqrt(2) / (2 pi x 250 ohm x 53.76 pF)
+proc p3_hand {name p3 {extracted p3_pass_extracted.spice} {where "tt load_ma=5"}} {
+    global top tests scratch
+    set values [file join $scratch $name.csv]
+    write_file $values "row,where,value,unit,netlist\np3,$where,$p3,Hz,extracted\nro_buf,$where,250,ohm,extracted\nro_buf,tt load_ma=1,900,ohm,extracted\n"
+    exec tclsh [file join $top benches p3_hand.tcl] $values [file join $tests cases $extracted] \
+        [file join $top cells ldo_pass.spice]
+}
+
+foreach {name ratio} {high 1.49 low 0.675} {
+    test p3-hand-$name-inside "a measured p3 of $ratio times the hand figure passes" -body {
+        p3_hand p3_$name [expr {$ratio * 16.748252e6}]
+    } -match glob -result "*ratio $ratio*"
+}
+
+foreach {name ratio} {high 1.51 low 0.66} {
+    test p3-hand-$name-outside "a measured p3 of $ratio times the hand figure fails" -body {
+        p3_hand p3_$name [expr {$ratio * 16.748252e6}]
+    } -returnCodes error -match glob -result "*outside a factor of 1.5*"
+}
+
+test p3-hand-missing-values {a missing values table fails the p3 hand check} -body {
+    exec tclsh [file join $top benches p3_hand.tcl] [file join $scratch nothing.csv] \
+        [file join $tests cases p3_pass_extracted.spice] [file join $top cells ldo_pass.spice]
+} -returnCodes error -match glob -result {*no file*nothing.csv*}
+
+test p3-hand-garbled-value {a p3 figure that is not a number fails the p3 hand check} -body {
+    p3_hand p3_garbled 1.6e7x
+} -returnCodes error -match glob -result {*not a number*}
+
+test p3-hand-missing-row {a table without the tt figures fails the p3 hand check} -body {
+    p3_hand p3_elsewhere 1.6e7 p3_pass_extracted.spice "ss_cold load_ma=5"
+} -returnCodes error -match glob -result {*no p3 figure at tt load_ma=5*}
+
+test p3-hand-no-wiring {an extracted pass cell with nothing on the gate fails the p3 hand check} -body {
+    p3_hand p3_no_gate 1.6e7 p3_pass_no_gate.spice
+} -returnCodes error -match glob -result {*no capacitance on G*}
 
 # run folders with deck and log stamps set by touch
 proc fake_runs {name stamps} {
@@ -179,6 +278,12 @@ proc pass_cell {name process temp vin vgate vdrain} {
 
 test pass-wake-current {the cell carries 0.732 uA/um times 33,600 um at the wake condition} -body {
     within [pass_cell pass_wake ss -40 1.62 0.55 1.2] [expr {0.732498e-6 * 33600}] 0.02
+} -result 1
+
+# vg_min of the extracted buffer at ss_cold, 0.488 V in the signoff run of
+# the level-shifted buffer, rounded up
+test pass-wake-at-vg-min {the cell carries the 23.4 mA wake current with its gate at the buffer's VG,min} -body {
+    expr {[pass_cell pass_wake_vg_min ss -40 1.62 0.49 1.2] >= 23.4e-3}
 } -result 1
 
 test pass-leakage {the cell leaks 0.0313 nA/um times 33,600 um at ff_hot} -body {
