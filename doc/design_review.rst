@@ -17,14 +17,14 @@ First review
      - Exists
    * - R1
      - ss_cold, VIN 1.62 V, 5 mA. A regular pfet_01v8 as buffer input M1 puts VG,min at 1.2 V to 1.33 V, where no pass device can carry 5 mA.
-     - M1 is pfet_01v8_lvt of 50/0.35 in its own well tied to its source, at 1 uA. The amplifier floor is at most 0.1 V. The sizing tool is to check the headroom stack before sizing.
-     - Row vg_min of the buffer bench at every corner (0.548 V at ss_cold on the schematic, see doc/headroom.rst). Tool headroom test and the ss_cold operating point of ldo_core.
+     - M1 is pfet_01v8_lvt in its own well tied to its source. Since the repair of R11 the pass gate sits a resistor drop of about 0.43 V above the buffer input, not one VSG. The amplifier floor is at most 0.1 V. The sizing tool is to check the headroom stack before sizing.
+     - Row vg_min of the buffer bench at every corner (0.488 V at ss_cold on the extracted cells in the ``signoff run`` of ``make check``, see doc/headroom.rst). Tool headroom test and the ss_cold operating point of ldo_core.
      - bench yes, tool and core not yet
    * - R2
      - ff_hot, VIN 1.98 V, code 0, 0 mA. At L = 0.15 um the pass device leaks 34 nA/um, more than the divider draws, and VOUT climbs at no load.
      - L = 0.22 um from the leakage probe, 1.05 uA at 33,600 um and VSG 50 mV. VG,max of at least VIN - 50 mV.
-     - Probe pass_leak in make headroom. Row vg_max, which is missed at ff_hot (see R11). Tool case that rejects L = 0.15 um, and load_regulation at ff_hot.
-     - probe and row yes, tool and row not yet
+     - Probe pass_leak in make headroom. Rows vg_max and pass_off, met at ff_hot since the repair of R11. Tool case that rejects L = 0.15 um, and load_regulation at ff_hot.
+     - probe and rows yes, tool and load_regulation not yet
    * - R3
      - ss_cold, VIN 1.62 V, code 31. A pfet_01v8 input pair needs about 1.05 V of VSG, and only codes 0 to 2 can regulate.
      - The amplifier's input pair is pfet_01v8_lvt with its well tied to the tail.
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-R11 was found while the buffer was sized. R12 to R16 were found by reading the plan against the specification. R11 and R14 concern built cells and were simulated. The others concern parts that are not built yet and were entered as read, with their rules in the fix column and their parts in signoff/pending.
+R11 was found while the buffer was sized. R12 to R16 were found by reading the plan against the specification. R11 and R14 concern built cells and were simulated, and both were simulated again on the level-shifted buffer. The others concern parts that are not built yet and were entered as read, with their rules in the fix column and their parts in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -82,9 +82,9 @@ R11 was found while the buffer was sized. R12 to R16 were found by reading the p
      - Exists
    * - R11
      - ff_hot, VIN 1.98 V, buffer input at VIN. M1 of 50/0.35 still conducts 13.4 uA with its gate 50 mV above its source, so the buffer holds the pass gate at 1.766 V, and at no load the pass device cannot be turned off.
-     - None yet. A longer M1 misses VG,min at ss_cold, so the amplifier and the buffer must be sized together. The row stays pending.
-     - Row vg_max of the buffer bench and probe m1_vsg.
-     - yes, missed
+     - Fixed. No follower can close the window (doc/headroom.rst, Why the follower failed), so the buffer became a differential pair whose second half is driven from the output through a resistor drop of about 0.43 V. The pass gate then sits that drop above the input at every corner, and the pull-up M4 takes it to VIN near the top. The bench drives the input at the amplifier's ceiling of VIN - 0.4 V.
+     - Row vg_max of the buffer bench, 1.973 V at ff_hot and 1.98 V on the extracted cells in the ``signoff run`` of ``make check``. Probes m1_vsg and amp_ceiling.
+     - yes, met
    * - R12
      - No load, code 31, then EN falls. Nothing discharges 1 uF in sleep, so a wake to code 20 takes about 30 ms, since only the divider's 7 uA discharges 0.21 V.
      - ldo_core gets a discharge switch of about 50 Ohm on VOUT, on while EN_LDO is low. The duty-cycled bench wakes at no load from code 31 to code 20 with VOUT precharged.
@@ -97,8 +97,8 @@ R11 was found while the buffer was sized. R12 to R16 were found by reading the p
      - not yet
    * - R14
      - The buffer's own loops, which the probe at VSENSE does not see. The first buffer draft had high-impedance nodes at the shunt gate and at the second loop's node Y, and Tian's probe at the shunt gate gave negative phase margins at ss_cold, tt and ff_hot (a probe of that draft, which was not kept).
-     - A diode at the shunt gate sets its resistance, and 2.9 pF at Y makes the second loop slow. The shunt gate is split into two pins, SHUNT_DRIVE and SHUNT_GATE, that the level above joins.
-     - Row buffer_loop_margin of at least 45 degrees at every corner and at 0.005, 1 and 5 mA (worst 72.4 degrees at ff_cold and 5 mA on the extracted cells in the CI run of ``signoff run``), and the pass gate undershoot of pass_transient.
+     - The loops are closed through two pins, FB_DRIVE and FB_GATE, that the level above joins, so that a probe can break them there (SHUNT_DRIVE and SHUNT_GATE in the first buffer). In the level-shifted buffer a MIM capacitor across the resistor chain keeps its pole out of the loop, and 2 x 27 x 27 um of MIM in series with 8 x 110 um of res_high_po_0p35 at Y set the second loop's crossover.
+     - Row buffer_loop_margin of at least 45 degrees at every corner and at 0.005, 1 and 5 mA (worst 50.6 degrees at ss_cold and 0.005 mA on the extracted cells in the ``signoff run`` of ``make check``), and the pass gate undershoot of pass_transient.
      - yes
    * - R15
      - -40 C with the bandgap amplifier's offset of the wrong sign. With both PNP branches off, all current flows in the R2 resistors, start-up may release, and the reference can stay there.
@@ -110,3 +110,88 @@ R11 was found while the buffer was sized. R12 to R16 were found by reading the p
      - From release 3 the regulation, dropout, codes and PSRR benches hold ldo_top with its own reference and selector.
      - Those rows on ldo_top.
      - not yet
+
+Hot corners of the buffer
+-------------------------
+
+R17 to R21 were found by a review of the first buffer at the hot corners. They were simulated, and the level-shifted buffer answers them (doc/headroom.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 28 8
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - R17
+     - ff_hot, VIN 1.98 V, code 0, 0 mA, closed loop. The buffer bench drove the buffer input at VIN, but the amplifier stops near VIN - 0.4 V and M1's VSG is near zero at ff_hot, so the gate reached only about 1.7 V and the pass device sourced far more than the divider's 4 uA.
+     - The amplifier's ceiling is probed (VIN - 0.4 V at every corner), the bench drives the input there, and the figure that counts is the pass current there. The level-shifted buffer takes the gate to 1.973 V.
+     - Row pass_off of at most 2 uA at every corner, 0.431 uA at ff_hot on the extracted cells in the ``signoff run`` of ``make check``. The load_regulation row at ff_hot, 1.98 V, code 0, 0 mA once ldo_core exists.
+     - row yes, load_regulation not yet
+   * - R18
+     - ff_hot, 1.98 V, with only a larger sink at M1's drain. M4 as an NMOS follower cuts off near VIN - 0.5 V, so the gate stops near 1.84 V and the pass device leaks about 7 uA.
+     - M4 is now a pfet_01v8 of 10/0.5 from VIN to the gate, driven by Y, so it pulls the gate to VIN when M1 runs out of current.
+     - Row pass_off, as R17.
+     - yes
+   * - R19
+     - Quiescent current at ff_hot, 0 mA. A replica of M1 at VSG = 0 would cost 60 uA to 110 uA in all.
+     - No replica. The shift is a resistor drop at 1 uA, and every branch is a unit of 1 uA.
+     - Stretch row buffer_current at every corner, 13.1 uA to 14.9 uA on the extracted cells in the ``signoff run`` of ``make check``, then the quiescent_current row.
+     - stretch row yes, quiescent_current not yet
+   * - R20
+     - p3 at ss_hot and ff_hot, 5 mA. With 6.1 kOhm to 8.4 kOhm of r_o,buf and 46 pF, p3 lay at 0.4 MHz to 0.6 MHz.
+     - The shunt loops of the new buffer bring r_o,buf to 147 Ohm to 349 Ohm. p3 is measured as the 3 dB corner of the gate-node impedance, and compared once with a hand calculation of C_P. R22 adds the lag from input to gate.
+     - Row p3 of at least 1 MHz at 1 and 5 mA at every corner, 18.1 MHz worst at ff_hot and 5 mA on the extracted cells. ``make p3-hand``, ratio 1.21 at tt and 5 mA.
+     - yes
+   * - R21
+     - ss_cold, 1.62 V, 5 mA, wake. Raising the whole bias raises M1's VSG and VG,min, and the wake current falls under 23.4 mA.
+     - M1 stays near 2 uA in each half of the pair, and VG,min no longer depends on its VSG.
+     - Row vg_min, 0.488 V at ss_cold on the extracted cells. Test pass-wake-at-vg-min at a gate of 0.49 V, 67 mA against 23.4 mA.
+     - yes
+
+Review of the level-shifted buffer
+----------------------------------
+
+R22 to R27 were found by a review of the level-shifted buffer before its layout was signed off, by simulation of the schematic at the corners of the specification, at crossings of process, temperature and resistor corner, and over 20 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 28 8
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - R22
+     - Any corner. A buffer whose output resistance is held low by its loops shows a high p3 of the gate-node impedance even when the lag from input to gate at the regulator's unity-gain frequency is large, so the p3 row cannot fail for a slow loop.
+     - A binding row gate_lag of at most 11.3 degrees at 200 kHz, the lag of a single pole at 1 MHz, and a stretch row p3_phase, the frequency of 45 degrees of lag. The p3 row stays, as the specification's figure.
+     - Rows gate_lag (7.4 degrees worst, ss_hot, 5 mA) and p3_phase (1.03 MHz worst, ff_hot, 5 mA) on the extracted cells in the ``signoff run`` of ``make check``.
+     - yes
+   * - R23
+     - Any corner. The shift is IBIAS times a res_high_po_0p35 chain, so an IBIAS that does not track the resistor moves both ends of the range with the resistor's spread.
+     - The benches keep an ideal 1 uA, which gives the full resistor spread. The product needs a bias generator that takes IBIAS from a voltage across the same resistor, and it stands in signoff/pending.
+     - todo:bias_generator, then vg_min and vg_max on ldo_top with its bias.
+     - not yet
+   * - R24
+     - ff, 27 C, 1.98 V, with mismatch. With a shift of 0.37 V the ceiling fell under 1.93 V in some samples.
+     - The shift went to about 0.43 V.
+     - Row vg_max. Mismatch at ff_hot in ``signoff sim ... --samples 20``, 1.945 V worst. The probe at ff, 27 C that found it was a scratch run and was not kept.
+     - row yes, mismatch run by hand
+   * - R25
+     - ff with the high resistor corner at 125 C, 1.62 V. VG,min reached 0.629 V, because the fold node A stood high enough to squeeze the unit sinks.
+     - The common-gate devices take their bias from a diode nfet of 2/1, which keeps A near 0.11 V. The crossing then gave 0.541 V.
+     - Row vg_min at the corners of the specification. The crossing itself was a scratch probe and was not kept.
+     - row yes, crossing not kept
+   * - R26 (moderate)
+     - Buffer current over its budget of 15 uA, 15.15 uA at one corner.
+     - None of its own. After the changes for R24 and R25 the extracted cells draw 14.9 uA at worst. With mismatch it still reaches 17.0 uA at ff_hot and 15.6 uA at ss_cold, which is left open until the quiescent budget of ldo_top is known.
+     - Stretch row buffer_current. The quiescent_current row on ldo_top decides.
+     - yes, over budget with mismatch
+   * - R27 (moderate)
+     - pass_transient. The settle measure took the first crossing of the error band, so a gate that rang out of the band again after that read as settled.
+     - The measure takes the last crossing.
+     - Tests gate-settle-first and gate-settle-last in tests/all.tcl.
+     - yes
