@@ -1,0 +1,115 @@
+package provide swelt::ngspice 1.0
+
+namespace eval swelt::ngspice {
+    variable pending {}
+    variable running 0
+    variable results {}
+    variable failures {}
+}
+
+proc swelt::ngspice::workers {} {
+    if {[info exists ::env(SWELT_JOBS)]} {
+        set count $::env(SWELT_JOBS)
+    } elseif {[catch {exec nproc} count]} {
+        set count 1
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "SWELT_JOBS must be a positive count, not '$count'"
+    }
+    return $count
+}
+
+proc swelt::ngspice::lib {process} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $path]} {error "no sky130A models under PDK_ROOT ($path)"}
+    return ".lib $path $process"
+}
+
+# write a deck into its own folder; a deck that lets ngspice pick its own thread count is refused
+proc swelt::ngspice::prepare {folder name text} {
+    if {![regexp {set num_threads=1} $text]} {
+        error "deck $name does not set num_threads=1"
+    }
+    file mkdir $folder
+    set channel [open [file join $folder $name.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc swelt::ngspice::check {name output failed} {
+    if {$failed} {return "ngspice failed on $name"}
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {return "$name: $line"}
+    }
+    return ""
+}
+
+# one run, in the caller's process
+proc swelt::ngspice::run {folder name text} {
+    prepare $folder $name $text
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    set problem [check $name $output $failed]
+    if {$problem ne ""} {error "$problem (see $folder)"}
+    return $output
+}
+
+# many runs, each in its own folder, at most one per worker at a time
+proc swelt::ngspice::batch {jobs {progress {}}} {
+    variable pending
+    variable running
+    variable results
+    variable failures
+    set pending {}
+    set running 0
+    set results {}
+    set failures {}
+    foreach {folder name text} $jobs {
+        prepare $folder $name $text
+        lappend pending [list $folder $name $progress]
+    }
+    set limit [workers]
+    set total [llength $pending]
+    while {[llength $pending] > 0 || $running > 0} {
+        while {$running < $limit && [llength $pending] > 0} {
+            start {*}[lindex $pending 0]
+            set pending [lrange $pending 1 end]
+        }
+        vwait ::swelt::ngspice::running
+    }
+    if {[llength $failures] > 0} {
+        error "[llength $failures] of $total runs failed: [join $failures {; }]"
+    }
+    return $results
+}
+
+proc swelt::ngspice::start {folder name progress} {
+    variable running
+    set channel [open |[list sh -c "cd [list $folder] && exec ngspice -b [list $name.sp] 2>&1"] r]
+    fconfigure $channel -blocking 0
+    incr running
+    fileevent $channel readable [list swelt::ngspice::collect $channel $folder $name $progress {}]
+}
+
+proc swelt::ngspice::collect {channel folder name progress text} {
+    variable running
+    variable results
+    variable failures
+    append text [read $channel]
+    if {![eof $channel]} {
+        fileevent $channel readable [list swelt::ngspice::collect $channel $folder $name $progress $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel}]
+    set problem [check $name $text $failed]
+    if {$problem ne ""} {
+        lappend failures "$problem (see $folder)"
+    } else {
+        dict set results $name $text
+    }
+    if {$progress ne ""} {{*}$progress $name [expr {$problem eq ""}]}
+    incr running -1
+}

@@ -1,0 +1,6 @@
+package ifneeded swelt::corners 1.0 [list source [file join $dir corners.tcl]]
+package ifneeded swelt::ngspice 1.0 [list source [file join $dir ngspice.tcl]]
+package ifneeded swelt::tables 1.0 [list source [file join $dir tables.tcl]]
+package ifneeded swelt::equations 1.0 [list source [file join $dir equations.tcl]]
+package ifneeded swelt::model 1.0 [list source [file join $dir model.tcl]]
+package ifneeded swelt::predict 1.0 [list source [file join $dir predict.tcl]]
