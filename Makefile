@@ -1,18 +1,31 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SWELT = tool/swelt
 CELLS = ldo_buffer ldo_pass
 CONFIG = signoff/ldo.toml
+TOOL = $(wildcard tool/*.tcl tool/lib/*.tcl)
 
-.PHONY: all netlists layouts figures headroom tests check bench-times p3-hand clean
+.PHONY: all tables netlists layouts buffers predict figures headroom tests check bench-times p3-hand clean
 
-all: netlists layouts figures
+all: tables netlists layouts buffers predict figures
 
-netlists: build/cells/ldo_pass.spice
+tables: build/tables/done
 
-build/cells/ldo_pass.spice: cells/ldo_pass.tcl
-	mkdir -p build/cells
-	tclsh cells/ldo_pass.tcl $@
+build/tables/done: sweeps/tables/mosfet.sp $(TOOL) signoff/ldo.limits.toml
+	$(SWELT) tables
+	touch $@
+
+netlists: $(CELLS:%=build/cells/%.spice)
+
+$(CELLS:%=build/cells/%.spice) &: $(CELLS:%=spec/%.tcl) tool/netlist.tcl
+	$(SWELT) netlist -out build/cells
+
+buffers: tables
+	$(SWELT) buffers
+
+predict: tables
+	$(SWELT) predict
 
 layouts: $(CELLS:%=build/gds/%.gds)
 
@@ -32,8 +45,9 @@ headroom:
 
 tests:
 	tclsh tests/all.tcl
+	for suite in tests/*.test; do tclsh $$suite || exit 1; done
 
-check: netlists layouts tests
+check: netlists layouts tables tests buffers predict
 	@echo "pending items:"
 	@cat signoff/pending
 	signoff run $(CONFIG)

@@ -18,13 +18,13 @@ First review
    * - R1
      - ss_cold, VIN 1.62 V, 5 mA. A regular pfet_01v8 as buffer input M1 puts VG,min at 1.2 V to 1.33 V, where no pass device can carry 5 mA.
      - M1 is pfet_01v8_lvt in its own well tied to its source. Since the repair of R11 the pass gate sits a resistor drop of about 0.43 V above the buffer input, not one VSG. The amplifier floor is at most 0.1 V. The sizing tool is to check the headroom stack before sizing.
-     - Row vg_min of the buffer bench at every corner (0.488 V at ss_cold on the extracted cells in the ``signoff run`` of ``make check``, see doc/headroom.rst). Tool headroom test and the ss_cold operating point of ldo_core.
-     - bench yes, tool and core not yet
+     - Row vg_min of the buffer bench at every corner (0.488 V at ss_cold on the extracted cells in the ``signoff run`` of ``make check``, see doc/headroom.rst). ``tool/swelt headroom`` on the tables with its tests just past each limit (tests/equations.test), and the ss_cold operating point of ldo_core.
+     - bench and tool yes, core not yet
    * - R2
      - ff_hot, VIN 1.98 V, code 0, 0 mA. At L = 0.15 um the pass device leaks 34 nA/um, more than the divider draws, and VOUT climbs at no load.
      - L = 0.22 um from the leakage probe, 1.05 uA at 33,600 um and VSG 50 mV. VG,max of at least VIN - 50 mV.
-     - Probe pass_leak in make headroom. Rows vg_max and pass_off, met at ff_hot since the repair of R11. Tool case that rejects L = 0.15 um, and load_regulation at ff_hot.
-     - probe and rows yes, tool and load_regulation not yet
+     - Probe pass_leak in make headroom. Rows vg_max and pass_off, met at ff_hot since the repair of R11. Tests pass-length-short and pass-length-drawn in tests/equations.test, which reject L = 0.15 um and accept L = 0.22 um on the 200 um tables. load_regulation at ff_hot.
+     - probe, rows and tool yes, load_regulation not yet
    * - R3
      - ss_cold, VIN 1.62 V, code 31. A pfet_01v8 input pair needs about 1.05 V of VSG, and only codes 0 to 2 can regulate.
      - The amplifier's input pair is pfet_01v8_lvt with its well tied to the tail.
@@ -38,8 +38,8 @@ First review
    * - R5
      - The planted fault on equation (4). Exchanging the two summands leaves the sum unchanged, so the fault is never caught.
      - The patch moves ro2 from the second term into the first, and a tool test requires the two values to differ by more than 2x.
-     - The [[fault]] entry and its ratio test.
-     - not yet
+     - The ``[[fault]]`` entry swap_equation_4, which runs ``tool/swelt predict -corners tt`` on the patched copy, and test swap-equation-4-ratio in tests/predict.test (a factor of more than 50,000 at the sized point).
+     - yes
    * - R6
      - Phase margin on the extracted ldo_core. Tian's probe needs a series source inside the loop, which an extracted cell has no place for.
      - ldo_core and ldo_top get a VSENSE pin. The buffer uses the same idea for its own loops (R14).
@@ -195,3 +195,28 @@ R22 to R27 were found by a review of the level-shifted buffer before its layout 
      - The measure takes the last crossing.
      - Tests gate-settle-first and gate-settle-last in tests/all.tcl.
      - yes
+
+Sizing tool
+-----------
+
+R28 and R29 were found while the device tables and the buffer comparison were built, by ngspice runs beside the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 28 8
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - R28
+     - ff_hot, VIN 1.98 V, pass device at VSG 50 mV. Tables swept at W = 5 um and scaled to 33,600 um put the leakage of pfet_01v8 at L = 0.22 um 2.27 times too high (2.4 uA against 1.05 uA), and its wake current 19% too high, because the kit bins and shifts its devices by width.
+     - pfet_01v8 has a second table at the pass device's finger of 200 um (``pfet_01v8/200``), which the headroom check and the buffer model use.
+     - ``tool/swelt headroom``, within 2.7% of the report's probes for the drawn device, and the 200 um tests of tests/tables.test against an ngspice run of a 200 um device.
+     - yes
+   * - R29 (moderate)
+     - tt and ff_hot, buffer input within 0.45 V of VIN. The dual-loop buffer holds its output at the rail through M4 alone, so its r_o,buf rises to about 1 kOhm, above the super source follower, and the ordering of Fig. 4 breaks there.
+     - None in the cell. The pass device is off there, so the comparison orders the buffers only where every output lies below VIN - 50 mV, and prints the points it leaves out. At 0 mA the divider's 4 uA holds the gate about 0.1 V below VIN even at ff_hot (1.05 uA at 50 mV from the leakage probe, with about 100 mV per decade), so the closed loop works inside the window.
+     - ``tool/swelt buffers`` and tests window-* in tests/buffers.test. The phase_margin row at 0 mA once ldo_core exists.
+     - tool yes, phase_margin not yet

@@ -73,7 +73,7 @@ The VSG of a follower moves by about 0.41 V between ss_cold and ff_hot. To keep 
 The level-shifted buffer
 ------------------------
 
-The redesigned ``ldo_buffer`` (cells/ldo_buffer.spice, hand-written) replaces the VSG of M1 by the drop across a resistor. M1 is one half of a differential pair of pfet_01v8_lvt of 20/0.5 (four fingers) with their wells tied to the common source and a tail of 4 uA. The other half, M1b, takes its gate from FB_GATE. The output OUT drives FB_DRIVE through eight sky130_fd_pr__res_high_po_0p35 of 54 um in series (about 430 kOhm) that carry 1 uA to a sink, so FB_DRIVE sits about 0.43 V below OUT. The level above joins FB_DRIVE and FB_GATE, and the loop forces FB_GATE to the buffer input. The pass gate therefore sits about 0.43 V above the input at every corner, whatever the VSG of M1. A 20 x 20 um MIM capacitor across the chain keeps its pole out of the loop.
+The redesigned ``ldo_buffer`` (cells/ldo_buffer.spice, written by ``tool/swelt netlist`` from the sizes in ``spec/ldo_buffer.tcl``) replaces the VSG of M1 by the drop across a resistor. M1 is one half of a differential pair of pfet_01v8_lvt of 20/0.5 (four fingers) with their wells tied to the common source and a tail of 4 uA. The other half, M1b, takes its gate from FB_GATE. The output OUT drives FB_DRIVE through eight sky130_fd_pr__res_high_po_0p35 of 54 um in series (about 430 kOhm) that carry 1 uA to a sink, so FB_DRIVE sits about 0.43 V below OUT. The level above joins FB_DRIVE and FB_GATE, and the loop forces FB_GATE to the buffer input. The pass gate therefore sits about 0.43 V above the input at every corner, whatever the VSG of M1. A 20 x 20 um MIM capacitor across the chain keeps its pole out of the loop.
 
 The two shunt loops of the paper stay, folded below M1. M1's drain current, about 2 uA, meets four unit sinks of 1 uA at the fold node A and splits between two common-gate pfet_01v8_lvt pairs of 2/2:
 
@@ -272,6 +272,6 @@ The probes use the finger of the cell (200 um, four fingers on one instance), be
 
 The wake condition sets the width everywhere, by a factor of 3.4 to 3.7 over the drive condition. L = 0.21 um is the shortest length that meets all three, with 24% of leakage margin. The pass device is drawn at L = 0.22 um and 33,600 um, which gives 21.1 mA of drive, 24.6 mA of wake current and 1.05 uA of leakage, with about twice the leakage margin for about 25% more gate area. The leakage condition assumes VG,max = VIN - 50 mV, which the level-shifted buffer reaches at every corner from the amplifier's ceiling (see above).
 
-The 33,600 um are 168 fingers of 200 um. A finger has 909 squares of poly at 48.2 Ohm per square (the kit's Magic extraction value), so its gate resistance seen from contacts at both ends is 43.8 kOhm / 12 = 3.65 kOhm. The model's oxide of 4.23 nm (toxe of the pfet_01v8 bin of L = 0.22 um) gives 8.16 fF/um2 and 0.36 pF of gate per finger, which puts the pole of a finger near 120 MHz. That is 24 times the highest p3 of 5 MHz that the loop can ask for, and longer fingers were not used for that reason. Each finger carries 33 uA at 5.5 mA. The kit's models take at most 1000 um on one instance, so the schematic holds 42 instances of four fingers, written by ``cells/ldo_pass.tcl``. The layout places four devices of 42 fingers side by side, so that no p-diffusion lies more than 15 um from an n-tap.
+The 33,600 um are 168 fingers of 200 um. A finger has 909 squares of poly at 48.2 Ohm per square (the kit's Magic extraction value), so its gate resistance seen from contacts at both ends is 43.8 kOhm / 12 = 3.65 kOhm. The model's oxide of 4.23 nm (toxe of the pfet_01v8 bin of L = 0.22 um) gives 8.16 fF/um2 and 0.36 pF of gate per finger, which puts the pole of a finger near 120 MHz. That is 24 times the highest p3 of 5 MHz that the loop can ask for, and longer fingers were not used for that reason. Each finger carries 33 uA at 5.5 mA. The kit's models take at most 1000 um on one instance, so the schematic holds 42 instances of four fingers, written by ``tool/swelt netlist`` from ``spec/ldo_pass.tcl``. The layout places four devices of 42 fingers side by side, so that no p-diffusion lies more than 15 um from an n-tap.
 
 At 5 mA the buffer bench holds the pass gate at 0.631 V at ss_cold and 1.62 V, with the buffer input at 0.209 V, and at 1.001 V at tt and 1.8 V, with the input at 0.586 V (``vg_load_v`` and ``vin_load_v`` in the ``signoff run`` of ``make check``). The amplifier's output therefore sits at least 0.1 V above its floor at full load.

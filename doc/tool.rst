@@ -1,0 +1,176 @@
+Sizing tool
+===========
+
+``tool/swelt`` is a tclsh program with one subcommand for each step. It reads the corners of the specification from ``signoff/ldo.limits.toml``, the chosen sizes from ``spec/``, and the device tables that it sweeps from the kit's models, and it runs ngspice with one thread per run and one folder per run, spread over the cores (``SWELT_JOBS``, or every core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Subcommand
+     - Reads
+     - Writes or prints
+   * - ``tables``
+     - the kit's models, the corners
+     - ``build/tables/CORNER/DEVICE.tbl``
+   * - ``headroom``
+     - the tables
+     - the figures of the headroom report, and the verdict of the headroom stack and of the three pass-device conditions
+   * - ``buffers``
+     - the tables, ``cells/ldo_buffer.spice``
+     - the three buffers at one bias current and their r_o,buf over the buffer input voltage, ``build/buffers/ro_buf.png``
+   * - ``netlist``
+     - ``spec/ldo_buffer.tcl``, ``spec/ldo_pass.tcl``
+     - ``cells/ldo_buffer.spice`` and ``cells/ldo_pass.spice`` (``-out DIR`` writes elsewhere)
+   * - ``predict``
+     - the tables, the sizes, ``benches/buffer.sp``
+     - predicted against simulated r_o,buf and p3 at every corner and load, ``build/predict/points.tcl``
+
+``make`` builds the tables, the netlists and the layouts, prints the buffer comparison and the prediction check, and runs the benches at tt. ``make check`` adds the tests and ``signoff run``. The cells in ``cells/`` are written by ``tool/swelt netlist`` and committed, and ``signoff run`` compares them with a fresh build (the ``[[rebuilt]]`` entries).
+
+Device tables
+-------------
+
+``tool/swelt tables`` sweeps sky130_fd_pr__nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt (deck ``sweeps/tables/mosfet.sp``) at each corner of the specification and at the lengths 0.15, 0.18, 0.2, 0.22, 0.25, 0.35, 0.5, 1 and 2 um. pfet_01v8_lvt has no model bin below L = 0.35 um, and the command prints the lengths it leaves out. The reference width is 5 um with nf = 1. pfet_01v8 is swept a second time at W = 200 um and L = 0.18 um to 0.25 um, the finger of the pass device, and the package reads that table under the name ``pfet_01v8/200``.
+
+.. list-table:: Grid and contents
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - VGS
+     - 0 V to 1.98 V in 22 mV steps
+   * - VDS
+     - 0 V to 1.98 V in 55 mV steps
+   * - VSB
+     - 0 V to 0.99 V in 99 mV steps
+   * - columns
+     - ID, gm, gds, gmb at the terminals, with the kit's series resistance of source and drain, and the capacitances cgg + cgso + cgdo + cgbo, cdd + cgdo + capbd and css + cgso + capbs of the BSIM4 operating point
+   * - pfets
+     - magnitudes of VGS, VDS, VSB and ID
+
+Each deck includes the files of its model section directly, because loading the kit through its ``.lib`` line takes 4.3 s per run in ngspice 45 against 0.2 s. A test runs one deck through the kit's own ``.lib`` line and finds the same point. The whole sweep is 175 runs and took 83 s on two cores (``SWELT_JOBS=2 taskset -c 2,3 tool/swelt tables``), and the tables take 955 MB under ``build/``.
+
+The package ``swelt::tables`` interpolates trilinearly and scales linearly with the width asked for. A missing table or corner, a garbled or short line, a grid that is not regular, a length that is not in the table and a point outside the grid are errors, never an extrapolation. Between grid points the interpolation stays within 3.5% in ID and 3.2% in gm in strong and moderate inversion, and within 9.5% in weak inversion at ss_cold. gds reaches 10% at the knee of VDS. The width scaling is the larger error: a 5 um table scaled to 200 um overstates the leakage of pfet_01v8 at L = 0.22 um by 2.27x and its wake current by 19%, which is why the pass device has its own table. Against a 200 um device in ngspice the 200 um table gives the leakage exactly and the wake current 1.6% high. At L = 0.15 um a 5 um nfet_01v8 lies in another bin than a 20 um one, and near threshold the two differ by up to 37% per um.
+
+Equations
+---------
+
+The package ``swelt::equations`` holds the equations of "LDO Linear Regulator Using Efficient Buffer Frequency Compensation" (Sections II and III) in SI units:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Form
+   * - p1, equation (1)
+     - 1 / (2 pi R_OUT C_L), with R_OUT = r_o,mp || (R_FB1 + R_FB2) || R_load
+   * - p2, equation (2)
+     - 1 / (2 pi r_o,ea C_i,buf)
+   * - p3, equation (3)
+     - 1 / (2 pi r_o,buf C_P)
+   * - r_o,buf of the dual-loop buffer, equation (4)
+     - 1 / (gm1 gm2 ro1 + gm1 gm3 gm4 ro1 ro2)
+   * - plain source follower
+     - 1 / (gm1 + gmb1 + gds1)
+   * - super source follower
+     - 1 / (gm1 gm3 ro1)
+   * - headroom stack
+     - VG,min = 0.10 V + shift at most 0.6 V, VG,max = VIN - 0.4 V + shift at least VIN - 50 mV
+   * - pass device
+     - drive 5.5 mA, wake 23.4 mA, leakage at most 2 uA (doc/headroom.rst)
+
+``tool/swelt headroom`` reproduces the tables of doc/headroom.rst from the device tables. The pass device's currents per um at L = 0.18 um to 0.25 um agree with the report's probes within 1.6% in drive and wake and 5% in leakage, and the drawn device (L = 0.22 um, 33,600 um) gives 21.4 mA of drive, 25.0 mA of wake current and 1.08 uA of leakage against 21.1 mA, 24.6 mA and 1.05 uA. The VSG of pfet_01v8_lvt at 1 uA agrees within 6% at ss_cold, ss_hot and tt. At ff_hot the VSG is 6 mV to 44 mV and agrees within 4 mV. Every follower of the report misses VG,max by 0.31 V or more, and the level-shifted buffer with its shift of 0.43 V passes both ends. The shift is an input of the command (``-shift``), not computed from the resistor.
+
+Prediction of the buffer
+------------------------
+
+Equation (4) is written for the paper's buffer, in which M1's drain is a high-impedance node that drives both M2 and M3. In ``ldo_buffer`` M1 is one half of a pair, its signal current is folded at node A, and the two common-gate pairs split it into node D (a diode that mirrors into M2) and node Y (which drives M4). The tool maps the cell onto (4) term by term:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term of (4)
+     - In ldo_buffer
+   * - gm1
+     - gm1 gm1b / (gm1 + gm1b + g_tail), the pair's transconductance from FB_GATE into the fold
+   * - ro1
+     - share_D / g_D, the share of that current that the cascodes to D take, over the conductance at D
+   * - gm2
+     - the transconductance of the four pull-downs
+   * - gm3
+     - share_Y g_D / share_D, so that gm3 ro1 is the share of the current that reaches Y
+   * - gm4
+     - the transconductance of the pull-up
+   * - ro2
+     - the resistance at Y, the load pfet and the enable switch in parallel with the cascode's output resistance
+
+The shares follow from the conductances at A (gm + gmb of each cascode pair, and the gds of the sinks). The small-signal figures come from the tables at a DC operating point that the tool finds from the bias plan alone: 1 uA in each unit mirror, the current of its load at Y, an even split of the fold between the two cascode pairs, the pass device at the load current (``pfet_01v8/200``), and the resistor chain measured at the corner by a short ngspice run. r_o,buf is (4) in parallel with the gds on OUT. The gds of the enable switch at Y matters at ff_hot, where it carries a third of the conductance of Y.
+
+p3 comes from the impedance of the gate node, not from (3) alone. The model keeps the pole of node D, and at node Y the capacitance of M4's gate and the zero of the 2 x 27 x 27 um capacitors in series with the resistor chain. In parallel with them lies C_P, the gate capacitance of ``pfet_01v8/200`` at the operating point. p3 is the first frequency at which the magnitude falls 3 dB below its value at 10 Hz, as in the bench. Above the zero, the loop of Y no longer holds the output down, so the buffer's impedance rises towards the resistor chain's value, and C_P alone sets the corner near sqrt(2) / (2 pi r_o,buf C_P). Equation (3) would put p3 a factor of 1.4 lower.
+
+``tool/swelt predict`` compares both figures with the buffer bench (``benches/buffer.sp`` on the schematic, with the kit's ``.lib`` section of the corner) at every corner and at 1 mA and 5 mA, and fails where they differ by more than a factor of 1.5.
+
+.. list-table:: Predicted against simulated (run ``tool/swelt predict``, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - r_o,buf predicted
+     - r_o,buf ngspice
+     - p3 predicted
+     - p3 ngspice
+   * - tt, 5 mA
+     - 187 Ohm
+     - 194 Ohm
+     - 34.0 MHz
+     - 32.5 MHz
+   * - ss_cold, 5 mA
+     - 168 Ohm
+     - 213 Ohm
+     - 35.6 MHz
+     - 28.0 MHz
+   * - ss_hot, 5 mA
+     - 288 Ohm
+     - 290 Ohm
+     - 23.2 MHz
+     - 22.8 MHz
+   * - ff_hot, 5 mA
+     - 329 Ohm
+     - 359 Ohm
+     - 20.4 MHz
+     - 18.6 MHz
+   * - ff_cold, 5 mA
+     - 142 Ohm
+     - 148 Ohm
+     - 41.9 MHz
+     - 39.9 MHz
+
+The worst ratio is 1.27, for r_o,buf at ss_cold and 5 mA. At 1 mA r_o,buf lies within 1% of its value at 5 mA, and p3 is 13% to 19% higher in both columns, because the pass gate holds less charge at the smaller current. The bench uses the kit's nominal resistors at every corner, because the ``.lib`` sections of the processes hold them, and the tool measures its resistor chain in the same section.
+
+The planted fault ``tests/faults/swap_equation_4.patch`` moves ro2 from the second term of (4) into the first. At the sized point (tt, 5 mA, ``tests/cases/sized_point.tcl``) it changes r_o,buf by a factor of more than 50,000, and the ``[[fault]]`` entry of ``signoff/ldo.toml`` runs ``tool/swelt predict -corners tt``, which must then fail.
+
+Buffer comparison
+-----------------
+
+``tool/swelt buffers`` compares the three buffers of the paper at one bias current (Fig. 4 of the paper), at tt, ss_cold and ff_hot. All three have the input device of ``ldo_buffer`` (pfet_01v8_lvt 20/0.5 in its own well tied to its source) at two unit currents of 1 uA. The source follower adds a current source of two units. The super source follower adds a sink of two units at M1's drain, a source of six units into OUT and the shunt M3, an nfet_01v8 of L = 1 um at four units, whose width the tool takes from the tables as the narrowest of 1 um to 64 um whose gm/ID is within 90% of the best (16/1, gm/ID 20.9 /V at tt). The dual-loop buffer is ``ldo_buffer`` as drawn, with FB_DRIVE tied to FB_GATE and its own 1 uA bias. The netlists are written to ``build/buffers/``. Each bench sweeps the input from 0.1 V to VIN - 0.4 V in steps of at most 50 mV and measures the impedance of OUT at 10 Hz with no DC load. A point whose gain from input to output is below 0.5 is marked clipped.
+
+.. list-table:: r_o,buf at an input of 0.7 V (run ``tool/swelt buffers``)
+   :header-rows: 1
+
+   * - Corner
+     - source follower
+     - super source follower
+     - dual-loop buffer
+   * - tt
+     - 28.2 kOhm
+     - 679 Ohm
+     - 191 Ohm
+   * - ss_cold (input 0.684 V)
+     - 26.1 kOhm
+     - 548 Ohm
+     - 197 Ohm
+   * - ff_hot (input 0.692 V)
+     - 31.9 kOhm
+     - 1,038 Ohm
+     - 368 Ohm
+
+The follower's r_o,buf at tt agrees with 1 / (gm1 + gds1) from the tables (28.7 kOhm) and, within 0.03%, with an operating point of M1 in ngspice (test follower-hand). The command checks the ordering of Fig. 4 (dual-loop below super source follower below source follower) at every point where all three outputs lie below VIN - 50 mV, and fails where it breaks. Above that, the pass device is off and the dual-loop buffer holds its output at the rail through M4 alone, so its r_o,buf rises to about 1 kOhm, above that of the super source follower. That happens at 1.35 V at tt and at 1.48 V to 1.58 V at ff_hot. The command prints those points and leaves them out of the ordering, and the plot (``build/buffers/ro_buf.png``) shows them. The super source follower is clipped at low inputs (up to 0.20 V at tt and 0.40 V at ff_hot), where the gate of M3 (about 0.58 V) must sit above M1's source and M1 leaves saturation, the weakness at low input voltage that the paper describes in Section II. The whole comparison takes about 20 s on three cores.

@@ -2,14 +2,16 @@
 
 Swelt turns a regulator specification into sized, simulated and laid-out SKY130 circuits: an LDO with buffer frequency compensation after the paper "LDO Linear Regulator Using Efficient Buffer Frequency Compensation", the sub-1 V bandgap that feeds it and a 5-bit reference selector, for sensor domains that are power-gated every 1 ms.
 
-The first two cells of the LDO core exist. `ldo_buffer` is a PMOS-input buffer with the two shunt feedback loops of the paper (Section III), M1-M2 and M1-M3-M4, built around a differential pair whose second half is driven from the output through a resistor drop, so that the pass gate sits a fixed shift above the buffer input at every corner. The level above joins its pins FB_DRIVE and FB_GATE, which a probe can break. `ldo_pass` is the sky130_fd_pr__pfet_01v8 pass device. The buffer's benches drive its input from the error amplifier's floor of 0.1 V to its ceiling of VIN - 0.4 V (doc/headroom.rst). Both are drawn by Magic Tcl scripts from the kit's device generators. The sizing tool, the error amplifier, the reference and the selector are not built yet, and signoff/pending lists every item still open.
+The first two cells of the LDO core exist. `ldo_buffer` is a PMOS-input buffer with the two shunt feedback loops of the paper (Section III), M1-M2 and M1-M3-M4, built around a differential pair whose second half is driven from the output through a resistor drop, so that the pass gate sits a fixed shift above the buffer input at every corner. The level above joins its pins FB_DRIVE and FB_GATE, which a probe can break. `ldo_pass` is the sky130_fd_pr__pfet_01v8 pass device. The buffer's benches drive its input from the error amplifier's floor of 0.1 V to its ceiling of VIN - 0.4 V (doc/headroom.rst).
+
+The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, compares the three buffers of the paper at one bias current, writes the two cells from the sizes in `spec/`, and predicts r_o,buf and p3 of the buffer for comparison with ngspice (doc/tool.rst). The error amplifier, the reference and the selector are not built yet, and signoff/pending lists every item still open.
 
 ## Commands
 
-    make          # builds the netlists and layouts and prints the bench figures at tt
-    make check    # runs the tests and `signoff run signoff/ldo.toml`
+    make          # builds the tables, netlists and layouts, prints the buffer comparison and the prediction check, and the bench figures at tt
+    make check    # runs the tests, the buffer comparison, the prediction check and `signoff run signoff/ldo.toml`
 
-`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs every bench on the extracted cells at every corner through `signoff run`, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling of the amplifier's output branch.
+`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs every bench on the extracted cells at every corner through `signoff run` with the planted faults, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling of the amplifier's output branch, and `tool/swelt headroom` reproduces that report from the tables. The sweeps use every core unless `SWELT_JOBS` sets a count.
 
 ## Tools
 
@@ -21,7 +23,9 @@ The project needs these tools on PATH, with the sky130A kit under PDK_ROOT (defa
 | ngspice | benches and model probes |
 | Magic | layouts, from the kit's device generators |
 | netgen, KLayout | run by `signoff` for LVS and DRC |
-| tclsh with tcltest | the netlist generator, the probe runner and the tests |
+| tclsh with tcltest | the sizing tool, the probe runner and the tests |
+| gnuplot (Debian package gnuplot-nox) | the plot of the buffer comparison |
+| patch | the planted faults |
 | make | the build |
 
 Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
@@ -30,12 +34,15 @@ Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN m
 
 | Folder | Contents |
 |---|---|
-| `cells/` | schematics as SPICE subcircuits (`ldo_buffer.spice` is hand-written, `ldo_pass.spice` is written by `ldo_pass.tcl`) |
+| `tool/` | the sizing tool `swelt` and its Tcl packages in `tool/lib/` |
+| `spec/` | the sizes of the cells, which `tool/swelt netlist` reads |
+| `cells/` | schematics as SPICE subcircuits, written by `tool/swelt netlist` |
 | `layout/` | Magic Tcl layout scripts |
 | `benches/` | ngspice testbenches that signoff runs |
 | `sweeps/headroom/` | model probes of the headroom report and their runner |
+| `sweeps/tables/`, `sweeps/buffers/` | the decks of the device tables and of the buffer comparison |
 | `signoff/` | `ldo.toml`, the locked `ldo.limits.toml` and `pending` |
 | `tests/` | tcltest suite, `cases/` of own inputs, `fixtures/` of files from elsewhere, `faults/` of planted patches |
-| `doc/` | headroom report and design review |
+| `doc/` | headroom report, sizing tool and design review |
 
 Layouts, extracted netlists and simulation output are written to `build/` and never committed.
