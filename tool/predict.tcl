@@ -44,7 +44,7 @@ set points {}
 set index 0
 foreach name $names {
     set corner [dict get $corners $name]
-    set passives [swelt::predict::figures [dict get $results "[incr index]_passives"] {r_segment_shift r_segment_zero c_each_zero c_each_shift}]
+    set passives [swelt::predict::figures [dict get $results "[incr index]_passives"] {r_segment_shift r_segment_zero c_each_zero}]
     set values [dict create \
         r_shift [expr {[dict get $passives r_segment_shift] * [lindex [dict get $buffer shift] 2]}] \
         r_zero [expr {[dict get $passives r_segment_zero] * [lindex [dict get $buffer zero] 2]}] \

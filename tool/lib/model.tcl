@@ -122,6 +122,7 @@ proc swelt::model::operating_point {corner vin load buffer pass passives} {
 # transresistance from that current to the pull-down's gate, gm3 the current
 # gain into Y per volt at that gate, ro2 the resistance at Y
 proc swelt::model::small_signal {corner op buffer pass} {
+    variable vout
     set r [records $buffer $pass]
     dict with op {}
     set cascodes [lindex [dict get $buffer cascode] 3]
@@ -160,7 +161,7 @@ proc swelt::model::small_signal {corner op buffer pass} {
     set shift_sink [at $corner $unit_n $v_ibias $v_fb 0]
     set g_out [expr {[dict get $m2 gds] + [dict get $m4 gds] + [dict get $shift_sink gds]}]
 
-    set pass_point [at $corner [dict get $r pass] [expr {$vin - $v_gate}] [expr {$vin - 1.2}] 0]
+    set pass_point [at $corner [dict get $r pass] [expr {$vin - $v_gate}] [expr {$vin - $vout}] 0]
 
     set ss [dict create gm1 $gp gm2 [dict get $m2 gm] ro1 [expr {$share_d / $g_d}] \
         gm3 [expr {$share_y * $g_d / $share_d}] gm4 [dict get $m4 gm] ro2 $r_y g_out $g_out \

@@ -57,7 +57,7 @@ proc swelt::predict::passives_deck {corner buffer} {
     append text "let r_segment_shift = 0.05 / abs(i(vshift))\nlet r_segment_zero = 0.05 / abs(i(vzero))\n"
     append text "echo \"r_segment_shift = \$&r_segment_shift\"\necho \"r_segment_zero = \$&r_segment_zero\"\n"
     append text "ac lin 1 1e6 1e6\nlet c_each_zero = abs(imag(i(vcap))) / (2 * pi * 1e6)\n"
-    append text "echo \"c_each_zero = \$&c_each_zero\"\necho \"c_each_shift = 0\"\n.endc\n.end\n"
+    append text "echo \"c_each_zero = \$&c_each_zero\"\n.endc\n.end\n"
     return $text
 }
 
