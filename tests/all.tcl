@@ -86,6 +86,14 @@ test tian-dc-gain {loop gain at 10 Hz equals g times the joined resistance} -bod
     expr {abs([dict get $figures loop_dc_db] - 20 * log10(40)) < 0.1}
 } -result 1
 
+test tian-core-margin {loop margin of the stability bench on the same known loop} -body {
+    lassign [reference_loop] ugf margin
+    set figures [bench_figures stability tian_core.cir]
+    list [within [dict get $figures ugf_hz] $ugf 0.02] \
+        [expr {abs([dict get $figures pm_deg] - $margin) < 1.0}] \
+        [expr {abs([dict get $figures dc_gain_db] - 20 * log10(40)) < 0.1}]
+} -result {1 1 1}
+
 test buffer-figures {buffer bench figures on known sources and impedances} -body {
     set figures [bench_figures buffer buffer_figures.cir]
     set pi [expr {acos(-1)}]
@@ -288,6 +296,23 @@ test pass-wake-at-vg-min {the cell carries the 23.4 mA wake current with its gat
 
 test pass-leakage {the cell leaks 0.0313 nA/um times 33,600 um at ff_hot} -body {
     within [pass_cell pass_leak ff 125 1.98 1.93 0.8] [expr {0.0313266e-9 * 33600}] 0.02
+} -result 1
+
+# a second simulation of the floor probe, as for the ceiling
+test floor-knee {at the reported floor the branch keeps about a tenth of its output resistance at 0.6 V} -body {
+    set output [exec tclsh [file join $top sweeps headroom run.tcl] \
+        [file join $top sweeps headroom amp_floor.sp]]
+    if {![regexp {ss_cold floor vin=1.62 floor_v = ([-+0-9.eE]+)} $output -> floor]} {
+        error "no ss_cold figure at 1.62 V in: $output"
+    }
+    set map [list @MODELS@ $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
+        @PROCESS@ ss @TEMP@ -40 @KNEE@ $floor]
+    set output [run_deck [file join $scratch floor_check] floor_check \
+        [string map $map [read_file [file join $tests cases floor_check.sp]]]]
+    regexp {mid_ohm = ([-+0-9.eE]+)} $output -> mid
+    regexp {knee_ohm = ([-+0-9.eE]+)} $output -> knee
+    set ratio [expr {$knee / $mid}]
+    expr {$ratio > 0.07 && $ratio < 0.14}
 } -result 1
 
 set total $::tcltest::numTests(Total)
