@@ -2,17 +2,17 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SWELT = tool/swelt
-CELLS = ldo_buffer ldo_pass
+CELLS = ldo_buffer ldo_pass ldo_core
+DRAWN = ldo_buffer ldo_pass
 CONFIG = signoff/ldo.toml
-TOOL = $(wildcard tool/*.tcl tool/lib/*.tcl)
 
-.PHONY: all tables netlists layouts buffers predict figures headroom tests check bench-times p3-hand clean
+.PHONY: all tables netlists layouts buffers predict loop bode figures headroom tests check bench-times p3-hand clean
 
-all: tables netlists layouts buffers predict figures
+all: tables netlists layouts buffers predict loop figures
 
 tables: build/tables/done
 
-build/tables/done: sweeps/tables/mosfet.sp $(TOOL) signoff/ldo.limits.toml
+build/tables/done: sweeps/tables/mosfet.sp tool/tables.tcl tool/lib/tables.tcl tool/lib/corners.tcl tool/lib/ngspice.tcl signoff/ldo.limits.toml
 	$(SWELT) tables
 	touch $@
 
@@ -27,7 +27,15 @@ buffers: tables
 predict: tables
 	$(SWELT) predict
 
-layouts: $(CELLS:%=build/gds/%.gds)
+loop: tables netlists
+	$(SWELT) loop
+	$(SWELT) loop -compare
+
+# the Bode plots committed in doc/
+bode: tables netlists
+	$(SWELT) loop -bode doc
+
+layouts: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl cells/%.spice
 	mkdir -p build/gds
@@ -46,8 +54,10 @@ headroom:
 tests:
 	tclsh tests/all.tcl
 	for suite in tests/*.test; do tclsh $$suite || exit 1; done
+	@echo "listed misses (in signoff/pending, not gating):"
+	-tclsh tests/misses.tcl
 
-check: netlists layouts tables tests buffers predict
+check: netlists layouts tables tests buffers predict loop
 	@echo "pending items:"
 	@cat signoff/pending
 	signoff run $(CONFIG)

@@ -28,8 +28,8 @@ First review
    * - R3
      - ss_cold, VIN 1.62 V, code 31. A pfet_01v8 input pair needs about 1.05 V of VSG, and only codes 0 to 2 can regulate.
      - The amplifier's input pair is pfet_01v8_lvt with its well tied to the tail.
-     - Tool headroom case, stability and regulation rows at ss_cold and code 31.
-     - not yet
+     - Tool headroom case, stability and regulation rows at ss_cold and code 31. The phase_margin row holds at ss_cold and code 31 on the schematic of ldo_core (56.3 degrees at worst, doc/core.rst), with the amplifier output at 0.27 V there.
+     - stability yes (schematic), regulation and tool case not yet
    * - R4
      - Wake at any corner. An LDO enabled straight at code 0 sees a 0.8 V step and charges 1 uF with the saturated pass current, hundreds of mA.
      - VREF ramps from 0 V, and the pass device meets a third condition of 23.4 mA at ss_cold, 0.55 V of gate and 0.42 V of VSD. That condition sets the width, 3.7 times the drive condition.
@@ -43,13 +43,13 @@ First review
    * - R6
      - Phase margin on the extracted ldo_core. Tian's probe needs a series source inside the loop, which an extracted cell has no place for.
      - ldo_core and ldo_top get a VSENSE pin. The buffer uses the same idea for its own loops (R14).
-     - Stability bench on the extracted ldo_core, and the M4 fault there.
-     - not yet
+     - Stability bench on the extracted ldo_core, and the M4 fault there. ldo_core has the pin, and the bench breaks the loop between VOUT and VSENSE on the schematic, where the fault shrink_m4 is caught.
+     - schematic yes, extracted not yet
    * - R7
      - tt, 5 mA, with a loop gain of 400. The unity-gain frequency falls on the 5 MHz resonance of 1 uF with 1 nH.
      - The loop model holds the Cc zero, the folding pole, ESR and ESL, and sizes to 55 degrees.
-     - Predicted against simulated margin at tt, 5 mA, code 20, and phase_margin at both ESR values.
-     - not yet
+     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 61.4 against 59.6 degrees, f_u 311 kHz against 341 kHz), and phase_margin at both ESR values on the schematic (55.6 degrees at worst, all at 1 mOhm). Sizing from the model is not written.
+     - yes, sizing not yet
    * - R8
      - CI on two cores. A pass device of 1,090 fingers took 2.2 s per simulated us, and the wake runs alone were about 82 minutes.
      - The pass device is 168 fingers of 200 um, as few as its gate resistance allows (doc/headroom.rst).
@@ -63,8 +63,8 @@ First review
    * - R10 (moderate)
      - A unity-gain frequency at p2/2 and p3/3 gives exactly 45 degrees, with nothing left for extraction.
      - A computed margin of 55 degrees and p3 of at least 5 f_u.
-     - Tool test at the budget limit with a case just past it.
-     - not yet
+     - Tool test at the budget limit with a case just past it. tests/loop.test holds the margin check just inside and outside 5 degrees and the worst margin over corners; the model's least margin is 59.1 degrees (ff_cold, 5 mA) and its least p3 over f_u is 20.4 MHz / 243 kHz. The check that the tool sizes to 55 degrees and p3 of at least 5 f_u comes with the size subcommand.
+     - partly
 
 Second review
 -------------

@@ -24,8 +24,11 @@ Sizing tool
    * - ``predict``
      - the tables, the sizes, ``benches/buffer.sp``
      - predicted against simulated r_o,buf and p3 at every corner and load, ``build/predict/points.tcl``
+   * - ``loop``
+     - the tables, the sizes, ``benches/stability.sp``
+     - p1, p2, p3, the Cc zero, the folding pole, f_u and the phase margin of the regulator for every corner and load; ``-compare`` checks them against ngspice, ``-bode DIR`` writes the Bode plots
 
-``make`` builds the tables, the netlists and the layouts, prints the buffer comparison and the prediction check, and runs the benches at tt. ``make check`` adds the tests and ``signoff run``. The cells in ``cells/`` are written by ``tool/swelt netlist`` and committed, and ``signoff run`` compares them with a fresh build (the ``[[rebuilt]]`` entries).
+``make`` builds the tables, the netlists and the layouts, prints the buffer comparison, the prediction check and the loop model, and runs the benches at tt. ``make bode`` writes the Bode plots of doc/. ``make check`` adds the tests and ``signoff run``. The cells in ``cells/`` are written by ``tool/swelt netlist`` and committed, and ``signoff run`` compares them with a fresh build (the ``[[rebuilt]]`` entries).
 
 Device tables
 -------------
@@ -174,3 +177,105 @@ Buffer comparison
      - 368 Ohm
 
 The follower's r_o,buf at tt agrees with 1 / (gm1 + gds1) from the tables (28.7 kOhm) and, within 0.03%, with an operating point of M1 in ngspice (test follower-hand). The command checks the ordering of Fig. 4 (dual-loop below super source follower below source follower) at every point where all three outputs lie below VIN - 50 mV, and fails where it breaks. Above that, the pass device is off and the dual-loop buffer holds its output at the rail through M4 alone, so its r_o,buf rises to about 1 kOhm, above that of the super source follower. That happens at 1.35 V at tt and at 1.48 V to 1.58 V at ff_hot. The command prints those points and leaves them out of the ordering, and the plot (``build/buffers/ro_buf.png``) shows them. The super source follower is clipped at low inputs (up to 0.20 V at tt and 0.40 V at ff_hot), where the gate of M3 (about 0.58 V) must sit above M1's source and M1 leaves saturation, the weakness at low input voltage that the paper describes in Section II. The whole comparison takes about 20 s on three cores.
+
+Loop model
+----------
+
+``tool/swelt loop`` holds the loop gain of ``ldo_core`` (doc/core.rst) with the loop broken at VSENSE: the pair's path through the mirror with the poles of X1 and of the mirror, the Cc path through the folding pole at X2, the impedance of the amplifier output with Co and the buffer's input, the buffer and the gate node from ``swelt::model`` with the gain of the level shift, and the pass device with the divider, the load and the capacitor's ESR and ESL. The small-signal figures come from the tables at the operating point of the bias plan. Between table rows gds is interpolated geometrically, because the fold nodes sit at the knee of the sinks, where a straight line overstated gds by 40%.
+
+.. list-table:: Loop model at code 20 and 1 mOhm (run ``tool/swelt loop``)
+   :header-rows: 1
+
+   * - Corner, load
+     - p1
+     - p2
+     - p3
+     - Cc zero
+     - folding pole
+     - f_u
+     - margin
+   * - tt, 0 mA
+     - 1.3 Hz
+     - 25.4 kHz
+     - 48.3 MHz
+     - 51.8 kHz
+     - 1.10 MHz
+     - 1.60 kHz
+     - 87.4 deg
+   * - tt, 5 mA
+     - 363 Hz
+     - 26.9 kHz
+     - 34.0 MHz
+     - 51.8 kHz
+     - 1.10 MHz
+     - 311 kHz
+     - 61.4 deg
+   * - ss_cold, 5 mA
+     - 471 Hz
+     - 36.4 kHz
+     - 35.5 MHz
+     - 65.4 kHz
+     - 1.24 MHz
+     - 374 kHz
+     - 61.0 deg
+   * - ss_hot, 5 mA
+     - 360 Hz
+     - 36.9 kHz
+     - 23.2 MHz
+     - 40.5 kHz
+     - 968 kHz
+     - 243 kHz
+     - 63.1 deg
+   * - ff_hot, 5 mA
+     - 302 Hz
+     - 30.9 kHz
+     - 20.4 MHz
+     - 39.8 kHz
+     - 977 kHz
+     - 243 kHz
+     - 63.6 deg
+   * - ff_cold, 5 mA
+     - 412 Hz
+     - 17.2 kHz
+     - 41.9 MHz
+     - 62.6 kHz
+     - 1.25 MHz
+     - 402 kHz
+     - 59.1 deg
+
+At 0 mA every corner has a margin of 80 degrees or more at an f_u of 0.7 kHz to 3 kHz. ``tool/swelt loop -compare`` checks the model at tt, 5 mA, code 20 and 1 mOhm against ngspice: p2 and p3 within a factor of 1.5 and the margin within 5 degrees of the stability bench. ngspice measures p2 and p3 in a copy of the bench whose probe is replaced by 1e9 H from VOUT to VSENSE and 1 F from VSENSE to ground, so that the loop is closed at DC and open in AC, as the frequencies where the magnitudes at EA and at the pass gate fall 3 dB below their low-frequency values.
+
+.. list-table:: Comparison at tt, 5 mA, code 20, 1 mOhm (run ``tool/swelt loop -compare``)
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - ngspice
+     - Check
+   * - p2
+     - 26.95 kHz
+     - 24.14 kHz
+     - ratio 0.896, within 1.5
+   * - p3
+     - 34.02 MHz
+     - 32.53 MHz
+     - ratio 0.956, within 1.5
+   * - phase margin
+     - 61.4 deg
+     - 59.6 deg
+     - 1.8 deg, within 5
+   * - f_u (not checked)
+     - 311 kHz
+     - 341 kHz
+     - ratio 1.095
+
+The same comparison at all five corners, both loads, codes 0 and 31 and both ESR values gave p2 ratios of 0.82 to 1.04, p3 ratios of 0.76 to 1.01 and margin differences of -2.1 to +0.3 degrees (a scratch run of 85 ngspice runs, not part of the check). The model leaves out the poles above about 1 MHz (the tail node, the cascode sources and the buffer's inner nodes), so at 5 mA it is 0.5 to 2.1 degrees more optimistic than the bench and its f_u is 2% to 12% low.
+
+.. figure:: bode_0ma.png
+
+   Loop gain at tt, code 20, 1 mOhm and 0 mA, model and stability bench (``make bode``).
+
+.. figure:: bode_5ma.png
+
+   Loop gain at tt, code 20, 1 mOhm and 5 mA. The notch at 5 MHz is the resonance of 1 uF with 1 nH.
+

@@ -4,7 +4,9 @@ Swelt turns a regulator specification into sized, simulated and laid-out SKY130 
 
 The first two cells of the LDO core exist. `ldo_buffer` is a PMOS-input buffer with the two shunt feedback loops of the paper (Section III), M1-M2 and M1-M3-M4, built around a differential pair whose second half is driven from the output through a resistor drop, so that the pass gate sits a fixed shift above the buffer input at every corner. The level above joins its pins FB_DRIVE and FB_GATE, which a probe can break. `ldo_pass` is the sky130_fd_pr__pfet_01v8 pass device. The buffer's benches drive its input from the error amplifier's floor of 0.1 V to its ceiling of VIN - 0.4 V (doc/headroom.rst).
 
-The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, compares the three buffers of the paper at one bias current, writes the two cells from the sizes in `spec/`, and predicts r_o,buf and p3 of the buffer for comparison with ngspice (doc/tool.rst). The error amplifier, the reference and the selector are not built yet, and signoff/pending lists every item still open.
+`ldo_core` closes the loop with a PMOS-input folded-cascode error amplifier, current-buffer compensation and the divider (doc/core.rst). It has no layout yet, so its stability row holds on the schematic.
+
+The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, compares the three buffers of the paper at one bias current, writes the two cells from the sizes in `spec/`, and predicts r_o,buf and p3 of the buffer for comparison with ngspice (doc/tool.rst). The reference and the selector are not built yet, and signoff/pending lists every item still open.
 
 ## Commands
 
@@ -43,6 +45,6 @@ Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN m
 | `sweeps/tables/`, `sweeps/buffers/` | the decks of the device tables and of the buffer comparison |
 | `signoff/` | `ldo.toml`, the locked `ldo.limits.toml` and `pending` |
 | `tests/` | tcltest suite, `cases/` of own inputs, `fixtures/` of files from elsewhere, `faults/` of planted patches |
-| `doc/` | headroom report, sizing tool and design review |
+| `doc/` | headroom report, regulator core, sizing tool and design review |
 
 Layouts, extracted netlists and simulation output are written to `build/` and never committed.
