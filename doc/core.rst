@@ -78,7 +78,7 @@ Each attempt was run on the stability bench at tt, 5 mA, code 20 and 1 mOhm, and
 Open figures
 ------------
 
-The output branch keeps its gain only down to 0.197 V at ss_cold (``amp_floor`` in ``make headroom``, the output where the branch's output resistance falls to a tenth of its value at 0.6 V), against the floor of 0.10 V that the headroom stack of doc/headroom.rst assumes. Two stacked devices of the fold cannot come closer to VSS at -40 C. With the buffer's VG,min of 0.488 V at an input of 0.1 V, a floor of 0.2 V leaves VG,min near 0.59 V. The miss stands in signoff/pending (todo:amp_floor) and as the case amp-floor-limit of tests/misses.tcl.
+The output branch keeps its gain only down to 0.197 V at ss_cold (``amp_floor`` in ``make headroom``, the output where the branch's output resistance falls to a tenth of its value at 0.6 V), against the floor of 0.10 V that the headroom stack of doc/headroom.rst assumes. The fold stacks a sink and a common-gate device under the output, and at these current densities the two need about 0.2 V together at -40 C. With the buffer's VG,min of 0.488 V at an input of 0.1 V, a floor of 0.2 V leaves VG,min near 0.59 V. The miss stands in signoff/pending (todo:amp_floor) and as the case amp-floor-limit of tests/misses.tcl.
 
 The DC gain of the amplifier is lowest near the top of its range. The operating points of the stability runs at 1.98 V and code 0 give VOUT of 0.811 V at 0 mA and 0.800 V at 5 mA at ff_hot, and 0.803 V and 0.798 V at tt, so VOUT moves by 10.6 mV and 4.9 mV with the load, against the 5 mV of the load_regulation row. The load_regulation and code_error rows have no bench yet and stand in signoff/pending.
 
