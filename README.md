@@ -6,12 +6,12 @@ The first two cells of the LDO core exist. `ldo_buffer` is a PMOS-input buffer w
 
 `ldo_core` closes the loop with a PMOS-input folded-cascode error amplifier, current-buffer compensation and the divider (doc/core.rst). It has no layout yet, so its stability row holds on the schematic.
 
-The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, compares the three buffers of the paper at one bias current, writes the two cells from the sizes in `spec/`, and predicts r_o,buf and p3 of the buffer for comparison with ngspice (doc/tool.rst). The reference and the selector are not built yet, and signoff/pending lists every item still open.
+The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, compares the three buffers of the paper at one bias current, writes the two cells from the sizes in `spec/`, predicts r_o,buf and p3 of the buffer, and models the regulator's loop gain, each for comparison with ngspice (doc/tool.rst). The reference and the selector are not built yet, and signoff/pending lists every item still open.
 
 ## Commands
 
     make          # builds the tables, netlists and layouts, prints the buffer comparison and the prediction check, and the bench figures at tt
-    make check    # runs the tests, the buffer comparison, the prediction check and `signoff run signoff/ldo.toml`
+    make check    # runs the tests, the buffer comparison, the prediction check, the loop model's comparison and `signoff run signoff/ldo.toml`
 
 `make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs every bench on the extracted cells at every corner through `signoff run` with the planted faults, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling of the amplifier's output branch, and `tool/swelt headroom` reproduces that report from the tables. The sweeps use every core unless `SWELT_JOBS` sets a count.
 
