@@ -33,7 +33,7 @@ Sizing tool
 Device tables
 -------------
 
-``tool/swelt tables`` sweeps sky130_fd_pr__nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt (deck ``sweeps/tables/mosfet.sp``) at each corner of the specification and at the lengths 0.15, 0.18, 0.2, 0.22, 0.25, 0.35, 0.5, 1 and 2 um. pfet_01v8_lvt has no model bin below L = 0.35 um, and the command prints the lengths it leaves out. The reference width is 5 um with nf = 1. pfet_01v8 is swept a second time at W = 200 um and L = 0.18 um to 0.25 um, the finger of the pass device, and the package reads that table under the name ``pfet_01v8/200``.
+``tool/swelt tables`` sweeps sky130_fd_pr__nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt (deck ``sweeps/tables/mosfet.sp``) at each corner of the specification and at the lengths 0.15, 0.18, 0.2, 0.22, 0.25, 0.35, 0.5, 1, 2 and 4 um. pfet_01v8_lvt has no model bin below L = 0.35 um, and the command prints the lengths it leaves out. The reference width is 5 um with nf = 1. pfet_01v8 is swept a second time at W = 200 um and L = 0.18 um to 0.25 um, the finger of the pass device, and the package reads that table under the name ``pfet_01v8/200``.
 
 .. list-table:: Grid and contents
    :header-rows: 1
@@ -51,7 +51,7 @@ Device tables
    * - pfets
      - magnitudes of VGS, VDS, VSB and ID
 
-Each deck includes the files of its model section directly, because loading the kit through its ``.lib`` line takes 4.3 s per run in ngspice 45 against 0.2 s. A test runs one deck through the kit's own ``.lib`` line and finds the same point. The whole sweep is 175 runs and took 83 s on two cores (``SWELT_JOBS=2 taskset -c 2,3 tool/swelt tables``), and the tables take 955 MB under ``build/``.
+Each deck includes the files of its model section directly, because loading the kit through its ``.lib`` line takes 4.3 s per run in ngspice 45 against 0.2 s. A test runs one deck through the kit's own ``.lib`` line and finds the same point. The whole sweep is 205 runs and took 121 s on two cores (``SWELT_JOBS=2 taskset -c 0,1 tool/swelt tables``, with other simulations on the remaining cores), and the tables take 1.1 GB under ``build/``.
 
 The package ``swelt::tables`` interpolates trilinearly and scales linearly with the width asked for. A missing table or corner, a garbled or short line, a grid that is not regular, a length that is not in the table and a point outside the grid are errors, never an extrapolation. Between grid points the interpolation stays within 3.5% in ID and 3.2% in gm in strong and moderate inversion, and within 9.5% in weak inversion at ss_cold. gds reaches 10% at the knee of VDS. The width scaling is the larger error: a 5 um table scaled to 200 um overstates the leakage of pfet_01v8 at L = 0.22 um by 2.27x and its wake current by 19%, which is why the pass device has its own table. Against a 200 um device in ngspice the 200 um table gives the leakage exactly and the wake current 1.6% high. At L = 0.15 um a 5 um nfet_01v8 lies in another bin than a 20 um one, and near threshold the two differ by up to 37% per um.
 
@@ -196,54 +196,54 @@ Loop model
      - margin
    * - tt, 0 mA
      - 1.3 Hz
-     - 25.4 kHz
+     - 11.6 kHz
      - 48.3 MHz
-     - 51.8 kHz
-     - 1.10 MHz
-     - 1.60 kHz
-     - 87.4 deg
+     - 55.6 kHz
+     - 1.08 MHz
+     - 3.56 kHz
+     - 73.4 deg
    * - tt, 5 mA
      - 363 Hz
-     - 26.9 kHz
+     - 12.8 kHz
      - 34.0 MHz
-     - 51.8 kHz
-     - 1.10 MHz
-     - 311 kHz
-     - 61.4 deg
+     - 55.5 kHz
+     - 1.08 MHz
+     - 325 kHz
+     - 58.5 deg
    * - ss_cold, 5 mA
      - 471 Hz
-     - 36.4 kHz
+     - 24.2 kHz
      - 35.5 MHz
-     - 65.4 kHz
+     - 68.2 kHz
      - 1.24 MHz
-     - 374 kHz
-     - 61.0 deg
+     - 367 kHz
+     - 60.4 deg
    * - ss_hot, 5 mA
      - 360 Hz
-     - 36.9 kHz
+     - 9.48 kHz
      - 23.2 MHz
-     - 40.5 kHz
-     - 968 kHz
-     - 243 kHz
-     - 63.1 deg
+     - 49.5 kHz
+     - 916 kHz
+     - 279 kHz
+     - 55.3 deg
    * - ff_hot, 5 mA
      - 302 Hz
-     - 30.9 kHz
+     - 11.7 kHz
      - 20.4 MHz
-     - 39.8 kHz
-     - 977 kHz
-     - 243 kHz
-     - 63.6 deg
+     - 45.7 kHz
+     - 922 kHz
+     - 268 kHz
+     - 57.8 deg
    * - ff_cold, 5 mA
      - 412 Hz
-     - 17.2 kHz
+     - 16.5 kHz
      - 41.9 MHz
-     - 62.6 kHz
+     - 62.5 kHz
      - 1.25 MHz
      - 402 kHz
-     - 59.1 deg
+     - 59.0 deg
 
-At 0 mA every corner has a margin of 80 degrees or more at an f_u of 0.7 kHz to 3 kHz. ``tool/swelt loop -compare`` checks the model at tt, 5 mA, code 20 and 1 mOhm against ngspice: p2 and p3 within a factor of 1.5 and the margin within 5 degrees of the stability bench. ngspice measures p2 and p3 in a copy of the bench whose probe is replaced by 1e9 H from VOUT to VSENSE and 1 F from VSENSE to ground, so that the loop is closed at DC and open in AC, as the frequencies where the magnitudes at EA and at the pass gate fall 3 dB below their low-frequency values.
+At 0 mA every corner has a margin of 72 degrees or more at an f_u of 2.1 kHz to 4.2 kHz. ``tool/swelt loop -compare`` checks the model at tt, 5 mA, code 20 and 1 mOhm against ngspice: p2 and p3 within a factor of 1.5 and the margin within 5 degrees of the stability bench. ngspice measures p2 and p3 in a copy of the bench whose probe is replaced by 1e9 H from VOUT to VSENSE and 1 F from VSENSE to ground, so that the loop is closed at DC and open in AC, as the frequencies where the magnitudes at EA and at the pass gate fall 3 dB below their low-frequency values.
 
 .. list-table:: Comparison at tt, 5 mA, code 20, 1 mOhm (run ``tool/swelt loop -compare``)
    :header-rows: 1
@@ -253,23 +253,23 @@ At 0 mA every corner has a margin of 80 degrees or more at an f_u of 0.7 kHz to 
      - ngspice
      - Check
    * - p2
-     - 26.95 kHz
-     - 24.14 kHz
-     - ratio 0.896, within 1.5
+     - 12.78 kHz
+     - 10.78 kHz
+     - ratio 0.843, within 1.5
    * - p3
      - 34.02 MHz
      - 32.53 MHz
      - ratio 0.956, within 1.5
    * - phase margin
-     - 61.4 deg
-     - 59.6 deg
-     - 1.8 deg, within 5
+     - 58.5 deg
+     - 56.3 deg
+     - 2.2 deg, within 5
    * - f_u (not checked)
-     - 311 kHz
-     - 341 kHz
-     - ratio 1.095
+     - 325 kHz
+     - 353 kHz
+     - ratio 1.085
 
-The same comparison at all five corners, both loads, codes 0 and 31 and both ESR values gave p2 ratios of 0.82 to 1.04, p3 ratios of 0.76 to 1.01 and margin differences of -2.1 to +0.3 degrees (a scratch run of 85 ngspice runs, not part of the check). The model leaves out the poles above about 1 MHz (the tail node, the cascode sources and the buffer's inner nodes), so at 5 mA it is 0.5 to 2.1 degrees more optimistic than the bench and its f_u is 2% to 12% low.
+The same comparison at all five corners, both loads, codes 0 and 31 and both ESR values (``tool/swelt loop -compare -corners "tt ss_cold ss_hot ff_hot ff_cold" -loads "0 5" -codes "0 31" -esr "1 100"``, 40 points, 120 comparisons, all within) gave p2 ratios of 0.81 to 0.94, p3 ratios of 0.76 to 1.01 and margin differences of -2.8 to +2.1 degrees. The model leaves out the poles above about 1 MHz (the tail node, the cascode sources and the buffer's inner nodes), and its f_u lies between 5% above and 19% below the bench's. The cascode bias diode of ``ldo_core`` (nfet_01v8_lvt 0.7/4) has a table of its own (``nfet_01v8_lvt/0.7``, L = 4 um only), because the 5 um table put its VGS 27 mV low, the fold nodes 20 mV low and p2 a factor of 1.9 high.
 
 .. figure:: bode_0ma.png
 

@@ -240,7 +240,7 @@ test unknown-device {a device the tables do not know fails} -body {
 test unknown-variant {a reference width with no table fails and names the variants} -body {
     use slice
     swelt::tables::lookup tt pfet_01v8/7 0.22 7 0.7 0.6 0.4
-} -returnCodes error -result {unknown variant pfet_01v8/7 (variants: pfet_01v8/200)}
+} -returnCodes error -result {unknown variant pfet_01v8/7 (variants: pfet_01v8/200, nfet_01v8_lvt/0.7)}
 
 test missing-variant {a corner folder without the 200 um table fails} -body {
     use slice
@@ -277,7 +277,7 @@ test kit-pfet-lvt {the kit leaves pfet_01v8_lvt below 0.35 um out at 5 um} -body
     set bins [swelt::tables::bins pfet_01v8_lvt [swelt::tables::section [swelt::ngspice::lib tt]]]
     lassign [swelt::tables::allowed $bins 5 $swelt::tables::lengths] kept left
     list $kept [lmap entry $left {lindex $entry 0}]
-} -result {{0.35 0.5 1 2} {0.15 0.18 0.2 0.22 0.25}}
+} -result {{0.35 0.5 1 2 4} {0.15 0.18 0.2 0.22 0.25}}
 
 test kit-nfet {the kit allows every length of nfet_01v8 at 5 um} -body {
     set bins [swelt::tables::bins nfet_01v8 [swelt::tables::section [swelt::ngspice::lib tt]]]
@@ -303,7 +303,7 @@ test kit-unknown {a device that is not in the kit fails} -body {
 foreach {name arguments message} {
     corner {-corners nocorner} {*unknown corner nocorner (the specification has tt, ss_cold, ss_hot, ff_hot, ff_cold)*}
     device {-devices nokit_nfet} {*unknown device nokit_nfet*}
-    variant {-devices pfet_01v8/7} {*unknown variant pfet_01v8/7 (variants: pfet_01v8/200)*}
+    variant {-devices pfet_01v8/7} {*unknown variant pfet_01v8/7 (variants: pfet_01v8/200, nfet_01v8_lvt/0.7)*}
     option {-nokit tt} {*unknown option -nokit*}
     odd {-corners} {*usage: swelt tables*}
 } {
@@ -327,7 +327,7 @@ proc fake_sweep {name script {device pfet_01v8_lvt}} {
 
 test command-run-fails {a run that fails fails the command and writes no table} -body {
     catch {fake_sweep fake_fail {exit 1}} message
-    list [string match {*no tables written: 4 of 4 runs failed: ngspice failed on tt_pfet_01v8_lvt_l*} $message] \
+    list [string match {*no tables written: 5 of 5 runs failed: ngspice failed on tt_pfet_01v8_lvt_l*} $message] \
         [file exists [file join $scratch fake_fail out tt pfet_01v8_lvt.tbl]]
 } -result {1 0}
 

@@ -169,6 +169,7 @@ lassign [entry $c cascode_n_bias 3 spec/ldo_core.tcl] cbd cbw cbl
 lassign [entry $c mirror 3 spec/ldo_core.tcl] md mw ml
 lassign [entry $c cascode_p 3 spec/ldo_core.tcl] cpd cpw cpl
 lassign [entry $c cascode_p_drop 2 spec/ldo_core.tcl] rdd rdl
+lassign [entry $c cascode_p_bias 3 spec/ldo_core.tcl] cqd cqw cql
 lassign [entry $c cc 4 spec/ldo_core.tcl] ccd ccw ccl cccount
 lassign [entry $c divider 3 spec/ldo_core.tcl] dvd dvl dvcount
 lassign [entry $c switch 2 spec/ldo_core.tcl] sww swl
@@ -204,7 +205,7 @@ lappend lines {*}[mos xpc1 {N1 CP P1 VIN} $cpd $cpw $cpl]
 lappend lines {*}[mos xpm2 {P2 N1 VIN VIN} $md $mw $ml]
 lappend lines {*}[mos xpc2 {EA CP P2 VIN} $cpd $cpw $cpl]
 lappend lines "xrcp VIN Q VSS sky130_fd_pr__$rdd l=$rdl"
-lappend lines {*}[mos xpcb {CP CP Q VIN} $up $upw $upl]
+lappend lines {*}[mos xpcb {CP CP Q VIN} $cqd $cqw $cql]
 lappend lines {*}[mos xncp {CP IBIAS VSS VSS} $un $unw $unl] ""
 
 lappend lines "* current-buffer compensation into the output side of the fold"

@@ -5,11 +5,11 @@
 
 vsupply vin 0 {supply}
 
-* sink gate from a unit diode, cascode gate from a second unit diode
+* sink gate from a unit diode, cascode gate from a long lvt diode at the unit current
 ibias1 vin gsink {unit}
 xdiode1 gsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
 ibias2 vin gcascode {unit}
-xdiode2 gcascode gcascode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+xdiode2 gcascode gcascode 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.7 l=4
 
 * output branch: three unit sinks of which the pair's share is replaced by a source
 xsink1 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2

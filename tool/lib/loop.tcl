@@ -33,7 +33,7 @@ proc swelt::loop::vout {code} {
 # device records of the error amplifier, widths summed over repeated instances
 proc swelt::loop::records {core} {
     set r [dict create]
-    foreach key {unit_n unit_p pair cascode_n cascode_n_bias mirror cascode_p} {
+    foreach key {unit_n unit_p pair cascode_n cascode_n_bias mirror cascode_p cascode_p_bias} {
         dict set r $key [swelt::model::device $core $key]
     }
     dict set r sinks [swelt::model::device $core unit_n [dict get $core sink_units]]
@@ -151,7 +151,7 @@ proc swelt::loop::operating_point {corner vin load code buffer pass core passive
 
         set i_cp [dict get [swelt::model::at $corner [dict get $r unit_n] $v_ibias $v_cp 0] id]
         set v_q [expr {$vin - $i_cp * [dict get $passives r_drop]}]
-        set v_cp [expr {$v_q - [swelt::model::vgs $corner [dict get $r unit_p] $i_cp [expr {$v_q - $v_cp}] [expr {$vin - $v_q}]]}]
+        set v_cp [expr {$v_q - [swelt::model::vgs $corner [dict get $r cascode_p_bias] $i_cp [expr {$v_q - $v_cp}] [expr {$vin - $v_q}]]}]
         set v_p1 [expr {$v_cp + [swelt::model::vgs $corner [dict get $r cascode_p] $i_1 [expr {$v_p1 - $v_n1}] [expr {$vin - $v_p1}]]}]
         set v_p2 [expr {$v_cp + [swelt::model::vgs $corner [dict get $r cascode_p] $i_2 [expr {$v_p2 - $v_ea}] [expr {$vin - $v_p2}]]}]
         set v_n1 [expr {$vin - [swelt::model::vgs $corner [dict get $r mirror] $i_1 [expr {$vin - $v_p1}] 0]}]

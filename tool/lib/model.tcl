@@ -20,7 +20,7 @@ proc swelt::model::sizes {root file name} {
 proc swelt::model::device {sizes key {count 1}} {
     if {![dict exists $sizes $key]} {error "the sizes have no $key"}
     lassign [dict get $sizes $key] device width length
-    return [list $device [expr {$width * $count}] $length]
+    return [list [swelt::tables::table_name $device $width] [expr {$width * $count}] $length]
 }
 
 proc swelt::model::at {corner record vgs vds vsb} {

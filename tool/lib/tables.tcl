@@ -5,12 +5,13 @@ namespace eval swelt::tables {
     variable folder [file join $root build tables]
     variable template [file join $root sweeps tables mosfet.sp]
     variable devices {nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt}
-    variable lengths {0.15 0.18 0.2 0.22 0.25 0.35 0.5 1 2}
+    variable lengths {0.15 0.18 0.2 0.22 0.25 0.35 0.5 1 2 4}
     variable width 5
 
     # tables of a kit device at another reference width, as name {device width lengths}
     variable variants {
         pfet_01v8/200 {pfet_01v8 200 {0.15 0.18 0.2 0.22 0.25}}
+        nfet_01v8_lvt/0.7 {nfet_01v8_lvt 0.7 {4}}
     }
 
     variable grid {vgs {0 1.98 0.022} vds {0 1.98 0.055} vsb {0 0.99 0.099}}
@@ -110,6 +111,16 @@ proc swelt::tables::names {} {
     variable devices
     variable variants
     return [concat $devices [dict keys $variants]]
+}
+
+# the table that answers for a device at one width: its own variant where there is one,
+# because a narrow device does not scale from the 5 um table (the cascode bias diode
+# of ldo_core is 0.7 um wide and read 27 mV low in VGS from it)
+proc swelt::tables::table_name {device width} {
+    variable variants
+    set name $device/[format %g $width]
+    if {[dict exists $variants $name]} {return $name}
+    return $device
 }
 
 # kit device, reference width, lengths and file name behind a device name
