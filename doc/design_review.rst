@@ -18,18 +18,18 @@ First review
    * - R1
      - ss_cold, VIN 1.62 V, 5 mA. A regular pfet_01v8 as buffer input M1 puts VG,min at 1.2 V to 1.33 V, where no pass device can carry 5 mA.
      - M1 is pfet_01v8_lvt in its own well tied to its source. Since the repair of R11 the pass gate sits a resistor drop of about 0.43 V above the buffer input, not one VSG. The amplifier floor is at most 0.1 V. The sizing tool is to check the headroom stack before sizing.
-     - Row vg_min of the buffer bench at every corner (0.488 V at ss_cold on the extracted cells in the ``signoff run`` of ``make check``, see doc/headroom.rst). ``tool/swelt headroom`` on the tables with its tests just past each limit (tests/equations.test), and the ss_cold operating point of ldo_core.
-     - bench and tool yes, core not yet
+     - Row vg_min of the buffer bench at every corner (0.488 V at ss_cold on the extracted cells in the ``signoff run`` of ``make check``, see doc/headroom.rst). ``tool/swelt headroom`` on the tables with its tests just past each limit (tests/equations.test), and the headroom bench of ldo_core at ss_cold, 1.62 V, code 31 and 5 mA (rows amplifier_headroom and gate_headroom: the amplifier output at 0.219 V, the pass gate at 0.624 V, 24 mV above VG,min, on the schematic in the ``signoff run`` of ``make check``).
+     - yes, core on the schematic
    * - R2
      - ff_hot, VIN 1.98 V, code 0, 0 mA. At L = 0.15 um the pass device leaks 34 nA/um, more than the divider draws, and VOUT climbs at no load.
      - L = 0.22 um from the leakage probe, 1.05 uA at 33,600 um and VSG 50 mV. VG,max of at least VIN - 50 mV.
-     - Probe pass_leak in make headroom. Rows vg_max and pass_off, met at ff_hot since the repair of R11. Tests pass-length-short and pass-length-drawn in tests/equations.test, which reject L = 0.15 um and accept L = 0.22 um on the 200 um tables. load_regulation at ff_hot.
-     - probe, rows and tool yes, load_regulation not yet
+     - Probe pass_leak in make headroom. Rows vg_max and pass_off, met at ff_hot since the repair of R11. Tests pass-length-short and pass-length-drawn in tests/equations.test, which reject L = 0.15 um and accept L = 0.22 um on the 200 um tables. load_regulation at ff_hot and the project row zero_load_gate: at 1.98 V, code 0 and 0 mA VOUT sits 2.0 mV above target and the pass gate 115 mV under VIN (schematic of ldo_core, ``signoff run`` of ``make check``).
+     - yes, core on the schematic
    * - R3
      - ss_cold, VIN 1.62 V, code 31. A pfet_01v8 input pair needs about 1.05 V of VSG, and only codes 0 to 2 can regulate.
      - The amplifier's input pair is pfet_01v8_lvt with its well tied to the tail.
-     - Tool headroom case, stability and regulation rows at ss_cold and code 31. The phase_margin row holds at ss_cold and code 31 on the schematic of ldo_core (56.3 degrees at worst, doc/core.rst), with the amplifier output at 0.27 V there.
-     - stability yes (schematic), regulation and tool case not yet
+     - Tool headroom case, stability and regulation rows at ss_cold and code 31. On the schematic of ldo_core at ss_cold and code 31 the phase margin is at least 55.0 degrees, load regulation 3.44 mV, line regulation 4.84 mV/V and dropout 141 mV (``signoff run`` of ``make check``, doc/core.rst).
+     - stability and regulation yes (schematic), tool case not yet
    * - R4
      - Wake at any corner. An LDO enabled straight at code 0 sees a 0.8 V step and charges 1 uF with the saturated pass current, hundreds of mA.
      - VREF ramps from 0 V, and the pass device meets a third condition of 23.4 mA at ss_cold, 0.55 V of gate and 0.42 V of VSD. That condition sets the width, 3.7 times the drive condition.
@@ -48,7 +48,7 @@ First review
    * - R7
      - tt, 5 mA, with a loop gain of 400. The unity-gain frequency falls on the 5 MHz resonance of 1 uF with 1 nH.
      - The loop model holds the Cc zero, the folding pole, ESR and ESL, and sizes to 55 degrees.
-     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 61.4 against 59.6 degrees, f_u 311 kHz against 341 kHz), and phase_margin at both ESR values on the schematic (55.6 degrees at worst, all at 1 mOhm). Sizing from the model is not written.
+     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 58.5 against 56.3 degrees, f_u 325 kHz against 353 kHz), and phase_margin at both ESR values on the schematic (53.7 degrees at worst, all at 1 mOhm). Sizing from the model is not written.
      - yes, sizing not yet
    * - R8
      - CI on two cores. A pass device of 1,090 fingers took 2.2 s per simulated us, and the wake runs alone were about 82 minutes.
@@ -63,7 +63,7 @@ First review
    * - R10 (moderate)
      - A unity-gain frequency at p2/2 and p3/3 gives exactly 45 degrees, with nothing left for extraction.
      - A computed margin of 55 degrees and p3 of at least 5 f_u.
-     - Tool test at the budget limit with a case just past it. tests/loop.test holds the margin check just inside and outside 5 degrees and the worst margin over corners; the model's least margin is 59.1 degrees (ff_cold, 5 mA) and its least p3 over f_u is 20.4 MHz / 243 kHz. The check that the tool sizes to 55 degrees and p3 of at least 5 f_u comes with the size subcommand.
+     - Tool test at the budget limit with a case just past it. tests/loop.test holds the margin check just inside and outside 5 degrees and the worst margin over corners; the model's least margin is 55.3 degrees (ss_hot, 5 mA) and its least p3 over f_u is 20.4 MHz / 268 kHz (ff_hot). The check that the tool sizes to 55 degrees and p3 of at least 5 f_u comes with the size subcommand.
      - partly
 
 Second review
@@ -218,5 +218,40 @@ R28 and R29 were found while the device tables and the buffer comparison were bu
    * - R29 (moderate)
      - tt and ff_hot, buffer input within 0.45 V of VIN. The dual-loop buffer holds its output at the rail through M4 alone, so its r_o,buf rises to about 1 kOhm, above the super source follower, and the ordering of Fig. 4 breaks there.
      - None in the cell. The pass device is off there, so the comparison orders the buffers only where every output lies below VIN - 50 mV, and prints the points it leaves out. At 0 mA the divider's 4 uA holds the gate about 0.1 V below VIN even at ff_hot (1.05 uA at 50 mV from the leakage probe, with about 100 mV per decade), so the closed loop works inside the window.
-     - ``tool/swelt buffers`` and tests window-* in tests/buffers.test. The phase_margin row at 0 mA once ldo_core exists.
-     - tool yes, phase_margin not yet
+     - ``tool/swelt buffers`` and tests window-* in tests/buffers.test. The phase_margin row at 0 mA (62.0 degrees at worst) and the project row zero_load_gate (the gate at least 115 mV under VIN) on the schematic of ldo_core.
+     - yes, core on the schematic
+
+Regulation benches
+------------------
+
+R30 to R33 were found while the regulation, dropout, PSRR, transient and quiescent benches of ``ldo_core`` were brought into signoff and the core was characterised (doc/core.rst, doc/characterisation.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 28 8
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - R30
+     - ff_hot, 1.62 V, code 0, 0 mA to 5 mA. Load regulation of 12.3 mV, because the fold sinks and the load mirror of the amplifier sat in triode at 125 C and the amplifier gain was about 80.
+     - The common-gate bias comes from a long nfet_01v8_lvt diode whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from 250 um of drop resistor. Load regulation is 3.96 mV at worst.
+     - Row load_regulation on the schematic of ldo_core in the ``signoff run`` of ``make check``, and over all codes in ``make characterise``.
+     - yes, schematic
+   * - R31
+     - ss_hot, 1.98 V, 0.1 mA. With the gain that R30 needs, the crossing passes the doublet of the amplifier pole and the Cc zero between the two loads of the phase_margin row, and the margin falls under 45 degrees there.
+     - None yet. Attempts 6 to 9 of doc/core.rst show the bound: the ratio of the zero to the pole is beta A_ea C_EA / Cc, so the cure is a gain that varies less over the corners or a zero that tracks the load.
+     - Project row phase_margin_mid at 0.1 mA, 0.3 mA and 1 mA, and the load sweep of ``make characterise``. It stands in signoff/pending with its worst figure.
+     - row yes, missed
+   * - R32 (moderate)
+     - tt, 5 mA, code 20. The loop model put p2 a factor of 1.9 above ngspice, outside the check, because the 5 um table read the VGS of the 0.7 um bias diode 27 mV low.
+     - A table of nfet_01v8_lvt at 0.7 um and L = 4 um, which the model takes for a device of that width.
+     - ``tool/swelt loop -compare``, within a factor of 1.5 at tt and at 40 points over the corners.
+     - yes
+   * - R33 (moderate)
+     - ss_cold, 1.62 V, 5 mA. PSRR at 10 kHz of 31.6 dB against the stretch limit of 40 dB, because the amplifier output sits 8 mV above the knee of its branch and the loop gain is 20 dB lower than at 1.98 V.
+     - None yet. It follows the amplifier floor (todo:amp_floor).
+     - Stretch row psrr in the ``signoff run`` of ``make check``, and todo:psrr in signoff/pending.
+     - row yes, missed

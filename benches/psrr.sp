@@ -1,0 +1,31 @@
+* psrr: supply rejection of ldo_core from VIN to VOUT, at the row's load
+.param vdd=1.8 load_ma=5 code=20 esr_mohm=1
+.param selected={code}
+.param vref={(0.8 + selected * 0.02) / 2}
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/ldo_buffer.spice
+.include ../cells/ldo_pass.spice
+.include ../cells/ldo_core.spice
+
+vsupply vin 0 dc {vdd} ac 1
+ven en 0 {vdd}
+ibias vin ibias 1u
+vreference vref 0 {vref}
+xcore vin 0 vout vout vref en ibias ldo_core
+
+* output capacitor with its series resistance and inductance, and the load
+cload vout cap_esl 1u
+lload cap_esl cap_esr 1n
+rload cap_esr 0 {esr_mohm * 1m}
+iload vout 0 {load_ma * 1m}
+
+.control
+set num_threads=1
+ac dec 20 10 10meg
+let rejection_db=-db(v(vout))
+meas ac psrr_10k_db find rejection_db at=10k
+meas ac psrr_1k_db find rejection_db at=1k
+meas ac psrr_100k_db find rejection_db at=100k
+meas ac psrr_worst_db min rejection_db from=10 to=10meg
+.endc
+.end
