@@ -6,7 +6,7 @@ CELLS = ldo_buffer ldo_pass ldo_core
 DRAWN = ldo_buffer ldo_pass
 CONFIG = signoff/ldo.toml
 
-.PHONY: all tables netlists layouts buffers predict loop bode figures headroom tests check bench-times p3-hand clean
+.PHONY: all tables netlists layouts buffers predict loop bode figures headroom tests check bench-times p3-hand characterise clean
 
 all: tables netlists layouts buffers predict loop figures
 
@@ -50,6 +50,10 @@ figures: netlists
 
 headroom:
 	tclsh sweeps/headroom/run.tcl
+
+# the long forms outside CI, about half an hour on six cores
+characterise:
+	tclsh benches/characterise.tcl
 
 tests:
 	tclsh tests/all.tcl

@@ -315,6 +315,49 @@ test floor-knee {at the reported floor the branch keeps about a tenth of its out
     expr {$ratio > 0.07 && $ratio < 0.14}
 } -result 1
 
+# make characterise against a stand-in signoff on PATH, in a folder of its own
+proc characterise {name script args} {
+    global top scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir [file join $folder bin]
+    write_file [file join $folder bin signoff] "#!/bin/sh\n$script\n"
+    file attributes [file join $folder bin signoff] -permissions 0755
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec env PATH=[file join $folder bin]:$::env(PATH) \
+        tclsh [file join $top benches characterise.tcl] {*}$args 2>@1} output]
+    cd $here
+    return [list $failed $output]
+}
+set fake_values {mkdir -p build/signoff/characterise.sim.regulation/spec
+echo row,where,value,unit,netlist > build/signoff/characterise.sim.regulation/spec/values.csv}
+
+test characterise-kept {a row that signoff sim prints reaches the summary under its job} -body {
+    lassign [characterise char_kept "$fake_values\necho 'row load_regulation, met on the schematic: 1 mV'" codes_regulation_tt] failed output
+    list $failed [string trim [read_file [file join $scratch char_kept build characterise summary.txt]]]
+} -result {0 {codes_regulation_tt: row load_regulation, met on the schematic: 1 mV}}
+
+test characterise-no-job {a pattern that names no job fails} -body {
+    lassign [characterise char_none "exit 0" no_such_job] failed output
+    list $failed [string match "*no job matches no_such_job*" $output]
+} -result {1 1}
+
+test characterise-sim-fails {a failed signoff sim fails the run} -body {
+    lassign [characterise char_fail "$fake_values\nexit 1" codes_regulation_tt] failed output
+    list $failed [string match "*codes_regulation_tt failed*" $output]
+} -result {1 1}
+
+test characterise-missed-row {a missed row is kept and the run goes on} -body {
+    lassign [characterise char_missed "$fake_values\necho 'row load_regulation, missed on the schematic: 6 mV'\nexit 1" codes_regulation_tt codes_regulation_ss_cold] failed output
+    list $failed [llength [split [string trim [read_file [file join $scratch char_missed build characterise summary.txt]]] \n]]
+} -result {0 2}
+
+test characterise-no-row {a signoff sim that prints no row fails the run} -body {
+    lassign [characterise char_empty "$fake_values\necho nothing" codes_regulation_tt] failed output
+    list $failed [string match "*printed no row*" $output]
+} -result {1 1}
+
 set total $::tcltest::numTests(Total)
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
