@@ -51,7 +51,7 @@ figures: netlists
 headroom:
 	tclsh sweeps/headroom/run.tcl
 
-# the long forms outside CI, about half an hour on six cores
+# the long forms outside CI, about 15 minutes on six cores
 characterise:
 	tclsh benches/characterise.tcl
 

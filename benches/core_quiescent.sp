@@ -1,4 +1,4 @@
-* core_quiescent: VIN current of ldo_core enabled with no load, the bench's 1 uA of IBIAS taken out
+* core_quiescent: VIN current of ldo_core enabled with no load, IBIAS fed from a source of its own
 .param vdd=1.8 code=20
 .param selected={code}
 .param vref={(0.8 + selected * 0.02) / 2}

@@ -121,6 +121,8 @@ At ff_hot, 1.98 V, code 0 and 0 mA, where the pass device leaks most, VOUT sits 
 
 PSRR at 10 kHz and 5 mA is 39.8 dB to 43.5 dB at every other corner at 1.62 V, and 40.6 dB to 44.5 dB at 1.98 V. At ss_cold and 1.62 V it falls to 31.6 dB, already 32.5 dB at 1 kHz, because the loop gain there is 20 dB lower than at 1.98 V (56.8 dB against 76.8 dB at DC on the stability bench). The stretch row stands in signoff/pending as todo:psrr.
 
+The benches of ldo_core run 236 times in ``signoff run`` (stability 140, regulation 40, psrr 20, core_quiescent 20, transient 10, dropout 5, headroom 1). In the ``make check`` run on six cores (``make bench-times``) the runs of every AC, DC and operating-point bench, the buffer's included, lasted 795 s in all, and the two transient benches 90 s in all. On the two cores of CI that is about 6.6 minutes against the 8 minutes that the architecture budgets for AC, DC and operating points, and under a minute of transients against the 10 minutes that it keeps for the wake and undershoot runs. The dropout bench is the longest operating-point bench, at about 52 s a run for its sweep of 125 points. ``make characterise`` is not part of CI.
+
 Stability
 ---------
 
