@@ -64,6 +64,11 @@ foreach {name bench corner at} $jobs {
         puts stderr "characterise: $name [expr {$status ? "failed" : "printed no row"}], see $out/$name.log"
         exit 1
     }
+    set unmeasured [lsearch -inline -regexp $rows {not measured}]
+    if {$unmeasured ne ""} {
+        puts stderr "characterise: $name: $unmeasured"
+        exit 1
+    }
     file copy -force build/signoff/characterise.sim.$bench/spec/values.csv $out/$name.csv
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     foreach row $rows {

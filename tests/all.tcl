@@ -348,6 +348,11 @@ test characterise-sim-fails {a failed signoff sim fails the run} -body {
     list $failed [string match "*codes_regulation_tt failed*" $output]
 } -result {1 1}
 
+test characterise-not-measured {a row that signoff could not judge fails the run} -body {
+    lassign [characterise char_unmeasured "$fake_values\necho 'row dropout, not measured: a run failed'\nexit 1" codes_regulation_tt] failed output
+    list $failed [string match "*codes_regulation_tt: row dropout, not measured*" $output]
+} -result {1 1}
+
 test characterise-missed-row {a missed row is kept and the run goes on} -body {
     lassign [characterise char_missed "$fake_values\necho 'row load_regulation, missed on the schematic: 6 mV'\nexit 1" codes_regulation_tt codes_regulation_ss_cold] failed output
     list $failed [llength [split [string trim [read_file [file join $scratch char_missed build characterise summary.txt]]] \n]]
