@@ -75,7 +75,7 @@ Over all 32 codes the worst figures are those of the rows' own codes 0 and 31.
      - 0.0 mV to +1.9 mV
      - -2.9 mV to -1.4 mV
 
-With the ideal VREF of these benches VOUT lies within 4.6 mV of 0.80 V + code x 20 mV at every code, corner and load, at most 0.58% at code 0. The code_error row itself needs the reference selector and stays pending.
+With the ideal VREF of these benches VOUT lies within 4.6 mV of 0.80 V + code x 20 mV at every code, corner and load, which is at most 0.58% even at code 0. The code_error row itself needs the reference selector and stays pending.
 
 Load
 ----
