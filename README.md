@@ -2,11 +2,11 @@
 
 Swelt turns a regulator specification into sized, simulated and laid-out SKY130 circuits: an LDO with buffer frequency compensation after the paper "LDO Linear Regulator Using Efficient Buffer Frequency Compensation", the sub-1 V bandgap that feeds it and a 5-bit reference selector, for sensor domains that are power-gated every 1 ms.
 
-The first two cells of the LDO core exist. `ldo_buffer` is a PMOS-input buffer with the two shunt feedback loops of the paper (Section III), M1-M2 and M1-M3-M4, built around a differential pair whose second half is driven from the output through a resistor drop, so that the pass gate sits a fixed shift above the buffer input at every corner. The level above joins its pins FB_DRIVE and FB_GATE, which a probe can break. `ldo_pass` is the sky130_fd_pr__pfet_01v8 pass device. The buffer's benches drive its input from the error amplifier's floor of 0.1 V to its ceiling of VIN - 0.4 V (doc/headroom.rst).
+Three cells of the LDO core exist. `ldo_buffer` is a PMOS-input buffer with the two shunt feedback loops of the paper (Section III), M1-M2 and M1-M3-M4, built around a differential pair whose second half is driven from the output through a resistor drop, so that the pass gate sits a fixed shift above the buffer input at every corner. The level above joins its pins FB_DRIVE and FB_GATE, which a probe can break. `ldo_pass` is the sky130_fd_pr__pfet_01v8 pass device. The buffer's benches drive its input from the error amplifier's floor of 0.1 V to its ceiling of VIN - 0.4 V (doc/headroom.rst).
 
 `ldo_core` closes the loop with a PMOS-input folded-cascode error amplifier, current-buffer compensation and the divider (doc/core.rst). Its benches measure stability, load and line regulation, dropout, PSRR, the load-step undershoot, its own supply current and its headroom at ss_cold. It has no layout yet, so those rows hold on the schematic.
 
-The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, compares the three buffers of the paper at one bias current, writes the two cells from the sizes in `spec/`, predicts r_o,buf and p3 of the buffer, and models the regulator's loop gain, each for comparison with ngspice (doc/tool.rst). The reference and the selector are not built yet, and signoff/pending lists every item still open.
+The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, compares the three buffers of the paper at one bias current, writes the three cells from the sizes in `spec/`, predicts r_o,buf and p3 of the buffer, and models the regulator's loop gain, each for comparison with ngspice (doc/tool.rst). The reference and the selector are not built yet, and signoff/pending lists every item still open.
 
 ## Commands
 
