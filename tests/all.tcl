@@ -160,6 +160,19 @@ test headroom-missing {a missing probe deck fails the headroom run} -body {
     exec tclsh [file join $top sweeps headroom run.tcl] [file join $tests cases missing.sp]
 } -returnCodes error -match glob -result {*no such file*}
 
+# output resistance at a probe's reported knee over that at mid-range, from a second deck in tests/cases
+proc knee_ratio {deck process temp knee} {
+    global scratch tests
+    set map [list @MODELS@ $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
+        @PROCESS@ $process @TEMP@ $temp @KNEE@ $knee]
+    set output [run_deck [file join $scratch $deck] $deck \
+        [string map $map [read_file [file join $tests cases $deck.sp]]]]
+    if {![regexp {mid_ohm = ([-+0-9.eE]+)} $output -> mid] || ![regexp {knee_ohm = ([-+0-9.eE]+)} $output -> knee_ohm]} {
+        error "$deck printed no mid_ohm or knee_ohm: $output"
+    }
+    return [expr {$knee_ohm / $mid}]
+}
+
 # a second simulation of the ceiling probe: ac output resistance at the knee it reports
 test ceiling-knee {at the reported ceiling the branch keeps about a tenth of its mid-rail output resistance} -body {
     set output [exec tclsh [file join $top sweeps headroom run.tcl] \
@@ -167,13 +180,7 @@ test ceiling-knee {at the reported ceiling the branch keeps about a tenth of its
     if {![regexp {tt ceiling vin=1.98 drop_v = ([-+0-9.eE]+)} $output -> drop]} {
         error "no tt figure at 1.98 V in: $output"
     }
-    set map [list @MODELS@ $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
-        @PROCESS@ tt @TEMP@ 27 @KNEE@ [expr {1.98 - $drop}]]
-    set output [run_deck [file join $scratch ceiling_check] ceiling_check \
-        [string map $map [read_file [file join $tests cases ceiling_check.sp]]]]
-    regexp {mid_ohm = ([-+0-9.eE]+)} $output -> mid
-    regexp {knee_ohm = ([-+0-9.eE]+)} $output -> knee
-    set ratio [expr {$knee / $mid}]
+    set ratio [knee_ratio ceiling_check tt 27 [expr {1.98 - $drop}]]
     expr {$ratio > 0.07 && $ratio < 0.14}
 } -result 1
 
@@ -305,13 +312,7 @@ test floor-knee {at the reported floor the branch keeps about a tenth of its out
     if {![regexp {ss_cold floor vin=1.62 floor_v = ([-+0-9.eE]+)} $output -> floor]} {
         error "no ss_cold figure at 1.62 V in: $output"
     }
-    set map [list @MODELS@ $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice \
-        @PROCESS@ ss @TEMP@ -40 @KNEE@ $floor]
-    set output [run_deck [file join $scratch floor_check] floor_check \
-        [string map $map [read_file [file join $tests cases floor_check.sp]]]]
-    regexp {mid_ohm = ([-+0-9.eE]+)} $output -> mid
-    regexp {knee_ohm = ([-+0-9.eE]+)} $output -> knee
-    set ratio [expr {$knee / $mid}]
+    set ratio [knee_ratio floor_check ss -40 $floor]
     expr {$ratio > 0.07 && $ratio < 0.14}
 } -result 1
 
