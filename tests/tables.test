@@ -237,6 +237,16 @@ test unknown-device {a device the tables do not know fails} -body {
     swelt::tables::lookup tt nokit_nfet 0.15 5 0.7 0.6 0.4
 } -returnCodes error -match glob -result {unknown device nokit_nfet (known: *)}
 
+test table-name-variant {a device at the width of a variant reads that variant} -body {
+    list [swelt::tables::table_name nfet_01v8_lvt 0.7] [swelt::tables::table_name nfet_01v8_lvt 0.70] \
+        [swelt::tables::table_name pfet_01v8 200]
+} -result {nfet_01v8_lvt/0.7 nfet_01v8_lvt/0.7 pfet_01v8/200}
+
+test table-name-other {a device at any other width, or another device at that width, reads the 5 um table} -body {
+    list [swelt::tables::table_name nfet_01v8_lvt 0.8] [swelt::tables::table_name nfet_01v8_lvt 1.4] \
+        [swelt::tables::table_name nfet_01v8 0.7]
+} -result {nfet_01v8_lvt nfet_01v8_lvt nfet_01v8}
+
 test unknown-variant {a reference width with no table fails and names the variants} -body {
     use slice
     swelt::tables::lookup tt pfet_01v8/7 0.22 7 0.7 0.6 0.4
