@@ -24,7 +24,7 @@ Regulator core
 Circuit
 -------
 
-Every bias is a unit mirror of 1 uA from IBIAS. The tail (one unit) feeds a pair of pfet_01v8_lvt of 2/2 with their wells on the tail. VFB, the midpoint of the divider, drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries three unit sinks. nfet_01v8_lvt common-gate devices of 5/2 lead from X1 to the mirror input and from X2 to EA. Their gate comes from a diode of nfet_01v8_lvt 0.7/4 at 1 uA, whose current density is about six times that of the common-gate devices, so the fold nodes sit at 0.11 V at -40 C and 0.15 V to 0.17 V at 125 C and the sinks stay saturated at both ends. The load is a cascoded mirror of pfet_01v8 5/2, whose cascode gate sits one VSG below a drop of 250 um of res_high_po_0p35 (about 0.24 V at 1 uA) from VIN. Each branch of the fold carries 2.3 uA.
+Every bias is a unit mirror of 1 uA from IBIAS. The tail (one unit) feeds a pair of pfet_01v8_lvt of 2/2 with their wells on the tail. VFB, the midpoint of the divider, drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries three unit sinks. nfet_01v8_lvt common-gate devices of 5/2 lead from X1 to the mirror input and from X2 to EA. Their gate comes from a diode of nfet_01v8_lvt 0.7/4 at 1 uA, whose current density is about six times that of the common-gate devices, so the fold nodes sit higher at 125 C, where the sinks need more to stay saturated, than at -40 C (0.111 V at ss_cold, 1.62 V, code 31 and 5 mA, ``sink_vds_mv`` of the headroom bench in the ``signoff run`` of ``make check``). The load is a cascoded mirror of pfet_01v8 5/2, whose cascode gate sits one VSG below a drop of 250 um of res_high_po_0p35 at 1 uA from VIN. Each branch of the fold carries about 2.5 uA, three units less half the tail.
 
 The compensation is four 30 x 30 um sky130_fd_pr__cap_mim_m3_2 (Cc) from VSENSE into X2, with no nulling resistor, and one 10 x 10 um (Co) from EA to VSS. The divider is four segments of res_high_po_0p35 of 50 um (about 200 kOhm), switched off by an nfet at its foot when EN is low. EN low also shorts IBIAS, and ``ldo_buffer`` then pulls the pass gate to VIN.
 

@@ -246,7 +246,7 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
      - Project row phase_margin_mid at 0.1 mA, 0.3 mA and 1 mA, and the load sweep of ``make characterise``. It stands in signoff/pending with its worst figure.
      - row yes, missed
    * - R32 (moderate)
-     - tt, 5 mA, code 20. The loop model put p2 a factor of 1.9 above ngspice, outside the check, because the 5 um table read the VGS of the 0.7 um bias diode 27 mV low.
+     - tt, 5 mA, code 20. The loop model put p2 a factor of 1.9 above ngspice, outside the check (``tool/swelt loop -compare`` before the fix), because the 5 um table read the VGS of the 0.7 um bias diode 27 mV low (a scratch operating-point comparison, not kept, doc/tool.rst).
      - A table of nfet_01v8_lvt at 0.7 um and L = 4 um, which the model takes for a device of that width.
      - ``tool/swelt loop -compare``, within a factor of 1.5 at tt and at 40 points over the corners.
      - yes

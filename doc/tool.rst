@@ -269,7 +269,7 @@ At 0 mA every corner has a margin of 72 degrees or more at an f_u of 2.1 kHz to 
      - 353 kHz
      - ratio 1.085
 
-The same comparison at all five corners, both loads, codes 0 and 31 and both ESR values (``tool/swelt loop -compare -corners "tt ss_cold ss_hot ff_hot ff_cold" -loads "0 5" -codes "0 31" -esr "1 100"``, 40 points, 120 comparisons, all within) gave p2 ratios of 0.81 to 0.94, p3 ratios of 0.76 to 1.01 and margin differences of -2.8 to +2.1 degrees. The model leaves out the poles above about 1 MHz (the tail node, the cascode sources and the buffer's inner nodes), and its f_u lies between 5% above and 19% below the bench's. The cascode bias diode of ``ldo_core`` (nfet_01v8_lvt 0.7/4) has a table of its own (``nfet_01v8_lvt/0.7``, L = 4 um only), because the 5 um table put its VGS 27 mV low, the fold nodes 20 mV low and p2 a factor of 1.9 high.
+The same comparison at all five corners, both loads, codes 0 and 31 and both ESR values (``tool/swelt loop -compare -corners "tt ss_cold ss_hot ff_hot ff_cold" -loads "0 5" -codes "0 31" -esr "1 100"``, 40 points, 120 comparisons, all within) gave p2 ratios of 0.81 to 0.94, p3 ratios of 0.76 to 1.01 and margin differences of -2.8 to +2.1 degrees. The model leaves out the poles above about 1 MHz (the tail node, the cascode sources and the buffer's inner nodes), and its f_u lies between 5% above and 19% below the bench's. The cascode bias diode of ``ldo_core`` (nfet_01v8_lvt 0.7/4) has a table of its own (``nfet_01v8_lvt/0.7``, L = 4 um only), because the 5 um table put p2 a factor of 1.9 high (a p2 ratio of 0.53 in ``tool/swelt loop -compare`` before the variant). A scratch comparison of the model's operating point with an ngspice operating point at tt, 5 mA and code 20, not kept, traced that to the diode's VGS, 27 mV low, and the fold nodes, 20 mV low.
 
 .. figure:: bode_0ma.png
 
