@@ -287,7 +287,7 @@ test kit-pfet-lvt {the kit leaves pfet_01v8_lvt below 0.35 um out at 5 um} -body
     set bins [swelt::tables::bins pfet_01v8_lvt [swelt::tables::section [swelt::ngspice::lib tt]]]
     lassign [swelt::tables::allowed $bins 5 $swelt::tables::lengths] kept left
     list $kept [lmap entry $left {lindex $entry 0}]
-} -result {{0.35 0.5 1 2 4} {0.15 0.18 0.2 0.22 0.25}}
+} -result {{0.35 0.5 1 2 4 20} {0.15 0.18 0.2 0.22 0.25}}
 
 test kit-nfet {the kit allows every length of nfet_01v8 at 5 um} -body {
     set bins [swelt::tables::bins nfet_01v8 [swelt::tables::section [swelt::ngspice::lib tt]]]
@@ -337,7 +337,7 @@ proc fake_sweep {name script {device pfet_01v8_lvt}} {
 
 test command-run-fails {a run that fails fails the command and writes no table} -body {
     catch {fake_sweep fake_fail {exit 1}} message
-    list [string match {*no tables written: 5 of 5 runs failed: ngspice failed on tt_pfet_01v8_lvt_l*} $message] \
+    list [string match {*no tables written: 6 of 6 runs failed: ngspice failed on tt_pfet_01v8_lvt_l*} $message] \
         [file exists [file join $scratch fake_fail out tt pfet_01v8_lvt.tbl]]
 } -result {1 0}
 

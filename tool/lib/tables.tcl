@@ -5,7 +5,7 @@ namespace eval swelt::tables {
     variable folder [file join $root build tables]
     variable template [file join $root sweeps tables mosfet.sp]
     variable devices {nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt}
-    variable lengths {0.15 0.18 0.2 0.22 0.25 0.35 0.5 1 2 4}
+    variable lengths {0.15 0.18 0.2 0.22 0.25 0.35 0.5 1 2 4 20}
     variable width 5
 
     # tables of a kit device at another reference width, as name {device width lengths}
