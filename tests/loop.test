@@ -250,7 +250,7 @@ set passives {r_shift 437.5e3 r_zero 883e3 c_zero 2.95e-12 c_shift 0.8e-12 r_div
 set amplifier [dict create buffer $buffer passives $passives \
     k_mirror_side 2.5e-6 k_output_side 2.5e-6 g_c1 1.0 g_c2 1.0 gds_c2 1e-6 g_x1 0 g_x2 0 \
     c_x1 0 c_x2 0 gm_m1 1.0 gm_m2 1.0 c_n1 0 g_p 1e-6 c_ibuf 0 c_ea 1e-18 cc 1e-18 g_shift 0 \
-    gm_pass 0.08 gds_pass 2.25e-3 r_divider 200e3]
+    gm_pass 0.08 gds_pass 2.25e-3 r_divider 200e3 c_ff 0 c_tap 0]
 
 test model-dc {at 1 Hz the loop gain is beta gm_ea r_o,ea times the buffer's gain times gm_p R_OUT} -body {
     set t [swelt::model::cabs [swelt::loop::gain $amplifier 1e-3 1.0]]
@@ -285,6 +285,53 @@ test model-esr {100 mOhm of ESR flattens the loop gain above its zero} -body {
     set low [swelt::model::cabs [swelt::loop::gain $amplifier 1e-3 $f]]
     set high [swelt::model::cabs [swelt::loop::gain $amplifier 0.1 $f]]
     within [expr {$high / $low}] [expr {hypot(0.1, 2 * $pi * $f * 1e-9 - 1 / (2 * $pi * $f * 1e-6)) / abs(2 * $pi * $f * 1e-9 - 1 / (2 * $pi * $f * 1e-6))}] 0.01
+} -result 1
+
+# the shelf, the tap and the corner at EA
+set shelf_passives {r_shelf_segment 250e3 c_shelf_body 10e-15 shelf_segments 24 c_shelf 29e-12}
+
+test shelf-series {one segment without body capacitance is the series resistor and capacitor} -body {
+    set w [expr {2 * $pi * 1e3}]
+    set y [swelt::loop::shelf {r_shelf_segment 6e6 c_shelf_body 0 shelf_segments 1 c_shelf 29e-12} $w]
+    set z [swelt::model::cinv $y]
+    list [within [lindex $z 0] 6e6 1e-9] [within [lindex $z 1] [expr {-1 / ($w * 29e-12)}] 1e-9]
+} -result {1 1}
+
+test shelf-low-frequency {well below its corner the shelf is its capacitor and every segment's body} -body {
+    set w [expr {2 * $pi * 0.01}]
+    set y [swelt::loop::shelf $shelf_passives $w]
+    within [expr {[lindex $y 1] / $w}] [expr {29e-12 + 24 * 10e-15}] 1e-4
+} -result 1
+
+test shelf-plateau {between the corner of the capacitor and that of the bodies the shelf is its resistance} -body {
+    set z [swelt::model::cinv [swelt::loop::shelf $shelf_passives [expr {2 * $pi * 1e4}]]]
+    within [swelt::model::cabs $z] [expr {24 * 250e3}] 0.02
+} -result 1
+
+test shelf-none {sizes without a shelf give no admittance} -body {
+    swelt::loop::shelf {r_shift 1} 1e3
+} -result {0 0}
+
+test tap-compensated {a capacitor across the upper half equal to the tap's keeps the divider flat} -body {
+    set ss {r_divider 200e3 c_ff 5e-12 c_tap 5e-12}
+    lmap f {1 1e5 1e7} {format %.6f [swelt::model::cabs [swelt::loop::tap $ss [expr {2 * $pi * $f}]]]}
+} -result {0.500000 0.500000 0.500000}
+
+test tap-pole {without it the tap falls 3 dB at 1 / (2 pi R / 4 C)} -body {
+    set ss {r_divider 200e3 c_ff 0 c_tap 5e-12}
+    set f [expr {1 / (2 * $pi * 50e3 * 5e-12)}]
+    within [swelt::model::cabs [swelt::loop::tap $ss [expr {2 * $pi * $f}]]] [expr {0.5 / sqrt(2)}] 1e-6
+} -result 1
+
+test tap-overcompensated {a larger capacitor across the upper half lifts the tap above beta at high frequency} -body {
+    set ss {r_divider 200e3 c_ff 10e-12 c_tap 5e-12}
+    within [swelt::model::cabs [swelt::loop::tap $ss [expr {2 * $pi * 1e8}]]] [expr {10.0 / 15}] 1e-3
+} -result 1
+
+test ea-corner-shelf {with the shelf p2 is the pole of r_o,ea plus the shelf's resistance and capacitor} -body {
+    set with [dict replace $amplifier passives [dict merge $passives $shelf_passives] g_p 1e-8]
+    set expected [expr {1 / (2 * $pi * (1e8 + 6e6) * (29e-12 + 24 * 10e-15))}]
+    within [swelt::loop::ea_corner $with] $expected 0.02
 } -result 1
 
 set passed $::tcltest::numTests(Passed)

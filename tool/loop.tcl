@@ -31,7 +31,7 @@ set corners [swelt::corners::read [file join $root signoff ldo.limits.toml]]
 set names [dict get $options -corners]
 if {$names eq ""} {set names [expr {$simulated ? "tt" : [dict keys $corners]}]}
 set loads [dict get $options -loads]
-if {$loads eq ""} {set loads [expr {$compare ? 5 : {0 5}}]}
+if {$loads eq ""} {set loads [expr {$compare ? 5 : {0 0.01 0.03 0.1 0.3 1 2 5}}]}
 foreach name $names {
     if {![dict exists $corners $name]} {error "no corner $name in the specification"}
 }
@@ -46,6 +46,17 @@ foreach esr [dict get $options -esr] {
     if {![string is double -strict $esr] || $esr <= 0} {error "ESR '$esr' is not a resistance in mOhm"}
 }
 set points {}
+# the comparison's own points: full load at tt, and the light load at ss_hot
+# where the old amplifier's doublet cost most
+if {$compare && [dict get $options -corners] eq "" && [dict get $options -loads] eq ""} {
+    set names {tt ss_hot}
+    foreach code [dict get $options -codes] {
+        foreach esr [dict get $options -esr] {
+            lappend points [list tt 5 $code $esr] [list ss_hot 0.1 $code $esr]
+        }
+    }
+    set loads {}
+}
 foreach name $names {
     foreach load $loads {
         foreach code [dict get $options -codes] {

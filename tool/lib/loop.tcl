@@ -33,54 +33,85 @@ proc swelt::loop::vout {code} {
 # device records of the error amplifier, widths summed over repeated instances
 proc swelt::loop::records {core} {
     set r [dict create]
-    foreach key {unit_n unit_p pair cascode_n cascode_n_bias mirror cascode_p cascode_p_bias} {
+    foreach key {unit_n unit_p tail_source cascode_n cascode_n_bias cascode_p cascode_p_bias} {
         dict set r $key [swelt::model::device $core $key]
     }
+    dict set r pair [swelt::model::device $core pair [lindex [dict get $core pair] 3]]
+    dict set r mirror [swelt::model::device $core mirror [lindex [dict get $core mirror] 3]]
     dict set r sinks [swelt::model::device $core unit_n [dict get $core sink_units]]
     dict set r tail [swelt::model::device $core unit_p [dict get $core tail_units]]
     return $r
 }
 
-# passives of ldo_buffer and ldo_core at one corner, one instance or segment each
+# resistors of ldo_buffer and ldo_core as name {device length}, one segment each
+proc swelt::loop::resistors {buffer core} {
+    return [list shift [lrange [dict get $buffer shift] 0 1] zero [lrange [dict get $buffer zero] 0 1] \
+        divider [lrange [dict get $core divider] 0 1] drop [dict get $core cascode_p_drop] \
+        shelf [lrange [dict get $core shelf_resistor] 0 1] tail [dict get $core tail_resistor]]
+}
+
+proc swelt::loop::capacitors {buffer core} {
+    return [list zero [dict get $buffer zero_cap] shift [dict get $buffer shift_cap] \
+        cc [dict get $core cc] co [dict get $core co] shelf [dict get $core shelf_capacitor] \
+        divider [dict get $core divider_cap]]
+}
+
+# passives of ldo_buffer and ldo_core at one corner, one instance or segment each:
+# the resistance of each segment, the capacitance of its body to VSS, and each capacitor
 proc swelt::loop::passives_deck {corner buffer core} {
     set text "* passives of ldo_buffer and ldo_core at one corner\n[swelt::predict::header $corner]"
-    set resistors [list shift [lindex [dict get $buffer shift] 1] zero [lindex [dict get $buffer zero] 1] \
-        divider [lindex [dict get $core divider] 1] drop [lindex [dict get $core cascode_p_drop] 1]]
-    foreach {name length} $resistors {
-        append text "xr$name r$name 0 0 sky130_fd_pr__res_high_po_0p35 l=$length\nvr$name r$name 0 0.05\n"
+    set resistors [resistors $buffer $core]
+    foreach {name entry} $resistors {
+        lassign $entry device length
+        append text "xr$name r$name 0 0 sky130_fd_pr__$device l=$length\nvr$name r$name 0 0.05\n"
+        append text "xp$name p$name p$name 0 sky130_fd_pr__$device l=$length\nvp$name p$name 0 dc 0 ac 1\n"
     }
-    set capacitors [list zero [dict get $buffer zero_cap] shift [dict get $buffer shift_cap] \
-        cc [dict get $core cc] co [dict get $core co]]
+    set capacitors [capacitors $buffer $core]
     foreach {name entry} $capacitors {
         lassign $entry device w l
         append text "xc$name c$name 0 sky130_fd_pr__$device w=$w l=$l\nvc$name c$name 0 dc 0 ac 1\n"
     }
     append text ".control\nset num_threads=1\nop\n"
-    foreach {name length} $resistors {
+    foreach {name entry} $resistors {
         append text "let r_segment_$name = 0.05 / abs(i(vr$name))\necho \"r_segment_$name = \$&r_segment_$name\"\n"
     }
     append text "ac lin 1 1e6 1e6\n"
     foreach {name entry} $capacitors {
         append text "let c_each_$name = abs(imag(i(vc$name))) / (2 * pi * 1e6)\necho \"c_each_$name = \$&c_each_$name\"\n"
     }
+    foreach {name entry} $resistors {
+        append text "let c_body_$name = abs(imag(i(vp$name))) / (2 * pi * 1e6)\necho \"c_body_$name = \$&c_body_$name\"\n"
+    }
     append text ".endc\n.end\n"
     return $text
 }
 
 proc swelt::loop::passive_names {} {
-    return {r_segment_shift r_segment_zero r_segment_divider r_segment_drop c_each_zero c_each_shift c_each_cc c_each_co}
+    set names {}
+    foreach name {shift zero divider drop shelf tail} {lappend names r_segment_$name c_body_$name}
+    foreach name {zero shift cc co shelf divider} {lappend names c_each_$name}
+    return $names
 }
 
 # whole elements from the measured segments and instances
 proc swelt::loop::passives {measured buffer core} {
     dict with measured {}
+    set halves [lindex [dict get $core divider] 2]
+    set shelf_segments [lindex [dict get $core shelf_resistor] 2]
     return [dict create \
         r_shift [expr {$r_segment_shift * [lindex [dict get $buffer shift] 2]}] \
         r_zero [expr {$r_segment_zero * [lindex [dict get $buffer zero] 2]}] \
         c_zero [expr {$c_each_zero * [lindex [dict get $buffer zero_cap] 3]}] \
         c_shift [expr {$c_each_shift * [lindex [dict get $buffer shift_cap] 3]}] \
-        r_divider [expr {2 * $r_segment_divider * [lindex [dict get $core divider] 2]}] \
+        r_divider [expr {2 * $r_segment_divider * $halves}] \
+        c_divider_body [expr {2 * $c_body_divider * $halves}] \
+        c_ff [expr {$c_each_divider * [lindex [dict get $core divider_cap] 3]}] \
         r_drop $r_segment_drop \
+        r_tail $r_segment_tail \
+        r_shelf_segment $r_segment_shelf \
+        c_shelf_body $c_body_shelf \
+        shelf_segments $shelf_segments \
+        c_shelf [expr {$c_each_shelf * [lindex [dict get $core shelf_capacitor] 3]}] \
         cc [expr {$c_each_cc * [lindex [dict get $core cc] 3]}] \
         co [expr {$c_each_co * [lindex [dict get $core co] 3]}]]
 }
@@ -101,6 +132,24 @@ proc swelt::loop::at {corner record vgs vds vsb} {
     set t [expr {($vds - $below) / $step}]
     dict set point gds [expr {$low * pow($high / $low, $t)}]
     return $point
+}
+
+# current of the tail's source, whose gate is the IBIAS diode and whose source
+# sits on its resistor, by bisection on the current
+proc swelt::loop::tail_source {corner record v_ibias r_tail v_drain} {
+    set low 1e-9
+    set high 50e-6
+    for {set i 0} {$i < 60} {incr i} {
+        set current [expr {sqrt($low * $high)}]
+        set v_source [expr {$current * $r_tail}]
+        if {$v_source >= $v_ibias} {
+            set high $current
+            continue
+        }
+        set vgs [swelt::model::vgs $corner $record $current [expr {$v_drain - $v_source}] $v_source]
+        if {$vgs + $v_source > $v_ibias} {set high $current} else {set low $current}
+    }
+    return [expr {sqrt($low * $high)}]
 }
 
 # dc operating point of the regulator at a load and code. The buffer and the pass
@@ -124,6 +173,13 @@ proc swelt::loop::operating_point {corner vin load code buffer pass core passive
     set v_pb [swelt::model::diode $corner [dict get $r unit_p] $unit]
     set v_ref [expr {$beta * $v_out}]
 
+    # tail: its source current, the pfet diode that takes it, and the mirror
+    set v_tg [expr {$vin - 1.0}]
+    for {set i 0} {$i < 4} {incr i} {
+        set i_source [tail_source $corner [dict get $r tail_source] $v_ibias [dict get $passives r_tail] $v_tg]
+        set v_tg [expr {$vin - [swelt::model::vgs $corner [dict get $r unit_p] $i_source [expr {$vin - $v_tg}] 0]}]
+    }
+
     set v_t [expr {$v_ref + 0.6}]
     set v_x1 0.1
     set v_x2 0.1
@@ -133,7 +189,7 @@ proc swelt::loop::operating_point {corner vin load code buffer pass core passive
     set v_p2 $v_p1
     set v_n1 [expr {$vin - 1.0}]
     for {set i 0} {$i < 12} {incr i} {
-        set i_tail [dict get [swelt::model::at $corner [dict get $r tail] $v_pb [expr {$vin - $v_t}] 0] id]
+        set i_tail [dict get [swelt::model::at $corner [dict get $r tail] [expr {$vin - $v_tg}] [expr {$vin - $v_t}] 0] id]
         set i_half [expr {$i_tail / 2}]
         set v_t [expr {$v_ref + [swelt::model::vgs $corner [dict get $r pair] $i_half [expr {$v_t - $v_x2}] 0]}]
 
@@ -158,7 +214,7 @@ proc swelt::loop::operating_point {corner vin load code buffer pass core passive
         if {$v_p1 >= $vin || $v_p2 >= $vin} {error "$corner: the mirror load has no headroom under VIN"}
     }
     set op [dict create buffer_op $buffer_point]
-    foreach name {vin load code v_out i_divider v_gate v_ea v_ibias v_pb v_ref v_t v_cn v_x1 v_x2 v_cp v_q v_p1 v_p2 v_n1 i_tail i_half i_1 i_2} {
+    foreach name {vin load code v_out i_divider v_gate v_ea v_ibias v_pb v_tg i_source v_ref v_t v_cn v_x1 v_x2 v_cp v_q v_p1 v_p2 v_n1 i_tail i_half i_1 i_2} {
         dict set op $name [set $name]
     }
     return $op
@@ -171,7 +227,7 @@ proc swelt::loop::small_signal {corner op buffer pass core passives} {
 
     set e1 [at $corner [dict get $r pair] [expr {$v_t - $v_ref}] [expr {$v_t - $v_x1}] 0]
     set e2 [at $corner [dict get $r pair] [expr {$v_t - $v_ref}] [expr {$v_t - $v_x2}] 0]
-    set tail [at $corner [dict get $r tail] $v_pb [expr {$vin - $v_t}] 0]
+    set tail [at $corner [dict get $r tail] [expr {$vin - $v_tg}] [expr {$vin - $v_t}] 0]
     set sink1 [at $corner [dict get $r sinks] $v_ibias $v_x1 0]
     set sink2 [at $corner [dict get $r sinks] $v_ibias $v_x2 0]
     set cn1 [at $corner [dict get $r cascode_n] [expr {$v_cn - $v_x1}] [expr {$v_n1 - $v_x1}] $v_x1]
@@ -209,6 +265,10 @@ proc swelt::loop::small_signal {corner op buffer pass core passives} {
     set c_ibuf [dict get $m1 cgg]
     set c_ea [expr {[dict get $passives co] + $c_ibuf + [dict get $cn2 cdd] + [dict get $pc2 cdd]}]
 
+    # the tap carries half the gate of one input device, because the tail follows
+    # VFB by half, and the body of the divider's segments next to it
+    set c_tap [expr {[dict get $e1 cgg] / 2 + [dict get $passives c_divider_body] / 4}]
+
     set ss_buffer [swelt::model::small_signal $corner $buffer_op $buffer $pass]
     set shift_sink [swelt::model::at $corner [dict get $records unit_n] [dict get $buffer_op v_ibias] [dict get $buffer_op v_fb] 0]
     set pass_point [swelt::model::at $corner [dict get $records pass] [expr {$vin - $v_gate}] [expr {$vin - $v_out}] 0]
@@ -219,19 +279,55 @@ proc swelt::loop::small_signal {corner op buffer pass core passives} {
         gm_m1 [dict get $pm1 gm] gm_m2 [dict get $pm2 gm] c_n1 $c_n1 g_p $g_p \
         c_ibuf $c_ibuf c_ea $c_ea cc [dict get $passives cc] g_shift [dict get $shift_sink gds] \
         gm_pass [dict get $pass_point gm] gds_pass [dict get $pass_point gds] \
-        r_divider [dict get $passives r_divider]]
+        r_divider [dict get $passives r_divider] c_ff [dict get $passives c_ff] c_tap $c_tap]
     return $result
+}
+
+# admittance of the shelf at EA: its resistor as a ladder of segments, each with
+# half its body capacitance at either end, into the shelf capacitor
+proc swelt::loop::shelf {passives w} {
+    if {![dict exists $passives shelf_segments]} {return {0 0}}
+    set r [dict get $passives r_shelf_segment]
+    set c_half [expr {[dict get $passives c_shelf_body] / 2}]
+    set y [list 0 [expr {$w * ([dict get $passives c_shelf] + $c_half)}]]
+    for {set i 0} {$i < [dict get $passives shelf_segments]} {incr i} {
+        set z [swelt::model::cadd [list $r 0] [swelt::model::cinv $y]]
+        set y [swelt::model::cadd [swelt::model::cinv $z] [list 0 [expr {$w * $c_half}]]]
+        if {$i < [dict get $passives shelf_segments] - 1} {
+            set y [swelt::model::cadd $y [list 0 [expr {$w * $c_half}]]]
+        }
+    }
+    return $y
+}
+
+# VFB per volt at VSENSE: each half of the divider, the upper one bypassed by C_ff
+proc swelt::loop::tap {ss w} {
+    variable beta
+    dict with ss {}
+    set half [expr {$r_divider / 2}]
+    set y_top [list [expr {1.0 / $half}] [expr {$w * $c_ff}]]
+    set y_bottom [list [expr {1.0 / $half}] [expr {$w * $c_tap}]]
+    return [swelt::model::cmul $y_top [swelt::model::cinv [swelt::model::cadd $y_top $y_bottom]]]
+}
+
+# admittance at EA, the shelf included
+proc swelt::loop::ea_admittance {ss w} {
+    dict with ss {}
+    set y_x2 [list $g_x2 [expr {$w * ($cc + $c_x2)}]]
+    set y_n [swelt::model::cmul [list $gds_c2 0] [swelt::model::cmul $y_x2 [swelt::model::cinv [swelt::model::cadd $y_x2 [list $g_c2 0]]]]]
+    return [swelt::model::cadd [swelt::model::cadd $y_n [list $g_p [expr {$w * $c_ea}]]] [shelf $passives $w]]
 }
 
 # factors of the loop gain at one frequency, the loop broken at VSENSE: EA per
 # volt at VSENSE, the buffer from EA to GATE, and VOUT per volt at GATE
 proc swelt::loop::factors {ss esr frequency} {
     variable pi
-    variable beta
     variable c_load
     variable esl
-    dict with ss {}
     set w [expr {2 * $pi * $frequency}]
+    set beta [tap $ss $w]
+    set z_ea [swelt::model::cinv [ea_admittance $ss $w]]
+    dict with ss {}
 
     # fold nodes: X2 carries Cc to the driven VSENSE, X1 leads to the mirror
     set y_x2 [list $g_x2 [expr {$w * ($cc + $c_x2)}]]
@@ -240,13 +336,9 @@ proc swelt::loop::factors {ss esr frequency} {
     set h_mirror [swelt::model::cmul [list $gm_m2 0] [swelt::model::cinv [list $gm_m1 [expr {$w * $c_n1}]]]]
 
     # current into EA per volt at VSENSE
-    set mirror_side [swelt::model::cmul [list [expr {$beta * $k_mirror_side}] 0] [swelt::model::cmul $h_x1 $h_mirror]]
-    set output_side [swelt::model::cmul [list [expr {$beta * $k_output_side}] [expr {$w * $cc}]] $h_fold]
+    set mirror_side [swelt::model::cmul [swelt::model::cmul $beta [list $k_mirror_side 0]] [swelt::model::cmul $h_x1 $h_mirror]]
+    set output_side [swelt::model::cmul [swelt::model::cadd [swelt::model::cmul $beta [list $k_output_side 0]] [list 0 [expr {$w * $cc}]]] $h_fold]
     set i_ea [swelt::model::cadd $mirror_side $output_side]
-
-    # the n cascode loses its gain where Cc shorts its source
-    set y_n [swelt::model::cmul [list $gds_c2 0] [swelt::model::cmul $y_x2 [swelt::model::cinv [swelt::model::cadd $y_x2 [list $g_c2 0]]]]]
-    set z_ea [swelt::model::cinv [swelt::model::cadd $y_n [list $g_p [expr {$w * $c_ea}]]]]
 
     # buffer transfer: the loops' share of the gate admittance, times the gain of
     # the level shift, whose current grows with FB through the gds of its sink
@@ -357,6 +449,7 @@ proc swelt::loop::figures {ss esr} {
     variable pi
     variable beta
     variable c_load
+    set p2 [ea_corner $ss]
     dict with ss {}
     set r_out [swelt::equations::r_out [expr {1.0 / $gds_pass}] [expr {$r_divider / 2}] [expr {$r_divider / 2}] Inf]
     set g_n [expr {$gds_c2 * $g_x2 / ($g_x2 + $g_c2)}]
@@ -365,12 +458,35 @@ proc swelt::loop::figures {ss esr} {
     set loop [margin [bode [sweep $ss $esr]]]
     return [dict create \
         p1 [swelt::equations::p1 $r_out $c_load] \
-        p2 [swelt::equations::p2 $ro_ea $c_ea] \
+        p2 $p2 \
         p3 [swelt::model::p3 $buffer $passives] \
         zero [expr {$beta * $gm_ea / (2 * $pi * $cc)}] \
         fold [expr {($g_c2 + $g_x2) / (2 * $pi * ($cc + $c_x2))}] \
         f_u [dict get $loop f_u] pm [dict get $loop pm] dc_db [dict get $loop dc_db] \
         r_out $r_out ro_ea $ro_ea gm_ea $gm_ea ro_buf [swelt::model::robuf $buffer]]
+}
+
+# p2 as the poles deck measures it: the first frequency at which the impedance
+# at EA falls 3 dB below its value at 1 Hz. With the shelf this is the pole of
+# r_o,ea and the shelf capacitor, which equation (2) gives with that capacitor
+# in place of C_i,buf.
+proc swelt::loop::ea_corner {ss} {
+    variable pi
+    set low [swelt::model::cabs [swelt::model::cinv [ea_admittance $ss [expr {2 * $pi}]]]]
+    set target [expr {$low / sqrt(2)}]
+    set previous 1.0
+    set previous_z $low
+    for {set k 1} {$k <= 480} {incr k} {
+        set f [expr {pow(10, $k / 40.0)}]
+        set z [swelt::model::cabs [swelt::model::cinv [ea_admittance $ss [expr {2 * $pi * $f}]]]]
+        if {$z < $target} {
+            set fraction [expr {($previous_z - $target) / ($previous_z - $z)}]
+            return [expr {$previous * pow($f / $previous, $fraction)}]
+        }
+        set previous $f
+        set previous_z $z
+    }
+    error "the impedance at EA never falls 3 dB below [format %.4g $low] Ohm up to 1 THz"
 }
 
 # benches/stability.sp with the corner's models, the cells by absolute path and
