@@ -17,10 +17,11 @@ iload vout 0 {load_ma * 1m}
 .control
 set num_threads=1
 
-* load step at the row's supply
-dc iload 0 5m 5m
+* load step at the row's supply, in ten steps because one step of 5 mA can land
+* the solver on a false point far below ground
+dc iload 0 5m 0.5m
 let vout_0ma=v(vout)[0]
-let vout_5ma=v(vout)[1]
+let vout_5ma=v(vout)[10]
 let load_mv=1000*abs(vout_0ma-vout_5ma)
 let lift_mv=1000*(vout_0ma-2*v(vref)[0])
 let gate_room_mv=1000*(v(vin)[0]-v(xcore.gate)[0])
@@ -31,9 +32,9 @@ echo "lift_mv = $&lift_mv"
 echo "gate_room_mv = $&gate_room_mv"
 
 * supply step at the row's load
-dc vsupply 1.62 1.98 0.36
+dc vsupply 1.62 1.98 0.036
 let vout_low=v(vout)[0]
-let vout_high=v(vout)[1]
+let vout_high=v(vout)[10]
 let line_mv_per_v=1000*abs(vout_high-vout_low)/0.36
 echo "vout_162_v = $&vout_low"
 echo "vout_198_v = $&vout_high"
