@@ -1,22 +1,25 @@
 * amp_floor: lowest output of the amplifier's output branch, a cascoded nfet sink at the branch current
 .lib @MODELS@ @PROCESS@
 .temp @TEMP@
-.param supply=1.62 unit=1u
+.param supply=1.62 unit=1u share=2u
 
 vsupply vin 0 {supply}
 
 * sink gate from a unit diode, cascode gate from a long lvt diode at the unit current
 ibias1 vin gsink {unit}
-xdiode1 gsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+xdiode1 gsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
 ibias2 vin gcascode {unit}
-xdiode2 gcascode gcascode 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.7 l=4
+xdiode2 gcascode gcascode 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
 
-* output branch: three unit sinks of which the pair's share is replaced by a source
-xsink1 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
-xsink2 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
-xsink3 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
-ipair vin fold 0.5u
-xcascode out gcascode fold 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2
+* output branch: six unit sinks of which the pair's share is replaced by a source
+xsink1 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+xsink2 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+xsink3 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+xsink4 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+xsink5 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+xsink6 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+ipair vin fold {share}
+xcascode out gcascode fold 0 sky130_fd_pr__nfet_01v8_lvt w=64 l=2
 vout out 0 0.9
 
 .control

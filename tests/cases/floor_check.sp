@@ -5,14 +5,17 @@
 
 vsupply vin 0 {supply}
 ibias1 vin gsink {unit}
-xdiode1 gsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+xdiode1 gsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
 ibias2 vin gcascode {unit}
-xdiode2 gcascode gcascode 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.7 l=4
-xsink1 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
-xsink2 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
-xsink3 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
-ipair vin fold 0.5u
-xcascode out gcascode fold 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2
+xdiode2 gcascode gcascode 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
+xsink1 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+xsink2 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+xsink3 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+xsink4 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+xsink5 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+xsink6 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
+ipair vin fold 2u
+xcascode out gcascode fold 0 sky130_fd_pr__nfet_01v8_lvt w=64 l=2
 vout out 0 dc {level} ac 1
 
 .control
