@@ -39,3 +39,7 @@ dict set core divider {res_high_po_2p85 470 2}
 dict set core divider_cap {cap_mim_m3_2 30 30 2}
 
 dict set core switch {1 0.15}
+
+# the switch that holds EA at VIN in sleep leaks into EA when it is open, so it
+# is long: each nA there is 0.04 mV of offset at the amplifier's input
+dict set core switch_long {1 1}

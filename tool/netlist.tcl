@@ -185,6 +185,7 @@ lassign [entry $c shelf_capacitor 4 $file] scd scw scl sccount
 lassign [entry $c divider 3 $file] dvd dvl dvcount
 lassign [entry $c divider_cap 4 $file] dcd dcw dcl dccount
 lassign [entry $c switch 2 $file] sww swl
+lassign [entry $c switch_long 2 $file] slw sll
 counts $c {tail_units sink_units} $file
 foreach {key value} [list pair $pcount mirror $mcount shelf_resistor $srcount divider $dvcount] {
     if {![string is integer -strict $value]} {error "$file: the count of $key must be a whole number"}
@@ -247,6 +248,14 @@ lappend lines {*}[mos xnd {DIVB EN VSS VSS} nfet_01v8 [expr {2 * $sww}] $swl] ""
 lappend lines "* enable"
 lappend lines {*}[mos xpi {ENB EN VIN VIN} pfet_01v8 $sww $swl]
 lappend lines {*}[mos xni {ENB EN VSS VSS} nfet_01v8 $sww $swl]
-lappend lines {*}[mos xnbx {IBIAS ENB VSS VSS} nfet_01v8 $sww $swl]
+lappend lines {*}[mos xnbx {IBIAS ENB VSS VSS} nfet_01v8 $sww $swl] ""
+
+lappend lines "* sleep: the tail and the bias lines off, the fold nodes low and EA at the" \
+    "* level that keeps the pass device off, so that leakage cannot charge them"
+lappend lines {*}[mos xptx {TG EN VIN VIN} pfet_01v8 $sww $swl]
+lappend lines {*}[mos xppx {PB EN VIN VIN} pfet_01v8 $sww $swl]
+lappend lines {*}[mos xnx1 {X1 ENB VSS VSS} nfet_01v8 $sww $swl]
+lappend lines {*}[mos xnx2 {X2 ENB VSS VSS} nfet_01v8 $sww $swl]
+lappend lines {*}[mos xpex {EA EN VIN VIN} pfet_01v8 $slw $sll]
 lappend lines ".ends ldo_core"
 write_cell [file join $out ldo_core.spice] $lines
