@@ -5,3 +5,4 @@ package ifneeded swelt::equations 1.0 [list source [file join $dir equations.tcl
 package ifneeded swelt::model 1.0 [list source [file join $dir model.tcl]]
 package ifneeded swelt::predict 1.0 [list source [file join $dir predict.tcl]]
 package ifneeded swelt::loop 1.0 [list source [file join $dir loop.tcl]]
+package ifneeded swelt::mismatch 1.0 [list source [file join $dir mismatch.tcl]]

@@ -1,0 +1,7 @@
+* matching constants of a made-up kit, with the pfet_01v8_lvt one left out
+.param
++ sw_mm_tox_lv = {3.443e-03*sw_tox_lv_nom} ;  gate oxide
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt = 5.456e-03 ;  Nmos LowVt VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 ;  Pmos VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8_hvt = {sw_x} ;  not a number
