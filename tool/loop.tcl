@@ -1,5 +1,3 @@
-# loop gain of the regulator from the tables, against the stability bench
-
 package require swelt::corners
 package require swelt::ngspice
 package require swelt::tables

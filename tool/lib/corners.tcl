@@ -1,4 +1,5 @@
 package provide swelt::corners 1.0
+package require swelt::ngspice
 
 namespace eval swelt::corners {
     variable kits {sky130}
@@ -51,5 +52,5 @@ proc swelt::corners::read {path} {
 
 # model library section for a corner
 proc swelt::corners::models {} {
-    return [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return [file join [swelt::ngspice::pdk_root] sky130A libs.tech combined sky130.lib.spice]
 }

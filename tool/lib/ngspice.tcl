@@ -19,8 +19,14 @@ proc swelt::ngspice::workers {} {
     return $count
 }
 
+# the kits' folder, /opt/pdk where PDK_ROOT is not set
+proc swelt::ngspice::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {return $::env(PDK_ROOT)}
+    return /opt/pdk
+}
+
 proc swelt::ngspice::lib {process} {
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set path [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
     if {![file exists $path]} {error "no sky130A models under PDK_ROOT ($path)"}
     return ".lib $path $process"
 }
@@ -87,7 +93,12 @@ proc swelt::ngspice::batch {jobs {progress {}}} {
 
 proc swelt::ngspice::start {folder name progress} {
     variable running
-    set channel [open |[list sh -c "cd [list $folder] && exec ngspice -b [list $name.sp] 2>&1"] r]
+    # the run inherits the working folder, so no shell has to quote the path
+    set here [pwd]
+    cd $folder
+    set failed [catch {open |[list ngspice -b $name.sp 2>@1] r} channel]
+    cd $here
+    if {$failed} {error "ngspice did not start in $folder: $channel"}
     fconfigure $channel -blocking 0
     incr running
     fileevent $channel readable [list swelt::ngspice::collect $channel $folder $name $progress {}]
