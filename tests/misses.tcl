@@ -17,6 +17,16 @@ test amp-floor-limit {the output branch of the amplifier keeps its gain down to 
     expr {$floor <= 0.10}
 } -result 1
 
+# todo:loop_model_mid_load, 7 to 11 degrees optimistic at 1 mA in the wide comparison
+test loop-model-mid-load {the loop model lies within 5 degrees of the stability bench at ss_cold, 1 mA and code 31} -body {
+    set out [file join $top build tests loop_mid_load]
+    catch {exec tclsh [file join $top tool swelt] loop -compare -corners ss_cold -loads 1 -codes 31 -out $out 2>@1} output
+    if {![regexp {pm_deg\s+\S+\s+\S+\s+(\S+) (pass|fail)} $output -> difference verdict]} {
+        error "no margin comparison in: $output"
+    }
+    set verdict
+} -result pass
+
 set total $::tcltest::numTests(Total)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
