@@ -6,7 +6,7 @@ CELLS = ldo_buffer ldo_pass ldo_core
 DRAWN = ldo_buffer ldo_pass
 CONFIG = signoff/ldo.toml
 
-.PHONY: all tables netlists layouts buffers predict loop bode figures headroom tests check bench-times p3-hand characterise clean
+.PHONY: all tables netlists layouts buffers predict loop bode figures headroom mismatch tests check bench-times p3-hand characterise clean
 
 all: tables netlists layouts buffers predict loop figures
 
@@ -50,6 +50,10 @@ figures: netlists
 
 headroom:
 	tclsh sweeps/headroom/run.tcl
+
+# the mismatch budget of ldo_core in doc/core.rst, about 5 minutes on five cores
+mismatch: netlists
+	$(SWELT) mismatch -samples 40
 
 # the long forms outside CI, about 15 minutes on six cores
 characterise:

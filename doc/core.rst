@@ -24,15 +24,26 @@ Regulator core
 Circuit
 -------
 
-Every bias is a unit mirror of 1 uA from IBIAS. The tail (one unit) feeds a pair of pfet_01v8_lvt of 2/2 with their wells on the tail. VFB, the midpoint of the divider, drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries three unit sinks. nfet_01v8_lvt common-gate devices of 5/2 lead from X1 to the mirror input and from X2 to EA. Their gate comes from a diode of nfet_01v8_lvt 0.7/4 at 1 uA, whose current density is about six times that of the common-gate devices, so the fold nodes sit higher at 125 C, where the sinks need more to stay saturated, than at -40 C (0.111 V at ss_cold, 1.62 V, code 31 and 5 mA, ``sink_vds_mv`` of the headroom bench in the ``signoff run`` of ``make check``). The load is a cascoded mirror of pfet_01v8 5/2, whose cascode gate sits one VSG below a drop of 250 um of res_high_po_0p35 at 1 uA from VIN. Each branch of the fold carries about 2.5 uA, three units less half the tail.
+The bias is a set of unit mirrors of 1 uA from IBIAS. The nfet units are nfet_01v8 20/20, so that the fold sinks, which are units too, match well. The pfet units are pfet_01v8 2/2.
 
-The compensation is four 30 x 30 um sky130_fd_pr__cap_mim_m3_2 (Cc) from VSENSE into X2, with no nulling resistor, and one 10 x 10 um (Co) from EA to VSS. The divider is four segments of res_high_po_0p35 of 50 um (about 200 kOhm), switched off by an nfet at its foot when EN is low. EN low also shorts IBIAS, and ``ldo_buffer`` then pulls the pass gate to VIN.
+The tail of the input pair is not a unit mirror. An nfet_01v8 of 20/2 (``xtg``) takes its gate from the IBIAS diode and has 77 um of res_high_po_0p35 in its source. The difference between the VGS of the diode and that of the wider device falls across the resistor, so the current rises with temperature and falls with the resistor's corner. A pfet unit takes it as a diode, and four pfet units mirror it into the tail. The tail carries 3.65 uA at tt and 1.8 V, 2.83 uA at ss_cold, 4.05 uA at ss_hot, 4.84 uA at ff_hot and 3.44 uA at ff_cold, each at its corner's supply, code 20 and 1 mA (operating points of the accuracy bench). The pair works near weak inversion, where gm is close to the current over n kT/q. With a fixed tail, gm times a resistor of the same kind, which sets the shelf below, would move by 1.95 times over the corners. With this tail it moves by 1.22 times (a scratch probe of the generator alone, not kept, whose ratio of current to absolute temperature was multiplied by the resistance of res_high_po_0p35 at each corner).
+
+The input pair is pfet_01v8_lvt, four devices of 48/20 on each side, with their wells on the tail. VFB drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries six unit sinks, 6 uA, about three times the current of an input device. nfet_01v8_lvt common-gate devices of 64/2 lead from X1 to the mirror input and from X2 to EA. Their gate CN comes from a diode of nfet_01v8_lvt 2.5/4 at 1 uA and is held by three 30 x 30 um sky130_fd_pr__cap_mim_m3_2 to VSS. Without that capacitor CN follows the fold nodes above about 1 MHz, and the margin at 5 mA was up to 9 degrees lower (attempt 7 below). At ss_cold, 1.62 V, code 31 and 5 mA the amplifier output sits at 0.211 V, the fold node at 0.087 V and the common-gate device keeps 0.124 V. The sinks are then a little below their knee, on purpose, because the common-gate device needs the room more (see Design attempts). At 125 C the fold nodes sit higher, where the sinks need it. The load is a cascoded mirror of four pfet_01v8 20/20 on each side with pfet_01v8 cascodes of 8/2, whose gate sits one VSG below a drop of 250 um of res_high_po_0p35 at 1 uA from VIN. Each branch of the fold carries about 4 uA.
+
+The compensation is eight 30 x 30 um cap_mim_m3_2 (Cc, 14.5 pF) from VSENSE into X2, with no nulling resistor, and one 5 x 5 um (Co) from EA to VSS. The amplifier output also carries the shelf, 24 segments of res_high_po_0p35 of 250 um (about 6 MOhm) in series with sixteen 30 x 30 um cap_mim_m3_2 (29 pF) to VSS. The divider is res_high_po_2p85, two segments of 470 um in each half (about 215 kOhm), switched off by an nfet at its foot when EN is low. Two 30 x 30 um cap_mim_m3_2 (3.6 pF) lie across its upper half. EN low also shorts IBIAS, and ``ldo_buffer`` then pulls the pass gate to VIN.
+
+Loop
+----
 
 With the loop broken at VSENSE, the loop gain is
 
-   T(s) = (beta gm_ea + s Cc H_fold(s)) Z_EA(s) H_buf(s) gm_p Z_OUT(s)
+   T(s) = (beta(s) gm_ea + s Cc H_fold(s)) Z_EA(s) H_buf(s) gm_p Z_OUT(s)
 
-The two paths into EA are the pair (beta gm_ea, through the mirror) and Cc (through the common-gate device, whose node X2 adds the folding pole gm_cg / (2 pi Cc)). Their sum gives the zero beta gm_ea / (2 pi Cc). Above it the loop falls at 20 dB per decade with f_u = Cc gm_p / (2 pi C_EA C_L), so Co sets f_u at full load. At 0 mA the pass device's gm is small, the output pole is dominant, and f_u lies at a few kHz, below the amplifier pole p2 = 1 / (2 pi r_o,ea C_EA).
+The two paths into EA are the pair (beta gm_ea, through the mirror) and Cc (through the common-gate device, whose node X2 adds the folding pole). At the frequencies that count, Z_OUT is the 1 uF capacitor and gm_p grows with the load by about 1,000 times between 0 mA and 5 mA, so the crossing sweeps from about 1 kHz to about 0.5 MHz. The phase margin at a load is 90 degrees less the lag of (beta gm_ea + s Cc) Z_EA at the crossing. That product starts at the DC gain beta A_ea, which load regulation and accuracy need high (several hundred), and ends at Cc / C_EA, which the unity-gain frequency at 5 mA must keep low. Between the two it must fall without a steep step, because every frequency in between is a crossing at some load.
+
+The amplifier pole r_o,ea C_EA and the Cc zero beta gm_ea / Cc form such a step, a doublet whose ratio is beta A_ea C_EA / Cc. With the old amplifier that ratio was about 7 at ss_hot and 1.98 V, and the margin fell to 38.7 degrees near 0.1 mA. The shelf splits the step in two. Above its corner 1 / (2 pi R C), about 1 kHz, EA sees the shelf resistance R in parallel with r_o,ea, so the gain falls from beta A_ea to a shelf of beta gm_ea (R || r_o,ea), about 50 at tt, near the lightest crossing, and from the shelf to Cc / C_EA near 0.1 MHz. Each step is then shallow enough. Because the tail follows temperature, the shelf holds within about 1.2 times over the corners, and the DC gain for load regulation and accuracy is untouched. The capacitor across the upper half of the divider cancels the pole of the pair's gate on the tap (about 6 pF on 54 kOhm, near 0.5 MHz), the fault R38 of the design review.
+
+``tool/swelt loop`` holds this model (doc/tool.rst), and its least margin over every corner and load from 0 mA to 5 mA at code 20 is 63.6 degrees (ss_hot, 5 mA). ``tool/swelt loop -compare`` holds it to the stability bench within 5 degrees at tt and 5 mA and at ss_hot and 0.1 mA.
 
 Benches
 -------
@@ -50,7 +61,7 @@ Each bench holds ``ldo_core`` with an ideal VREF of (0.80 V + code x 20 mV) / 2 
      - two AC runs of Tian's probe between VOUT and VSENSE
    * - ``regulation``
      - load_mv, line_mv_per_v, gate_room_mv
-     - DC sweep of the load (0 mA and 5 mA at the row's VIN), then of VIN (1.62 V and 1.98 V at the row's load)
+     - DC sweep of the load from 0 mA to 5 mA in steps of 0.5 mA at the row's VIN, then of VIN from 1.62 V to 1.98 V in steps of 36 mV at the row's load
    * - ``dropout``
      - dropout_mv
      - DC sweep of VIN from 1.98 V down to 1.36 V in 5 mV steps at code 31 and 5 mA, VIN - VOUT where VOUT first falls 1% below its value at 1.98 V
@@ -66,8 +77,13 @@ Each bench holds ``ldo_core`` with an ideal VREF of (0.80 V + code x 20 mV) / 2 
    * - ``headroom``
      - ea_margin_mv, vg_margin_mv
      - operating point at VIN 1.62 V, code 31 and 5 mA
+   * - ``accuracy``
+     - vout_error_pct
+     - operating point at 1 mA, VOUT against 0.80 V + code x 20 mV
 
-The locked quiescent_current row needs ``ldo_top``. Until then the project row core_quiescent holds the core's share against 42 uA, the sum of the budgets of the architecture for the amplifier (20 uA), the buffer (15 uA) and the divider (7 uA). The project row zero_load_gate requires the pass gate at 0 mA to sit at least 50 mV under VIN, below the buffer's reach of VIN - 50 mV, so that the loop and not the pass leakage holds VOUT at no load. The rows amplifier_headroom and gate_headroom hold the amplifier output above the 0.10 V floor of the headroom stack and the pass gate above the buffer's VG,min of 0.6 V at the least headroom (ss_cold, 1.62 V, code 31, 5 mA).
+The regulation bench steps its sweeps because one step of 5 mA let the solver settle on a false point with VOUT far below ground, on a design of the scratch runs below, while ten steps found the true one.
+
+The locked quiescent_current row needs ``ldo_top``. Until then the project row core_quiescent holds the core's share against 42 uA, the sum of the budgets of the architecture for the amplifier (20 uA), the buffer (15 uA) and the divider (7 uA). The project row zero_load_gate requires the pass gate at 0 mA to sit at least 50 mV under VIN, below the buffer's reach of VIN - 50 mV, so that the loop and not the pass leakage holds VOUT at no load. The rows amplifier_headroom and gate_headroom hold the amplifier output above the 0.10 V floor of the headroom stack and the pass gate above the buffer's VG,min of 0.6 V at the least headroom (ss_cold, 1.62 V, code 31, 5 mA). The row phase_margin_mid holds the limit of the phase_margin row at 0.01 mA, 0.03 mA, 0.1 mA, 0.3 mA, 1 mA and 2 mA. The row core_spread holds the sigma of the VOUT error of 20 fixed-seed mismatch samples at tt, 1.8 V and 1 mA, at codes 0 and 31, against the core's share of 0.20% in the accuracy budget of the architecture.
 
 .. list-table:: Worst value of each row over the corners of the specification (``signoff run`` of ``make check``, schematic of ldo_core)
    :header-rows: 1
@@ -78,105 +94,222 @@ The locked quiescent_current row needs ``ldo_top``. Until then the project row c
      - Where
    * - phase_margin
      - at least 45 deg
-     - 53.7 deg
-     - ss_hot, code 31, 1 mOhm, 5 mA, 1.62 V
+     - 56.0 deg
+     - ff_hot, code 0, 1 mOhm, 0 mA, 1.98 V
+   * - phase_margin_mid
+     - at least 45 deg
+     - 59.4 deg
+     - ff_hot, code 0, 2 mA, 1.62 V
    * - load_regulation
      - at most 5 mV
-     - 3.96 mV
-     - ff_hot, code 0, 1.62 V
+     - 2.92 mV
+     - ss_cold, code 31, 1.62 V
    * - line_regulation
      - at most 10 mV/V
-     - 4.84 mV/V
+     - 2.33 mV/V
      - ss_cold, code 31, 5 mA
    * - dropout
      - at most 200 mV
-     - 141 mV
+     - 86.9 mV
      - ss_cold
    * - psrr (stretch)
      - at least 40 dB
-     - 31.6 dB, missed
+     - 35.8 dB, missed
      - ss_cold, code 20, 5 mA, 1.62 V
    * - undershoot (stretch)
      - at most 30 mV
-     - 7.46 mV
+     - 6.98 mV
      - ff_hot, code 20, 1.62 V
    * - zero_load_gate
      - at least 50 mV
-     - 115 mV
+     - 114 mV
      - ff_hot, code 0, 1.98 V
    * - core_quiescent
      - at most 42 uA
-     - 32.9 uA
+     - 39.4 uA
      - ff_hot, code 31, 1.98 V
    * - amplifier_headroom
      - at least 0 mV
-     - 119 mV
+     - 111 mV
      - ss_cold
    * - gate_headroom
      - at least 0 mV
      - 24.4 mV
      - ss_cold
+   * - core_spread
+     - at most 0.2 %
+     - 0.161 %
+     - tt, code 0 (0.097 % at code 31)
 
-At ff_hot, 1.98 V, code 0 and 0 mA, where the pass device leaks most, VOUT sits 2.0 mV above its target of 0.80 V and 3.2 mV above its value at 5 mA, and the pass gate is 115 mV under VIN. The gate is therefore still under the control of the loop, and the divider's 4 uA exceeds what the pass device passes there. At the headroom point the amplifier output is 0.219 V and the pass gate 0.624 V. The common-gate device keeps 108 mV and the sinks 111 mV there, so the output sits only about 8 mV above the knee of its branch (0.211 V at ss_cold, ``amp_floor`` in ``make headroom``), and the margin of 119 mV to the stack's floor of 0.10 V overstates what is left. That is why line regulation and PSRR are worst at ss_cold and 1.62 V.
+Load regulation at ff_hot, where the old amplifier came within 1.3 times of the limit, is now at most 1.87 mV (code 0, 1.62 V), 2.7 times inside it. At ff_hot, 1.98 V, code 0 and 0 mA, where the pass device leaks most, the pass gate sits 114 mV under VIN, so the loop and not leakage holds VOUT there.
 
-PSRR at 10 kHz and 5 mA is 39.8 dB to 43.5 dB at every other corner at 1.62 V, and 40.6 dB to 44.5 dB at 1.98 V. At ss_cold and 1.62 V it falls to 31.6 dB, already 32.5 dB at 1 kHz, because the loop gain there is 20 dB lower than at 1.98 V (56.8 dB against 76.8 dB at DC on the stability bench). The stretch row stands in signoff/pending as todo:psrr.
+At the headroom point the amplifier output is 0.211 V and the pass gate 0.624 V. The knee of the amplifier's output branch at ss_cold is 0.154 V (``amp_floor`` in ``make headroom``, the output where the branch's output resistance falls to a tenth of its value at 0.6 V), so the output now sits 57 mV above the knee, against 8 mV before. The floor of 0.10 V that the headroom stack of doc/headroom.rst assumes is still not reached (todo:amp_floor).
 
-The benches of ldo_core run 236 times in ``signoff run`` (stability 140, regulation 40, psrr 20, core_quiescent 20, transient 10, dropout 5, headroom 1). In the ``make check`` run on six cores (``make bench-times``) the runs of every AC, DC and operating-point bench, the buffer's included, lasted 795 s in all, and the two transient benches 90 s in all. On the two cores of CI that is about 6.6 minutes against the 8 minutes that the architecture budgets for AC, DC and operating points, and under a minute of transients against the 10 minutes that it keeps for the wake and undershoot runs. The dropout bench is the longest operating-point bench, at about 52 s a run for its sweep of 125 points. ``make characterise`` is not part of CI.
+PSRR at 10 kHz is at least 35.8 dB, at ss_cold, 1.62 V and 5 mA, and at most 38.3 dB at 5 mA at the other corners. It was 31.6 dB at ss_cold before and 39.8 dB to 43.5 dB elsewhere. At 10 kHz the loop gain is the shelf's, not the DC gain, which costs a few dB at the corners where the old amplifier had more. The stretch row stands in signoff/pending as todo:psrr.
 
 Stability
 ---------
 
-.. list-table:: Worst phase margin per corner over both loads, both supplies, codes 0 and 31 and both ESR values (80 runs in the ``signoff run`` of ``make check``)
+.. list-table:: Least phase margin over both supplies and codes 0 and 31 at 1 mOhm, by load in mA (``signoff run`` of ``make check``, rows phase_margin and phase_margin_mid, 200 runs)
    :header-rows: 1
 
    * - Corner
-     - Worst margin
-     - Where
+     - 0
+     - 0.01
+     - 0.03
+     - 0.1
+     - 0.3
+     - 1
+     - 2
+     - 5
    * - tt
-     - 55.9 deg
-     - code 31, 1 mOhm, 5 mA, 1.62 V
+     - 62.0
+     - 77.0
+     - 82.7
+     - 83.5
+     - 78.3
+     - 68.4
+     - 66.5
+     - 65.4
    * - ss_cold
-     - 55.0 deg
-     - code 31, 1 mOhm, 5 mA, 1.98 V
+     - 67.0
+     - 79.9
+     - 84.1
+     - 84.1
+     - 78.3
+     - 69.5
+     - 65.8
+     - 61.6
    * - ss_hot
-     - 53.7 deg
-     - code 31, 1 mOhm, 5 mA, 1.62 V
+     - 61.5
+     - 78.5
+     - 83.2
+     - 81.7
+     - 73.4
+     - 64.3
+     - 63.6
+     - 61.7
    * - ff_hot
-     - 53.8 deg
-     - code 31, 1 mOhm, 5 mA, 1.62 V
+     - 56.0
+     - 71.9
+     - 80.0
+     - 82.0
+     - 75.9
+     - 63.1
+     - 59.4
+     - 60.9
    * - ff_cold
-     - 55.2 deg
-     - code 31, 1 mOhm, 5 mA, 1.62 V
+     - 60.1
+     - 73.1
+     - 80.5
+     - 83.7
+     - 79.7
+     - 68.5
+     - 66.0
+     - 65.6
 
-At 5 mA f_u lies between 239 kHz and 465 kHz and the DC loop gain between 56.8 dB and 79.5 dB. At 0 mA every margin is at least 62.0 degrees, with f_u between 1.1 kHz and 5.1 kHz. An ESR of 100 mOhm adds a zero at 1.6 MHz and raises the worst margin to 62.1 degrees, so the design does not rely on ESR.
+At 5 mA f_u lies between 289 kHz and 514 kHz. The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA at ff_hot, where it lies closest to the Cc zero. An ESR of 100 mOhm raises every margin. The design does not rely on ESR.
 
-Between the two loads of the row the margin dips. The crossing moves up with the load through the doublet of the amplifier pole p2 and the Cc zero, and the phase there depends on their ratio, z / p2 = beta A_ea C_EA / Cc. The DC gain that load regulation needs at ff_hot makes that ratio large at the corners where the gain is highest (ss and 1.98 V), and the margin falls under 45 degrees near 0.1 mA there. The project row phase_margin_mid holds the row's limit at 0.1 mA, 0.3 mA and 1 mA, fails on the present design, and stands in signoff/pending with its worst figure. doc/characterisation.rst gives the sweep over the load.
+The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. On a copy of this design it fell to 36.8 degrees at ss_hot, code 31, 5 mA and 1.62 V, with 20 of 80 values under 45 degrees (a scratch run of the 80 points of the row, repeated by the fault gate of ``signoff run``).
 
-The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail, and in the ``signoff run`` of ``make check`` it fell to 33.4 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 23 of 80 values under 45 degrees.
+Accuracy under mismatch
+-----------------------
+
+The spread of VOUT comes from the threshold mismatch of the amplifier's matched groups and the resistor mismatch of the divider, each reaching VOUT through the loop. The pair reaches the input one to one. A sink or a mirror device reaches it multiplied by its gm over the gm of one input device, so those groups run at long channels and in moderate inversion, and each sink carries three input currents rather than five. The divider's ratio reaches VOUT directly, so it is res_high_po_2p85 with 1,340 um2 in each segment, where 0.35 um wide segments of 50 um alone gave 0.22%.
+
+``tool/swelt mismatch`` (``make mismatch``, doc/tool.rst) varies one group at a time with the kit's own mismatch models, 40 samples at tt, 1.8 V and 1 mA, with the same seeds in every group. The table below is its run on the cells of this design (246 s of ngspice on five workers). Each group's share is its variance over the sum of the groups' variances.
+
+.. list-table:: Sigma of VOUT by matched group (``tool/swelt mismatch -samples 40``)
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Code 0, mV
+     - Code 0, share
+     - Code 31, mV
+     - Hand calculation, mV
+   * - mirror
+     - xpm1a to xpm2d
+     - 0.746
+     - 0.431
+     - 0.751
+     - 0.634
+   * - fold sinks
+     - xns1a to xns2f
+     - 0.583
+     - 0.264
+     - 0.586
+     - 0.701
+   * - input pair
+     - xe1a to xe2d
+     - 0.399
+     - 0.123
+     - 0.399
+     - 0.498
+   * - cascodes
+     - xcn1, xcn2, xpc1, xpc2
+     - 0.392
+     - 0.119
+     - 0.397
+     -
+   * - divider
+     - xrd1 to xrl2, xnd
+     - 0.195
+     - 0.029
+     - 0.345
+     -
+   * - buffer
+     - every device of ldo_buffer
+     - 0.154
+     - 0.018
+     - 0.157
+     -
+   * - bias and tail
+     - xnb, xnp, xpb, xpbuf, xtg, xtr, xtp, xpt1 to xpt4, xpcn, xncn, xrcp, xpcb, xncp
+     - 0.137
+     - 0.014
+     - 0.133
+     -
+   * - shelf, enable and sleep switches, pass device
+     - xrs1 to xrs24, the switches, ldo_pass
+     - 0.000
+     - 0.000
+     - 0.000
+     -
+   * - root sum of squares
+     -
+     - 1.136 (0.142%)
+     -
+     - 1.177 (0.083%)
+     -
+   * - every device at once
+     -
+     - 0.983 (0.123%)
+     -
+     - 1.031 (0.073%)
+     -
+
+The groups' root sum of squares lies 15% above the sigma of all devices at once, which is within the scatter of 40 samples. The cascodes matter because the sinks sit near their knee at tt, so a common-gate device's threshold moves its fold node and with it the sink current. The divider's share grows with the code, because its error is a fraction of VOUT while the amplifier's is a voltage at its input.
+
+The hand calculation takes gm of each device from an operating point at tt and sigma_VT = A_VT / sqrt(W L) from the kit's matching constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8, 10.89 mV um for pfet_01v8_lvt). For the largest share, the mirror, it gives 0.634 mV against the runs' 0.746 mV (a ratio of 1.18 at code 0 and 1.18 at code 31), and for the sinks and the pair ratios of 0.83 and 0.80. The test ngspice-budget of tests/mismatch.test repeats the comparison with 16 samples and requires both the root sum of squares and the hand calculation to lie within a factor of 2.
+
+The row core_spread takes its own 20 fixed-seed samples in ``signoff run``. They give 0.161% at code 0 and 0.097% at code 31. The sigma of 20 samples scatters by about 16% of the true figure, and these 20 fall 1.3 times above the 40 samples of the table, so the row keeps 20% of margin on this draw, not the 40% that the table suggests.
+
 
 Design attempts
 ---------------
 
-The first four attempts set the margin, each run on the stability bench at tt, 5 mA, code 20 and 1 mOhm, and the last two at eight conditions over the corners (scratch runs in ``build/core_run``).
+The old amplifier had a VOUT sigma of 3.6% at code 20 (20 samples) and margins of 38.7 to 42 degrees between 0.03 mA and 0.3 mA. Its attempts 1 to 9, which set the gain and the compensation of that amplifier, are in the history of this file. The redesign took the following steps. Each was run on the schematic at the five corners, 1.62 V and 1.98 V, codes 0 and 31 and loads of 0 mA to 5 mA on the stability bench, with load regulation, headroom and a sensitivity analysis of the mismatch at tt. These were scratch runs of the same circuits as the benches, and they are not kept.
 
-1. Tail of 2 uA, pair 2 x 5/1 per side, Cc of 4 x 30 x 30 um, no Co: f_u 1.73 MHz and a margin of -31 degrees. A quarter of the Cc left f_u at 1.25 MHz to 1.41 MHz, so f_u was set by the pair's path, not by Cc.
-2. Tail of 1 uA, pair 2/2, three sinks, Co of 10 x 10 um: 73.8 degrees at 233 kHz, but a DC loop gain of 54.9 dB, because the mirror and the common-gate devices carried 2.5 uA at the sizes of 1 uA and left saturation.
-3. Mirror, cascode and common-gate devices widened to 5 um for the same current density: 62.3 degrees and 63.6 dB.
-4. The common-gate bias diode lengthened from 1 um to 2 um, which lifts X1 and X2 and saturates the sinks: 59.6 degrees and 67.1 dB.
-
-The next attempts set the DC gain for load regulation. Each was run at the five corners, at 1.62 V and 1.98 V, codes 0 and 31, and 0 mA and 5 mA, on operating points for load regulation and on the stability bench at 1 mOhm (scratch runs of the same circuits as the benches, not kept).
-
-5. Attempt 4 as it stood: load regulation up to 12.3 mV at ff_hot and 1.62 V. The amplifier gain was about 80 there, because the sinks (0.11 V against a saturation voltage of 0.12 V) and the mirror (0.14 V against 0.18 V) sat in triode at 125 C.
-6. Common-gate bias from nfet_01v8 1/4 and the mirror's cascode bias from pfet_01v8 1/4: load regulation at most 3.8 mV, but margins of 33 degrees at 0 mA. The gain rose at every corner, and at 0 mA the crossing passed the amplifier pole. At ss_cold and 1.62 V the mirror's cascode bias ran out of headroom, its sink fell to 0.08 V, and the cascode gate sat near ground.
-7. A wider pair (6/2) with twice the Cc, and in a second run also a tail of 2 uA: 2.3 mV to 2.9 mV, but 31 degrees at 0 mA and 31 degrees to 33 degrees at 5 mA.
-8. Common-gate bias from nfet_01v8_lvt 0.7/4, whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from a longer drop resistor (150 um, 220 um, 250 um, 280 um of res_high_po_0p35): 4.6 mV, 4.0 mV and 3.6 mV at 220 um to 280 um, with margins of at least 60 degrees at 0 mA and 54 degrees at 5 mA. 250 um keeps the cascode's sink out of the deepest triode at ss_cold and 1.62 V. This is the cell above.
-9. Against the dip at light load of attempt 8: Co of 3 x 3 um to 8 x 8 um with one or two Cc, which raises f_u at 5 mA, gave at best 47 degrees at light load, with 36 degrees at 5 mA (Co of 3 x 3 um and one Cc), and four sinks per fold node (3.5 uA in the common-gate devices) gave 51 degrees at light load but 7.4 mV of load regulation.
-
-Attempts 6 to 9 show the bound of this amplifier. With f_u at 5 mA fixed by Cc / C_EA and the folding pole gm_cg / (2 pi Cc) kept well above it, the ratio of the Cc zero to the amplifier pole is beta A_ea C_EA / Cc, so the gain that load regulation needs at ff_hot also sets the depth of the dip at light load at the corners where the gain is highest. A margin of 45 degrees at every load needs the gain to vary less over the corners, or a compensation whose zero tracks the load.
+1. Matching alone. Pair of 4 x 40/16, a tail of 2 uA, five sinks and a mirror of four devices, all 20/20, cascodes of 8/2 and a divider of res_high_po_1p41: the mismatch fell to 0.23% at code 0, but the amplifier gain rose 2.5 times and the least margin fell to 9 degrees near 1 mA, the doublet made wider.
+2. Shorter cascodes to lower the gain: the gain did not fall, because the long sinks and mirror set r_o,ea. The margin stayed under 20 degrees.
+3. The shelf, 6 MOhm to 9 MOhm in series with 29 pF at EA: the margins at 0.01 mA to 0.3 mA rose to 70 to 85 degrees. A resistor of res_xhigh_po was tried first and failed to converge at some corners, because its model is nonlinear. With res_high_po the shelf left 38.8 degrees at ss_cold, 1.62 V and 5 mA, where the fold is compressed and the Cc path weak, and 44 degrees to 51 degrees at 0 mA at the hot corners.
+4. Lower fold nodes (a wider common-gate device, 64/2, and a wider diode) to give the common-gate device room at ss_cold: the margin there rose to 55 degrees, but the lowest setting cost load regulation (4.7 mV at ff_hot), because the sinks left saturation at 125 C as well.
+5. The tail that rises with temperature: the shelf's gain now held within 1.22 times over the corners, against 1.95 times, so the fold nodes could stay high enough at 125 C and low enough at -40 C. Load regulation came back to 1.7 mV to 2.9 mV, and the least margin was 46.9 degrees, at ff_hot and 5 mA.
+6. The tap capacitor across the upper half of the divider, Cc of eight units and a 5 x 5 um Co: the least margin rose to 52.8 degrees over the whole grid, and to 50.4 degrees with 0.1 pF added at EA for the wiring to come.
+7. The capacitor on CN: the least margin rose to 56.0 degrees, and the loop model, which takes CN as a quiet node, came within 2.1 degrees of the bench at tt and 5 mA, where it had been 10.6 degrees optimistic. This is the cell above.
 
 Open figures
 ------------
 
-The output branch keeps its gain only down to 0.211 V at ss_cold (``amp_floor`` in ``make headroom``, the output where the branch's output resistance falls to a tenth of its value at 0.6 V), against the floor of 0.10 V that the headroom stack of doc/headroom.rst assumes. The fold stacks a sink and a common-gate device under the output, and the two need about 0.2 V together at -40 C. At the least headroom the amplifier output sits at 0.219 V, so the loop still regulates there, but with 20 dB less loop gain than at 1.98 V. The miss stands in signoff/pending (todo:amp_floor) and as the case amp-floor-limit of tests/misses.tcl, and it sets the PSRR miss (todo:psrr).
-
-The margin at light load is the row phase_margin_mid in signoff/pending. The sizes in ``spec/ldo_core.tcl`` were chosen by the runs above, not by the tool. The tool's loop model (``tool/swelt loop``) computes the margin of this cell and compares it with the bench (doc/tool.rst), and sizing from the model is pending (todo:sizing_tool).
+The output branch keeps its gain down to 0.154 V at ss_cold, against the floor of 0.10 V that the headroom stack of doc/headroom.rst assumes. The miss stands in signoff/pending (todo:amp_floor) and as the case amp-floor-limit of tests/misses.tcl. The PSRR stretch row stands as todo:psrr. The sizes in ``spec/ldo_core.tcl`` were chosen by the runs above, not by the tool, and sizing from the model is pending (todo:sizing_tool).

@@ -18,7 +18,7 @@ First review
    * - R1
      - ss_cold, VIN 1.62 V, 5 mA. A regular pfet_01v8 as buffer input M1 puts VG,min at 1.2 V to 1.33 V, where no pass device can carry 5 mA.
      - M1 is pfet_01v8_lvt in its own well tied to its source. Since the repair of R11 the pass gate sits a resistor drop of about 0.43 V above the buffer input, not one VSG. The amplifier floor is at most 0.1 V. The sizing tool is to check the headroom stack before sizing.
-     - Row vg_min of the buffer bench at every corner (0.488 V at ss_cold on the extracted cells in the ``signoff run`` of ``make check``, see doc/headroom.rst). ``tool/swelt headroom`` on the tables with its tests just past each limit (tests/equations.test), and the headroom bench of ldo_core at ss_cold, 1.62 V, code 31 and 5 mA (rows amplifier_headroom and gate_headroom: the amplifier output at 0.219 V, the pass gate at 0.624 V, 24 mV above VG,min, on the schematic in the ``signoff run`` of ``make check``).
+     - Row vg_min of the buffer bench at every corner (0.488 V at ss_cold on the extracted cells in the ``signoff run`` of ``make check``, see doc/headroom.rst). ``tool/swelt headroom`` on the tables with its tests just past each limit (tests/equations.test), and the headroom bench of ldo_core at ss_cold, 1.62 V, code 31 and 5 mA (rows amplifier_headroom and gate_headroom: the amplifier output at 0.211 V, the pass gate at 0.624 V, 24 mV above VG,min, on the schematic in the ``signoff run`` of ``make check``).
      - yes, core on the schematic
    * - R2
      - ff_hot, VIN 1.98 V, code 0, 0 mA. At L = 0.15 um the pass device leaks 34 nA/um, more than the divider draws, and VOUT climbs at no load.
@@ -28,7 +28,7 @@ First review
    * - R3
      - ss_cold, VIN 1.62 V, code 31. A pfet_01v8 input pair needs about 1.05 V of VSG, and only codes 0 to 2 can regulate.
      - The amplifier's input pair is pfet_01v8_lvt with its well tied to the tail.
-     - Tool headroom case, stability and regulation rows at ss_cold and code 31. On the schematic of ldo_core at ss_cold and code 31 the phase margin is at least 55.0 degrees, load regulation 3.44 mV, line regulation 4.84 mV/V and dropout 141 mV (``signoff run`` of ``make check``, doc/core.rst).
+     - Tool headroom case, stability and regulation rows at ss_cold and code 31. On the schematic of ldo_core at ss_cold and code 31 the phase margin is at least 61.6 degrees, load regulation 2.92 mV, line regulation 2.33 mV/V and dropout 86.9 mV (``signoff run`` of ``make check``, doc/core.rst).
      - stability and regulation yes (schematic), tool case not yet
    * - R4
      - Wake at any corner. An LDO enabled straight at code 0 sees a 0.8 V step and charges 1 uF with the saturated pass current, hundreds of mA.
@@ -48,7 +48,7 @@ First review
    * - R7
      - tt, 5 mA, with a loop gain of 400. The unity-gain frequency falls on the 5 MHz resonance of 1 uF with 1 nH.
      - The loop model holds the Cc zero, the folding pole, ESR and ESL, and sizes to 55 degrees.
-     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 58.5 against 56.3 degrees, f_u 325 kHz against 353 kHz), and phase_margin at both ESR values on the schematic (53.7 degrees at worst, all at 1 mOhm). Sizing from the model is not written.
+     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 69.0 against 66.9 degrees, f_u 455 kHz against 388 kHz), and phase_margin at both ESR values on the schematic (56.0 degrees at worst, at 1 mOhm). Sizing from the model is not written.
      - yes, sizing not yet
    * - R8
      - CI on two cores. A pass device of 1,090 fingers took 2.2 s per simulated us, and the wake runs alone were about 82 minutes.
@@ -63,7 +63,7 @@ First review
    * - R10 (moderate)
      - A unity-gain frequency at p2/2 and p3/3 gives exactly 45 degrees, with nothing left for extraction.
      - A computed margin of 55 degrees and p3 of at least 5 f_u.
-     - Tool test at the budget limit with a case just past it. tests/loop.test holds the margin check just inside and outside 5 degrees and the worst margin over corners; the model's least margin is 55.3 degrees (ss_hot, 5 mA) and its least p3 over f_u is 20.4 MHz / 268 kHz (ff_hot). The check that the tool sizes to 55 degrees and p3 of at least 5 f_u comes with the size subcommand.
+     - Tool test at the budget limit with a case just past it. tests/loop.test holds the margin check just inside and outside 5 degrees and the worst margin over corners; the model's least margin is 63.6 degrees (ss_hot, 5 mA) and its least p3 over f_u is 20.4 MHz / 386 kHz (ff_hot). The check that the tool sizes to 55 degrees and p3 of at least 5 f_u comes with the size subcommand.
      - partly
 
 Second review
@@ -218,7 +218,7 @@ R28 and R29 were found while the device tables and the buffer comparison were bu
    * - R29 (moderate)
      - tt and ff_hot, buffer input within 0.45 V of VIN. The dual-loop buffer holds its output at the rail through M4 alone, so its r_o,buf rises to about 1 kOhm, above the super source follower, and the ordering of Fig. 4 breaks there.
      - None in the cell. The pass device is off there, so the comparison orders the buffers only where every output lies below VIN - 50 mV, and prints the points it leaves out. At 0 mA the divider's 4 uA holds the gate about 0.1 V below VIN even at ff_hot (1.05 uA at 50 mV from the leakage probe, with about 100 mV per decade), so the closed loop works inside the window.
-     - ``tool/swelt buffers`` and tests window-* in tests/buffers.test. The phase_margin row at 0 mA (62.0 degrees at worst) and the project row zero_load_gate (the gate at least 115 mV under VIN) on the schematic of ldo_core.
+     - ``tool/swelt buffers`` and tests window-* in tests/buffers.test. The phase_margin row at 0 mA (56.0 degrees at worst) and the project row zero_load_gate (the gate at least 114 mV under VIN) on the schematic of ldo_core.
      - yes, core on the schematic
 
 Regulation benches
@@ -237,21 +237,81 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
      - Exists
    * - R30
      - ff_hot, 1.62 V, code 0, 0 mA to 5 mA. Load regulation of 12.3 mV, because the fold sinks and the load mirror of the amplifier sat in triode at 125 C and the amplifier gain was about 80.
-     - The common-gate bias comes from a long nfet_01v8_lvt diode whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from 250 um of drop resistor. Load regulation is 3.96 mV at worst.
+     - The common-gate bias comes from a long nfet_01v8_lvt diode whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from 250 um of drop resistor. Load regulation was 3.96 mV at worst, and the redesign of R34 brought it to 2.92 mV (ss_cold, 1.62 V, code 31).
      - Row load_regulation on the schematic of ldo_core in the ``signoff run`` of ``make check``, and over all codes in ``make characterise``.
      - yes, schematic
    * - R31
      - ss_hot, 1.98 V, 0.1 mA. With the gain that R30 needs, the crossing passes the doublet of the amplifier pole and the Cc zero between the two loads of the phase_margin row, and the margin falls under 45 degrees there.
-     - None yet. Attempts 6 to 9 of doc/core.rst show the bound: the ratio of the zero to the pole is beta A_ea C_EA / Cc, so the cure is a gain that varies less over the corners or a zero that tracks the load.
-     - Project row phase_margin_mid at 0.1 mA, 0.3 mA and 1 mA, and the load sweep of ``make characterise``. It stands in signoff/pending with its worst figure.
-     - row yes, missed
+     - The ratio of the zero to the pole is beta A_ea C_EA / Cc. The redesign of R36 adds the shelf at EA, which splits the doublet, and a tail that follows temperature, so that the shelf varies less over the corners.
+     - Project row phase_margin_mid at 0.01 mA to 3 mA (59.4 degrees at worst on the schematic), and the load sweep of ``make characterise``.
+     - yes, schematic
    * - R32 (moderate)
      - tt, 5 mA, code 20. The loop model put p2 a factor of 1.9 above ngspice, outside the check (``tool/swelt loop -compare`` before the fix), because the 5 um table read the VGS of the 0.7 um bias diode 27 mV low (a scratch operating-point comparison, not kept, doc/tool.rst).
      - A table of nfet_01v8_lvt at 0.7 um and L = 4 um, which the model takes for a device of that width.
      - ``tool/swelt loop -compare``, within a factor of 1.5 at tt and at 40 points over the corners.
      - yes
    * - R33 (moderate)
-     - ss_cold, 1.62 V, 5 mA. PSRR at 10 kHz of 31.6 dB against the stretch limit of 40 dB, because the amplifier output sits 8 mV above the knee of its branch and the loop gain is 20 dB lower than at 1.98 V.
-     - None yet. It follows the amplifier floor (todo:amp_floor).
+     - ss_cold, 1.62 V, 5 mA. PSRR at 10 kHz of 31.6 dB against the stretch limit of 40 dB, because the amplifier output sat 8 mV above the knee of its branch and the loop gain was 20 dB lower than at 1.98 V.
+     - None yet. After the redesign of R34 the output sits 57 mV above the knee and PSRR is 35.8 dB there, but the loop gain at 10 kHz is now the shelf's, and the other corners give 37.0 dB to 38.3 dB at 5 mA.
      - Stretch row psrr in the ``signoff run`` of ``make check``, and todo:psrr in signoff/pending.
      - row yes, missed
+
+Review of the amplifier's matching and load range
+-------------------------------------------------
+
+R34 to R38 were found by a reviewer who read the plan's sections on matching and load range against the requirements and worked their figures by hand. They led to the redesign of the error amplifier in doc/core.rst. B1 is a fault of the build, numbered apart. R39 to R41 were found afterwards by a reviewer who had no part in the redesign, who read the changed amplifier with the requirements and the plan and simulated its schematic (transients of wake from EN at the corners, 702 stability runs over the corners and the crossings of process and passives, and the margin with added capacitance at EA). The reviewer's decks were scratch runs and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 28 8
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - R34
+     - tt, 1.8 V, code 20, 20 mismatch samples. The old amplifier's VOUT sigma was 3.6% (21.8 mV at the amplifier input), and the core's share of the accuracy budget is 0.20%.
+     - One accuracy budget, with the core's share of 0.20% of VOUT. The pair is 4 x 48/20 of pfet_01v8_lvt per side, each sink carries three input currents in six nfet_01v8 20/20, the mirror is four pfet_01v8 20/20 per side, and the divider is res_high_po_2p85.
+     - Project row core_spread over 20 samples at tt, codes 0 and 31 (0.161% and 0.097% on the schematic), and the budget of ``tool/swelt mismatch``, whose largest share (the mirror) agrees with the hand calculation within 18%. The extracted netlist waits for the layout.
+     - schematic yes, extracted not yet
+   * - R35
+     - Quiescent current at 125 C. 160 uS of gm_ea with the common-gate rule needs 34 uA to 46 uA against the amplifier's 20 uA.
+     - gm_ea follows from the budget: a tail of 2.8 uA to 4.8 uA and 6 uA in each sink. The amplifier draws about 16 uA with its bias at 125 C.
+     - Project row core_quiescent, 39.4 uA at worst against 42 uA (ff_hot, 1.98 V, code 31).
+     - schematic yes
+   * - R36
+     - ss_hot, 1.8 V, 0.05 mA to 0.1 mA. Margins of 38.7 to 40 degrees between the two loads of the phase_margin row.
+     - The shelf at EA splits the doublet of the amplifier pole and the Cc zero in two, and a tail that follows temperature keeps the shelf within 1.2 times over the corners. The lever that R36 names, a higher tail, widened the doublet in the runs (attempt 1 of doc/core.rst), because its spacing follows beta gm_ea r_o,ea C_EA / Cc.
+     - Project row phase_margin_mid at 0.01, 0.03, 0.1, 0.3, 1, 2 and 3 mA, both supplies, codes 0 and 31, every corner (59.4 degrees at worst on the schematic). ``tool/swelt loop -compare`` at ss_hot and 0.1 mA (83.8 against 82.2 degrees).
+     - schematic yes
+   * - R37 (moderate)
+     - Any load regulation run. Load regulation is a DC figure and sets no floor on f_u.
+     - f_u at 5 mA lies between 289 kHz and 514 kHz, inside the plan's 0.1 MHz to 1 MHz, bounded below by the load step and the wake ramp.
+     - Stretch row undershoot, 6.98 mV at worst. The wake rows wait for ldo_top.
+     - undershoot yes, wake not yet
+   * - R38 (moderate)
+     - 5 mA with a pair sized for matching. The pair's gate on the 54 kOhm of the divider tap makes a pole near 0.5 MHz.
+     - 3.6 pF of cap_mim_m3_2 across the upper half of the divider. The loop model holds the tap with half the gate of one side of the pair.
+     - ``tool/swelt loop -compare`` at tt and 5 mA (69.0 against 66.9 degrees) and tests tap-compensated, tap-pole and tap-overcompensated in tests/loop.test.
+     - yes
+   * - B1
+     - ``make`` on a clean clone. Its figures target ran ``signoff sim`` of the buffer bench at tt, where pass_off_ua is 8e-5 uA, and signoff refused the figure as one that seems to lack its unit's prefix.
+     - The buffer bench declares pass_off_ua as printed, because tens of pA is the true leakage of the pass device at tt. .ci/run runs ``make`` before ``make check``.
+     - The CI log of .ci/run.
+     - yes
+   * - R39
+     - Wake from EN at ff_cold, 1.98 V, code 20 and 0 mA, with the ramp of VREF starting at EN. The IBIAS line now carries about 6,000 um2 of gate and settles 9 us to 13 us after EN, against under 1 us before. Meanwhile the buffer is enabled, the pass gate falls to 0.72 V, VIN draws up to 0.54 A and VOUT ends at 1.331 V, outside the band of 1.188 V to 1.212 V. With the bias given 30 us before the ramp, VOUT still ends at 1.215 V, because at no load the loop tracks the ramp in bursts of up to 0.14 A and only the divider brings an overshoot down. The old amplifier ended at 1.2149 V in the same case.
+     - ldo_core must take the bias enable of ldo_top apart from EN, so that its bias settles in the bias phase of the wake sequence before the buffer is released, and the ramp and the VOUT discharge of R12 and R13 must bring the no-load wake into the band. The core's ports stay as they are until ldo_top and refctl are built.
+     - The wake rows on ldo_top, and todo:core_bias_enable, todo:vref_ramp and todo:vout_discharge in signoff/pending.
+     - not yet
+   * - R40
+     - Wake after a long sleep at ff_hot, 1.98 V, code 20 and 0 mA. In sleep nothing held the tail and the fold nodes, so leakage took T, X1 and X2 to 1.96 V and EA to 1.77 V. At EN the 6 uA sinks took 27 us to discharge them, the amplifier lost the start of the ramp, VIN drew 0.87 A and VOUT ended at 1.414 V.
+     - In sleep the tail's gate and the PB line are pulled to VIN, X1 and X2 to VSS and EA to VIN (a long switch, so that its leakage in operation stays under a few nA). The same case now ends at 1.196 V with no overshoot.
+     - The reviewer's deck of this case run again on the changed cell (a scratch run, not kept), and the wake rows on ldo_top.
+     - scratch run yes, wake rows not yet
+   * - R41 (moderate)
+     - ff_hot, 1.98 V, code 0, 2 mA to 3 mA. EA carries only 53 fF of Co, so wiring decides its capacitance. 0.1 pF more at EA takes the margin from 59.6 to 50.8 degrees, and 0.2 pF to 44.8 degrees. Junction areas, the fringe of the shelf resistor and 50 fF of wiring gave 46.0 degrees.
+     - None in the schematic, because a larger Co with a larger Cc lowers the folding pole by the same factor. The layout must keep the wiring of EA short (the buffer's input, the drains of the two cascodes, Co and the head of the shelf resistor), and 3 mA joins the loads of phase_margin_mid.
+     - The rows phase_margin and phase_margin_mid on the extracted ldo_core.
+     - not yet

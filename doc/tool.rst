@@ -27,13 +27,16 @@ Sizing tool
    * - ``loop``
      - the tables, the sizes, ``benches/stability.sp``
      - p1, p2, p3, the Cc zero, the folding pole, f_u and the phase margin of the regulator for every corner and load; ``-compare`` checks them against ngspice, ``-bode DIR`` writes the Bode plots
+   * - ``mismatch``
+     - the cells, ``benches/accuracy.sp``, the kit's matching constants
+     - the share of VOUT sigma of each matched group of ``ldo_core`` and a hand calculation of the pair, sinks and mirror, ``build/mismatch/report.txt``
 
 ``make`` builds the tables, the netlists and the layouts, prints the buffer comparison, the prediction check and the loop model, and runs the benches at tt. ``make bode`` writes the Bode plots of doc/. ``make check`` adds the tests and ``signoff run``. The cells in ``cells/`` are written by ``tool/swelt netlist`` and committed, and ``signoff run`` compares them with a fresh build (the ``[[rebuilt]]`` entries).
 
 Device tables
 -------------
 
-``tool/swelt tables`` sweeps sky130_fd_pr__nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt (deck ``sweeps/tables/mosfet.sp``) at each corner of the specification and at the lengths 0.15, 0.18, 0.2, 0.22, 0.25, 0.35, 0.5, 1, 2 and 4 um. pfet_01v8_lvt has no model bin below L = 0.35 um, and the command prints the lengths it leaves out. The reference width is 5 um with nf = 1. pfet_01v8 is swept a second time at W = 200 um and L = 0.18 um to 0.25 um, the finger of the pass device, and the package reads that table under the name ``pfet_01v8/200``.
+``tool/swelt tables`` sweeps sky130_fd_pr__nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt (deck ``sweeps/tables/mosfet.sp``) at each corner of the specification and at the lengths 0.15, 0.18, 0.2, 0.22, 0.25, 0.35, 0.5, 1, 2, 4 and 20 um. pfet_01v8_lvt has no model bin below L = 0.35 um, and the command prints the lengths it leaves out. The reference width is 5 um with nf = 1. pfet_01v8 is swept a second time at W = 200 um and L = 0.18 um to 0.25 um, the finger of the pass device, and the package reads that table under the name ``pfet_01v8/200``.
 
 .. list-table:: Grid and contents
    :header-rows: 1
@@ -51,7 +54,7 @@ Device tables
    * - pfets
      - magnitudes of VGS, VDS, VSB and ID
 
-Each deck includes the files of its model section directly, because loading the kit through its ``.lib`` line takes 4.3 s per run in ngspice 45 against 0.2 s. A test runs one deck through the kit's own ``.lib`` line and finds the same point. The whole sweep is 205 runs and took 121 s on two cores (``SWELT_JOBS=2 taskset -c 0,1 tool/swelt tables``, with other simulations on the remaining cores), and the tables take 1.1 GB under ``build/``.
+Each deck includes the files of its model section directly, because loading the kit through its ``.lib`` line takes 4.3 s per run in ngspice 45 against 0.2 s. A test runs one deck through the kit's own ``.lib`` line and finds the same point. The whole sweep is 225 runs since L = 20 um joined the lengths for the long devices of the error amplifier, and took 56 s with six workers (``SWELT_JOBS=6 tool/swelt tables``, with other simulations on the remaining cores). Before that it was 205 runs in 121 s on two cores. The tables take 1.2 GB under ``build/``.
 
 The package ``swelt::tables`` interpolates trilinearly and scales linearly with the width asked for. A missing table or corner, a garbled or short line, a grid that is not regular, a length that is not in the table and a point outside the grid are errors, never an extrapolation. Between grid points the interpolation stays within 3.5% in ID and 3.2% in gm in strong and moderate inversion, and within 9.5% in weak inversion at ss_cold. gds reaches 10% at the knee of VDS. The width scaling is the larger error: a 5 um table scaled to 200 um overstates the leakage of pfet_01v8 at L = 0.22 um by 2.27x and its wake current by 19%, which is why the pass device has its own table. Against a 200 um device in ngspice the 200 um table gives the leakage exactly and the wake current 1.6% high. At L = 0.15 um a 5 um nfet_01v8 lies in another bin than a 20 um one, and near threshold the two differ by up to 37% per um.
 
@@ -181,7 +184,9 @@ The follower's r_o,buf at tt agrees with 1 / (gm1 + gds1) from the tables (28.7 
 Loop model
 ----------
 
-``tool/swelt loop`` holds the loop gain of ``ldo_core`` (doc/core.rst) with the loop broken at VSENSE: the pair's path through the mirror with the poles of X1 and of the mirror, the Cc path through the folding pole at X2, the impedance of the amplifier output with Co and the buffer's input, the buffer and the gate node from ``swelt::model`` with the gain of the level shift, and the pass device with the divider, the load and the capacitor's ESR and ESL. The small-signal figures come from the tables at the operating point of the bias plan. Between table rows gds is interpolated geometrically, because the fold nodes sit at the knee of the sinks, where a straight line overstated gds by 40%.
+``tool/swelt loop`` holds the loop gain of ``ldo_core`` (doc/core.rst) with the loop broken at VSENSE: the pair's path through the divider tap and the mirror, with the poles of X1 and of the mirror, the Cc path through the folding pole at X2, the admittance of the amplifier output with Co, the buffer's input and the shelf, the buffer and the gate node from ``swelt::model`` with the gain of the level shift, and the pass device with the divider, the load and the capacitor's ESR and ESL. The small-signal figures come from the tables at the operating point of the bias plan. Between table rows gds is interpolated geometrically, because the fold nodes sit at the knee of the sinks, where a straight line overstated gds by 40%.
+
+The tail's source is found by bisection on its current, with the VGS of ``xtg`` from the tables at the source voltage that its resistor sets, and the tail is its pfet mirror at the tail node's VSD. The shelf is a ladder of its resistor's segments, each with half its body capacitance to VSS at either end, into the shelf capacitor. The tap is the two halves of the divider, the upper one bypassed by its capacitor and the lower one loaded by half the gate of one side of the pair, because the tail follows VFB by half. A short ngspice run at each corner measures each passive's segment resistance, its body capacitance and each capacitor. The model takes the gate of the common-gate devices as a quiet node, which the capacitor on CN makes it. p2 is the first frequency at which the impedance at EA falls 3 dB below its value at 1 Hz, as ngspice measures it. With the shelf that is the pole of r_o,ea and the shelf capacitor, which is equation (2) with that capacitor in place of C_i,buf.
 
 .. list-table:: Loop model at code 20 and 1 mOhm (run ``tool/swelt loop``)
    :header-rows: 1
@@ -195,81 +200,91 @@ Loop model
      - f_u
      - margin
    * - tt, 0 mA
-     - 1.3 Hz
-     - 11.6 kHz
+     - 1.23 Hz
+     - 324 Hz
      - 48.3 MHz
-     - 55.6 kHz
-     - 1.08 MHz
-     - 3.56 kHz
-     - 73.4 deg
+     - 125 kHz
+     - 936 kHz
+     - 1.31 kHz
+     - 67.4 deg
    * - tt, 5 mA
      - 363 Hz
-     - 12.8 kHz
+     - 364 Hz
      - 34.0 MHz
-     - 55.5 kHz
-     - 1.08 MHz
-     - 325 kHz
-     - 58.5 deg
+     - 124 kHz
+     - 931 kHz
+     - 461 kHz
+     - 69.2 deg
    * - ss_cold, 5 mA
      - 471 Hz
-     - 24.2 kHz
+     - 556 Hz
      - 35.5 MHz
-     - 68.2 kHz
-     - 1.24 MHz
-     - 367 kHz
-     - 60.4 deg
+     - 134 kHz
+     - 1.09 MHz
+     - 518 kHz
+     - 70.3 deg
    * - ss_hot, 5 mA
      - 360 Hz
-     - 9.48 kHz
+     - 306 Hz
      - 23.2 MHz
-     - 49.5 kHz
-     - 916 kHz
-     - 279 kHz
-     - 55.3 deg
+     - 124 kHz
+     - 717 kHz
+     - 374 kHz
+     - 63.6 deg
    * - ff_hot, 5 mA
      - 302 Hz
-     - 11.7 kHz
+     - 266 Hz
      - 20.4 MHz
-     - 45.7 kHz
-     - 922 kHz
-     - 268 kHz
-     - 57.8 deg
+     - 118 kHz
+     - 723 kHz
+     - 386 kHz
+     - 64.9 deg
    * - ff_cold, 5 mA
      - 412 Hz
-     - 16.5 kHz
+     - 406 Hz
      - 41.9 MHz
-     - 62.5 kHz
-     - 1.25 MHz
-     - 402 kHz
-     - 59.0 deg
+     - 128 kHz
+     - 1.10 MHz
+     - 591 kHz
+     - 69.5 deg
 
-At 0 mA every corner has a margin of 72 degrees or more at an f_u of 2.1 kHz to 4.2 kHz. ``tool/swelt loop -compare`` checks the model at tt, 5 mA, code 20 and 1 mOhm against ngspice: p2 and p3 within a factor of 1.5 and the margin within 5 degrees of the stability bench. ngspice measures p2 and p3 in a copy of the bench whose probe is replaced by 1e9 H from VOUT to VSENSE and 1 F from VSENSE to ground, so that the loop is closed at DC and open in AC, as the frequencies where the magnitudes at EA and at the pass gate fall 3 dB below their low-frequency values.
+The Cc zero stays within 118 kHz to 134 kHz over the corners because the tail follows temperature. Over the loads 0, 0.01, 0.03, 0.1, 0.3, 1, 2 and 5 mA the least margin is 63.6 degrees (ss_hot, 5 mA), and at 0 mA every corner keeps 64.2 degrees or more.
 
-.. list-table:: Comparison at tt, 5 mA, code 20, 1 mOhm (run ``tool/swelt loop -compare``)
+``tool/swelt loop -compare`` checks the model against ngspice at tt, 5 mA, code 20 and 1 mOhm, and at ss_hot, 0.1 mA, code 20 and 1 mOhm: p2 and p3 within a factor of 1.5 and the margin within 5 degrees of the stability bench. ngspice measures p2 and p3 in a copy of the bench whose probe is replaced by 1e9 H from VOUT to VSENSE and 1 F from VSENSE to ground, so that the loop is closed at DC and open in AC, as the frequencies where the magnitudes at EA and at the pass gate fall 3 dB below their low-frequency values.
+
+.. list-table:: Comparison at code 20 and 1 mOhm (run ``tool/swelt loop -compare``)
    :header-rows: 1
 
-   * - Figure
+   * - Point, figure
      - Model
      - ngspice
      - Check
-   * - p2
-     - 12.78 kHz
-     - 10.78 kHz
-     - ratio 0.843, within 1.5
-   * - p3
-     - 34.02 MHz
-     - 32.53 MHz
+   * - tt, 5 mA, p2
+     - 364 Hz
+     - 303 Hz
+     - ratio 0.833, within 1.5
+   * - tt, 5 mA, p3
+     - 34.0 MHz
+     - 32.5 MHz
      - ratio 0.956, within 1.5
-   * - phase margin
-     - 58.5 deg
-     - 56.3 deg
-     - 2.2 deg, within 5
-   * - f_u (not checked)
-     - 325 kHz
-     - 353 kHz
-     - ratio 1.085
+   * - tt, 5 mA, phase margin
+     - 69.0 deg
+     - 66.9 deg
+     - -2.1 deg, within 5
+   * - ss_hot, 0.1 mA, p2
+     - 284 Hz
+     - 234 Hz
+     - ratio 0.822, within 1.5
+   * - ss_hot, 0.1 mA, p3
+     - 28.9 MHz
+     - 28.9 MHz
+     - ratio 1.000, within 1.5
+   * - ss_hot, 0.1 mA, phase margin
+     - 83.8 deg
+     - 82.2 deg
+     - -1.6 deg, within 5
 
-The same comparison at all five corners, both loads, codes 0 and 31 and both ESR values (``tool/swelt loop -compare -corners "tt ss_cold ss_hot ff_hot ff_cold" -loads "0 5" -codes "0 31" -esr "1 100"``, 40 points, 120 comparisons, all within) gave p2 ratios of 0.81 to 0.94, p3 ratios of 0.76 to 1.01 and margin differences of -2.8 to +2.1 degrees. The model leaves out the poles above about 1 MHz (the tail node, the cascode sources and the buffer's inner nodes), and its f_u lies between 5% above and 19% below the bench's. The cascode bias diode of ``ldo_core`` (nfet_01v8_lvt 0.7/4) has a table of its own (``nfet_01v8_lvt/0.7``, L = 4 um only), because the 5 um table put p2 a factor of 1.9 high (a p2 ratio of 0.53 in ``tool/swelt loop -compare`` before the variant). A scratch comparison of the model's operating point with an ngspice operating point at tt, 5 mA and code 20, not kept, traced that to the diode's VGS, 27 mV low, and the fold nodes, 20 mV low.
+Before the capacitor on CN was added, the gate of the common-gate devices followed the fold nodes above about 1 MHz, and the model, which takes that gate as quiet, was 10.6 degrees optimistic at tt and 5 mA. A wider comparison at the five corners, loads of 0, 0.1, 1 and 5 mA, codes 0 and 31 and both ESR values (``tool/swelt loop -compare -corners "tt ss_cold ss_hot ff_hot ff_cold" -loads "0 0.1 1 5" -codes "0 31" -esr "1 100"``, 80 points) kept p2 within ratios of 0.77 to 0.90 and p3 within 0.77 to 1.01 everywhere, and the margin within 1.8 degrees at 0 mA and 0.1 mA. At 1 mA at every corner and at 5 mA at ss_cold the model is 7.2 to 11.1 degrees optimistic. Its pair path lags the bench's by 8 degrees at 100 kHz and by 17 degrees at 316 kHz, a lag that a scratch run of the bench with Cc taken off VSENSE showed in the path through the mirror, not in Cc's. The case stands as the listed miss loop-model-mid-load of tests/misses.tcl and as todo:loop_model_mid_load. The margins of the bench at those points are 62.7 degrees or more.
 
 .. figure:: bode_0ma.png
 
@@ -279,3 +294,7 @@ The same comparison at all five corners, both loads, codes 0 and 31 and both ESR
 
    Loop gain at tt, code 20, 1 mOhm and 5 mA. The notch at 5 MHz is the resonance of 1 uF with 1 nH.
 
+Mismatch budget
+---------------
+
+``tool/swelt mismatch`` finds the share of each matched group of ``ldo_core`` in the spread of VOUT by runs that vary one group at a time. It copies the three cells into ``build/mismatch/GROUP/`` with ``mult=1e12`` on every kit device outside the group. The kit divides each device's mismatch draw by sqrt(l w mult) and uses mult nowhere else, so those devices keep their DC behaviour and lose their mismatch. A run with every device's mismatch is the whole. Each run is the accuracy bench at tt with the kit's ``tt_mm`` section, one sample for each seed, 20 samples to a run, the same seeds in every group. The command prints, for codes 0 and 31, each group's sigma of VOUT, its share of the sum of the groups' variances, the root sum of squares against the sigma of the whole, and for the pair, the sinks and the mirror a hand calculation, (1 / beta) sqrt(sum over the devices of (gm_i / gm_ea)^2 sigma_VT,i^2), with sigma_VT = A_VT / sqrt(W L) from the kit's matching constants (``models_global.spice``) and gm from an operating point. ``-budget PCT`` fails the command when the whole exceeds PCT. Every kit device of the three cells must fall in exactly one group, capacitors aside, or the command fails. The groups and their results are in doc/core.rst.
