@@ -2,6 +2,8 @@
 # the buffer's output is inductive, so the 3 dB corner of the gate impedance lies where
 # the gate capacitance alone brings it to ro_buf / sqrt(2), which is the sqrt(2) below
 
+package require csv
+
 set oxide_thickness 4.23e-9
 set overlap_per_m [expr {2 * 5.24893e-11}]
 set where "tt load_ma=5"
@@ -28,10 +30,10 @@ proc number {text what} {
 if {$argc != 3} {fail "usage: p3_hand.tcl values.csv extracted_ldo_pass.spice ldo_pass.spice"}
 lassign $argv values_path extracted_path schematic_path
 
-# measured figures
+# measured figures; a place can hold a quoted comma, as in a row over mismatch samples
 set figures {}
 foreach line [lrange [split [string trim [read_file $values_path]] \n] 1 end] {
-    set fields [split $line ,]
+    if {[catch {csv::split $line} fields]} {fail "garbled line in $values_path: '$line'"}
     if {[llength $fields] != 5} {fail "garbled line in $values_path: '$line'"}
     lassign $fields row place value
     if {$place eq $where && $row in {p3 ro_buf}} {

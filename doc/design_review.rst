@@ -63,7 +63,7 @@ First review
    * - R10 (moderate)
      - A unity-gain frequency at p2/2 and p3/3 gives exactly 45 degrees, with nothing left for extraction.
      - A computed margin of 55 degrees and p3 of at least 5 f_u.
-     - Tool test at the budget limit with a case just past it. tests/loop.test holds the margin check just inside and outside 5 degrees and the worst margin over corners; the model's least margin is 63.6 degrees (ss_hot, 5 mA) and its least p3 over f_u is 20.4 MHz / 386 kHz (ff_hot). The check that the tool sizes to 55 degrees and p3 of at least 5 f_u comes with the size subcommand.
+     - Tool test at the budget limit with a case just past it. tests/loop.test holds the margin check just inside and outside 5 degrees and the worst margin over corners; the model's least margin is 63.5 degrees (ss_hot, 5 mA) and its least p3 over f_u is 20.4 MHz / 381 kHz (ff_hot). The check that the tool sizes to 55 degrees and p3 of at least 5 f_u comes with the size subcommand.
      - partly
 
 Second review

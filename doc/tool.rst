@@ -188,7 +188,7 @@ Loop model
 
 The tail's source is found by bisection on its current, with the VGS of ``xtg`` from the tables at the source voltage that its resistor sets, and the tail is its pfet mirror at the tail node's VSD. The shelf is a ladder of its resistor's segments, each with half its body capacitance to VSS at either end, into the shelf capacitor. The tap is the two halves of the divider, the upper one bypassed by its capacitor and the lower one loaded by half the gate of one side of the pair, because the tail follows VFB by half. A short ngspice run at each corner measures each passive's segment resistance, its body capacitance and each capacitor. The model takes the gate of the common-gate devices as a quiet node, which the capacitor on CN makes it. p2 is the first frequency at which the impedance at EA falls 3 dB below its value at 1 Hz, as ngspice measures it. With the shelf that is the pole of r_o,ea and the shelf capacitor, which is equation (2) with that capacitor in place of C_i,buf.
 
-.. list-table:: Loop model at code 20 and 1 mOhm (run ``tool/swelt loop``)
+.. list-table:: Loop model at code 20 and 1 mOhm (run ``tool/swelt loop`` of ``make check``)
    :header-rows: 1
 
    * - Corner, load
@@ -201,7 +201,7 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - margin
    * - tt, 0 mA
      - 1.23 Hz
-     - 324 Hz
+     - 323 Hz
      - 48.3 MHz
      - 125 kHz
      - 936 kHz
@@ -213,46 +213,46 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - 34.0 MHz
      - 124 kHz
      - 931 kHz
-     - 461 kHz
-     - 69.2 deg
+     - 455 kHz
+     - 69.0 deg
    * - ss_cold, 5 mA
      - 471 Hz
      - 556 Hz
      - 35.5 MHz
      - 134 kHz
      - 1.09 MHz
-     - 518 kHz
-     - 70.3 deg
+     - 513 kHz
+     - 70.1 deg
    * - ss_hot, 5 mA
      - 360 Hz
      - 306 Hz
      - 23.2 MHz
      - 124 kHz
      - 717 kHz
-     - 374 kHz
-     - 63.6 deg
+     - 369 kHz
+     - 63.5 deg
    * - ff_hot, 5 mA
      - 302 Hz
      - 266 Hz
      - 20.4 MHz
      - 118 kHz
      - 723 kHz
-     - 386 kHz
-     - 64.9 deg
+     - 381 kHz
+     - 64.8 deg
    * - ff_cold, 5 mA
      - 412 Hz
      - 406 Hz
      - 41.9 MHz
      - 128 kHz
      - 1.10 MHz
-     - 591 kHz
-     - 69.5 deg
+     - 584 kHz
+     - 69.4 deg
 
-The Cc zero stays within 118 kHz to 134 kHz over the corners because the tail follows temperature. Over the loads 0, 0.01, 0.03, 0.1, 0.3, 1, 2 and 5 mA the least margin is 63.6 degrees (ss_hot, 5 mA), and at 0 mA every corner keeps 64.2 degrees or more.
+The Cc zero stays within 118 kHz to 134 kHz over the corners because the tail follows temperature. Over the loads 0, 0.01, 0.03, 0.1, 0.3, 1, 2 and 5 mA the least margin is 63.5 degrees (ss_hot, 5 mA), and at 0 mA every corner keeps 64.2 degrees or more.
 
 ``tool/swelt loop -compare`` checks the model against ngspice at tt, 5 mA, code 20 and 1 mOhm, and at ss_hot, 0.1 mA, code 20 and 1 mOhm: p2 and p3 within a factor of 1.5 and the margin within 5 degrees of the stability bench. ngspice measures p2 and p3 in a copy of the bench whose probe is replaced by 1e9 H from VOUT to VSENSE and 1 F from VSENSE to ground, so that the loop is closed at DC and open in AC, as the frequencies where the magnitudes at EA and at the pass gate fall 3 dB below their low-frequency values.
 
-.. list-table:: Comparison at code 20 and 1 mOhm (run ``tool/swelt loop -compare``)
+.. list-table:: Comparison at code 20 and 1 mOhm (run ``tool/swelt loop -compare`` of ``make check``)
    :header-rows: 1
 
    * - Point, figure
@@ -273,12 +273,12 @@ The Cc zero stays within 118 kHz to 134 kHz over the corners because the tail fo
      - -2.1 deg, within 5
    * - ss_hot, 0.1 mA, p2
      - 284 Hz
-     - 234 Hz
-     - ratio 0.822, within 1.5
+     - 235 Hz
+     - ratio 0.826, within 1.5
    * - ss_hot, 0.1 mA, p3
      - 28.9 MHz
-     - 28.9 MHz
-     - ratio 1.000, within 1.5
+     - 28.8 MHz
+     - ratio 0.999, within 1.5
    * - ss_hot, 0.1 mA, phase margin
      - 83.8 deg
      - 82.2 deg

@@ -40,6 +40,8 @@ dict set core divider_cap {cap_mim_m3_2 30 30 2}
 
 dict set core switch {1 0.15}
 
-# the switch that holds EA at VIN in sleep leaks into EA when it is open, so it
-# is long: each nA there is 0.04 mV of offset at the amplifier's input
+# the switches that hold EA, the tail's gate and PB at VIN in sleep are long,
+# because open they still leak: each nA into EA is 0.04 mV of offset at the
+# amplifier's input, and a short one on PB or the tail's gate cost 3 dB of PSRR
+# at ff_hot
 dict set core switch_long {1 1}

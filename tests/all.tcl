@@ -231,6 +231,20 @@ test p3-hand-garbled-value {a p3 figure that is not a number fails the p3 hand c
     p3_hand p3_garbled 1.6e7x
 } -returnCodes error -match glob -result {*not a number*}
 
+test p3-hand-quoted-place {a row over mismatch samples, whose place holds a quoted comma, is read} -body {
+    set values [file join $scratch p3_quoted.csv]
+    write_file $values "row,where,value,unit,netlist\ncore_spread,\"tt code=0 load_ma=1 vdd=1.8, sigma of 20 samples\",0.16,%,schematic\np3,tt load_ma=5,1.6748252e7,Hz,extracted\nro_buf,tt load_ma=5,250,ohm,extracted\n"
+    exec tclsh [file join $top benches p3_hand.tcl] $values [file join $tests cases p3_pass_extracted.spice] \
+        [file join $top cells ldo_pass.spice]
+} -match glob -result "*ratio 1.0*"
+
+test p3-hand-short-line {a line with a field missing fails the p3 hand check} -body {
+    set values [file join $scratch p3_short.csv]
+    write_file $values "row,where,value,unit,netlist\np3,tt load_ma=5,1.6748252e7,Hz\nro_buf,tt load_ma=5,250,ohm,extracted\n"
+    exec tclsh [file join $top benches p3_hand.tcl] $values [file join $tests cases p3_pass_extracted.spice] \
+        [file join $top cells ldo_pass.spice]
+} -returnCodes error -match glob -result {*garbled line*}
+
 test p3-hand-missing-row {a table without the tt figures fails the p3 hand check} -body {
     p3_hand p3_elsewhere 1.6e7 p3_pass_extracted.spice "ss_cold load_ma=5"
 } -returnCodes error -match glob -result {*no p3 figure at tt load_ma=5*}

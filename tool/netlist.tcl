@@ -252,8 +252,8 @@ lappend lines {*}[mos xnbx {IBIAS ENB VSS VSS} nfet_01v8 $sww $swl] ""
 
 lappend lines "* sleep: the tail and the bias lines off, the fold nodes low and EA at the" \
     "* level that keeps the pass device off, so that leakage cannot charge them"
-lappend lines {*}[mos xptx {TG EN VIN VIN} pfet_01v8 $sww $swl]
-lappend lines {*}[mos xppx {PB EN VIN VIN} pfet_01v8 $sww $swl]
+lappend lines {*}[mos xptx {TG EN VIN VIN} pfet_01v8 $slw $sll]
+lappend lines {*}[mos xppx {PB EN VIN VIN} pfet_01v8 $slw $sll]
 lappend lines {*}[mos xnx1 {X1 ENB VSS VSS} nfet_01v8 $sww $swl]
 lappend lines {*}[mos xnx2 {X2 ENB VSS VSS} nfet_01v8 $sww $swl]
 lappend lines {*}[mos xpex {EA EN VIN VIN} pfet_01v8 $slw $sll]

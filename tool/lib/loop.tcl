@@ -471,22 +471,10 @@ proc swelt::loop::figures {ss esr} {
 # r_o,ea and the shelf capacitor, which equation (2) gives with that capacitor
 # in place of C_i,buf.
 proc swelt::loop::ea_corner {ss} {
-    variable pi
-    set low [swelt::model::cabs [swelt::model::cinv [ea_admittance $ss [expr {2 * $pi}]]]]
-    set target [expr {$low / sqrt(2)}]
-    set previous 1.0
-    set previous_z $low
-    for {set k 1} {$k <= 480} {incr k} {
-        set f [expr {pow(10, $k / 40.0)}]
-        set z [swelt::model::cabs [swelt::model::cinv [ea_admittance $ss [expr {2 * $pi * $f}]]]]
-        if {$z < $target} {
-            set fraction [expr {($previous_z - $target) / ($previous_z - $z)}]
-            return [expr {$previous * pow($f / $previous, $fraction)}]
-        }
-        set previous $f
-        set previous_z $z
-    }
-    error "the impedance at EA never falls 3 dB below [format %.4g $low] Ohm up to 1 THz"
+    set magnitude [list apply {{ss f} {
+        swelt::model::cabs [swelt::model::cinv [swelt::loop::ea_admittance $ss [expr {2 * acos(-1) * $f}]]]
+    }} $ss]
+    return [swelt::model::corner $magnitude 1.0 1e12 "the impedance at EA" "1 THz"]
 }
 
 # benches/stability.sp with the corner's models, the cells by absolute path and

@@ -209,15 +209,17 @@ proc swelt::model::gate_impedance {ss passives c_extra frequency} {
     return [cinv $admittance]
 }
 
-# first frequency where the gate impedance falls 3 dB below its value at 10 Hz
-proc swelt::model::p3 {ss passives {c_extra 0}} {
-    set low [cabs [gate_impedance $ss $passives $c_extra 10]]
+# first frequency above start at which a magnitude, a command prefix that takes the
+# frequency, falls 3 dB below its value at start, at 40 points a decade up to last
+proc swelt::model::corner {magnitude start last what reach} {
+    set low [{*}$magnitude $start]
     set target [expr {$low / sqrt(2)}]
-    set previous 10.0
+    set previous $start
     set previous_z $low
-    for {set k 1} {$k <= 320} {incr k} {
-        set f [expr {10.0 * pow(10, $k / 40.0)}]
-        set z [cabs [gate_impedance $ss $passives $c_extra $f]]
+    set steps [expr {round(40 * log10($last / $start))}]
+    for {set k 1} {$k <= $steps} {incr k} {
+        set f [expr {$start * pow(10, $k / 40.0)}]
+        set z [{*}$magnitude $f]
         if {$z < $target} {
             set fraction [expr {($previous_z - $target) / ($previous_z - $z)}]
             return [expr {$previous * pow($f / $previous, $fraction)}]
@@ -225,5 +227,13 @@ proc swelt::model::p3 {ss passives {c_extra 0}} {
         set previous $f
         set previous_z $z
     }
-    error "the gate impedance never falls 3 dB below [format %.4g $low] Ohm up to 1 GHz"
+    error "$what never falls 3 dB below [format %.4g $low] Ohm up to $reach"
+}
+
+# first frequency where the gate impedance falls 3 dB below its value at 10 Hz
+proc swelt::model::p3 {ss passives {c_extra 0}} {
+    set magnitude [list apply {{ss passives c_extra f} {
+        swelt::model::cabs [swelt::model::gate_impedance $ss $passives $c_extra $f]
+    }} $ss $passives $c_extra]
+    return [corner $magnitude 10.0 1e9 "the gate impedance" "1 GHz"]
 }
