@@ -160,11 +160,11 @@ test samples-read {the values of vout_error_pct are read in order} -body {
 } -result {-0.07 1.5e-2}
 
 test samples-none {an output without vout_error_pct fails} -body {
-    swelt::mismatch::samples [read_case garbled.out] 1
+    swelt::mismatch::samples [read_case garbled_output.txt] 1
 } -returnCodes error -result {no vout_error_pct in the ngspice output}
 
 test samples-nan {a value printed as nan fails} -body {
-    swelt::mismatch::samples [read_case nan.out] 2
+    swelt::mismatch::samples [read_case nan_output.txt] 2
 } -returnCodes error -result {vout_error_pct is not a number: 'nan'}
 
 test samples-empty {a value left empty by a failed op fails} -body {
