@@ -33,7 +33,7 @@ loop: tables netlists
 
 # the Bode plots committed in doc/
 bode: tables netlists
-	$(SWELT) loop -bode doc
+	$(SWELT) loop -bode doc -loads "0 5"
 
 layouts: $(DRAWN:%=build/gds/%.gds)
 
@@ -55,7 +55,7 @@ headroom:
 mismatch: netlists
 	$(SWELT) mismatch -samples 40
 
-# the long forms outside CI, about 15 minutes on six cores
+# the long forms outside CI, about 40 minutes on six cores
 characterise:
 	tclsh benches/characterise.tcl
 
