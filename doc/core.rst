@@ -210,7 +210,7 @@ Stability
 
 At 5 mA f_u lies between 289 kHz and 514 kHz. The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA at ff_hot, where it lies closest to the Cc zero. An ESR of 100 mOhm raises every margin. The design does not rely on ESR.
 
-The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. On a copy of this design it fell to 36.8 degrees at ss_hot, code 31, 5 mA and 1.62 V, with 20 of 80 values under 45 degrees (a scratch run of the 80 points of the row, repeated by the fault gate of ``signoff run``).
+The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. In the fault gate of the ``signoff run`` of ``make check`` it fell to 39.2 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 13 of 80 values under 45 degrees.
 
 Accuracy under mismatch
 -----------------------
