@@ -35,20 +35,8 @@ namespace eval swelt::buffers {
     variable cell_unit 1e-6
 }
 
-proc swelt::buffers::read_text {path} {
-    if {![file exists $path]} {error "no file $path"}
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc swelt::buffers::write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} swelt::buffers::read_text {} swelt::ngspice::read_text
+interp alias {} swelt::buffers::write_text {} swelt::ngspice::write_text
 
 # a current such as 2u, 2uA or 2e-6, in A
 proc swelt::buffers::current {text} {

@@ -38,20 +38,8 @@ proc swelt::mismatch::kit {} {
     return [file join [swelt::ngspice::pdk_root] sky130A libs.tech combined]
 }
 
-proc swelt::mismatch::read_file {path what} {
-    if {![file isfile $path]} {error "no $what $path"}
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc swelt::mismatch::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} swelt::mismatch::read_file {} swelt::ngspice::read_text
+interp alias {} swelt::mismatch::write_file {} swelt::ngspice::write_text
 
 proc swelt::mismatch::number {value} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value

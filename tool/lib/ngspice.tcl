@@ -31,6 +31,22 @@ proc swelt::ngspice::lib {process} {
     return ".lib $path $process"
 }
 
+# a whole text file, or an error that names what was looked for
+proc swelt::ngspice::read_text {path {what file}} {
+    if {![file isfile $path]} {error "no $what $path"}
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc swelt::ngspice::write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # write a deck into its own folder; a deck that lets ngspice pick its own thread count is refused
 proc swelt::ngspice::prepare {folder name text} {
     if {![regexp {set num_threads=1} $text]} {
