@@ -26,9 +26,9 @@ Circuit
 
 The bias is a set of unit mirrors of 1 uA from IBIAS. The nfet units are nfet_01v8 20/20, so that the fold sinks, which are units too, match well. The pfet units are pfet_01v8 2/2.
 
-The tail of the input pair is not a unit mirror. An nfet_01v8 of 20/2 (``xtg``) takes its gate from the IBIAS diode and has 77 um of res_high_po_0p35 in its source. The difference between the VGS of the diode and that of the wider device falls across the resistor, so the current rises with temperature and falls with the resistor's corner. A pfet unit takes it as a diode, and four pfet units mirror it into the tail. The tail carries 3.65 uA at tt and 1.8 V, 2.83 uA at ss_cold, 4.05 uA at ss_hot, 4.84 uA at ff_hot and 3.44 uA at ff_cold, each at its corner's supply, code 20 and 1 mA (operating points of the accuracy bench). The pair works near weak inversion, where gm is close to the current over n kT/q. With a fixed tail, gm times a resistor of the same kind, which sets the shelf below, would move by 1.95 times over the corners. With this tail it moves by 1.22 times (a scratch probe of the generator alone, not kept, whose ratio of current to absolute temperature was multiplied by the resistance of res_high_po_0p35 at each corner).
+The tail of the input pair is not a unit mirror. An nfet_01v8 of 20/2 (``xtg``) takes its gate from the IBIAS diode and has 77 um of res_high_po_0p35 in its source. The difference between the VGS of the diode and that of the wider device falls across the resistor, so the current rises with temperature and falls with the resistor's corner. A pfet unit takes it as a diode, and four pfet units mirror it into the tail. The tail carries 3.65 uA at tt and 1.8 V, 2.83 uA at ss_cold, 4.05 uA at ss_hot, 4.84 uA at ff_hot and 3.44 uA at ff_cold, each at its corner's supply, code 20 and 1 mA (a scratch run of the accuracy bench that printed the tail's current, not kept). The pair works near weak inversion, where gm is close to the current over n kT/q. With a fixed tail, gm times a resistor of the same kind, which sets the shelf below, would move by 1.95 times over the corners. With this tail it moves by 1.22 times (a scratch probe of the generator alone, not kept, whose ratio of current to absolute temperature was multiplied by the resistance of res_high_po_0p35 at each corner).
 
-The input pair is pfet_01v8_lvt, four devices of 48/20 on each side, with their wells on the tail. VFB drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries six unit sinks, 6 uA, about three times the current of an input device. nfet_01v8_lvt common-gate devices of 64/2 lead from X1 to the mirror input and from X2 to EA. Their gate CN comes from a diode of nfet_01v8_lvt 2.5/4 at 1 uA and is held by three 30 x 30 um sky130_fd_pr__cap_mim_m3_2 to VSS. Without that capacitor CN follows the fold nodes above about 1 MHz, and the margin at 5 mA was up to 9 degrees lower (attempt 7 below). At ss_cold, 1.62 V, code 31 and 5 mA the amplifier output sits at 0.211 V, the fold node at 0.087 V and the common-gate device keeps 0.124 V. The sinks are then a little below their knee, on purpose, because the common-gate device needs the room more (see Design attempts). At 125 C the fold nodes sit higher, where the sinks need it. The load is a cascoded mirror of four pfet_01v8 20/20 on each side with pfet_01v8 cascodes of 8/2, whose gate sits one VSG below a drop of 250 um of res_high_po_0p35 at 1 uA from VIN. Each branch of the fold carries about 4 uA.
+The input pair is pfet_01v8_lvt, four devices of 48/20 on each side, with their wells on the tail. VFB drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries six unit sinks, 6 uA, about three times the current of an input device. nfet_01v8_lvt common-gate devices of 64/2 lead from X1 to the mirror input and from X2 to EA. Their gate CN comes from a diode of nfet_01v8_lvt 2.5/4 at 1 uA and is held by three 30 x 30 um sky130_fd_pr__cap_mim_m3_2 to VSS. Without that capacitor CN follows the fold nodes above about 1 MHz, and the margin at 5 mA was up to 9 degrees lower (attempt 7 below). At ss_cold, 1.62 V, code 31 and 5 mA the amplifier output sits at 0.211 V, the fold node at 0.087 V and the common-gate device keeps 0.124 V (``ea_v``, ``sink_vds_mv`` and ``cg_vds_mv`` of the headroom bench in the ``signoff run`` of ``make check``). The sinks are then a little below their knee, on purpose, because the common-gate device needs the room more (see Design attempts). At 125 C the fold nodes sit higher, where the sinks need it. The load is a cascoded mirror of four pfet_01v8 20/20 on each side with pfet_01v8 cascodes of 8/2, whose gate sits one VSG below a drop of 250 um of res_high_po_0p35 at 1 uA from VIN. Each branch of the fold carries about 4 uA.
 
 The compensation is eight 30 x 30 um cap_mim_m3_2 (Cc, 14.5 pF) from VSENSE into X2, with no nulling resistor, and one 5 x 5 um (Co) from EA to VSS. The amplifier output also carries the shelf, 24 segments of res_high_po_0p35 of 250 um (about 6 MOhm) in series with sixteen 30 x 30 um cap_mim_m3_2 (29 pF) to VSS. The divider is res_high_po_2p85, two segments of 470 um in each half (about 215 kOhm), switched off by an nfet at its foot when EN is low. Two 30 x 30 um cap_mim_m3_2 (3.6 pF) lie across its upper half. EN low also shorts IBIAS, and ``ldo_buffer`` then pulls the pass gate to VIN.
 
@@ -41,7 +41,7 @@ With the loop broken at VSENSE, the loop gain is
 
 The two paths into EA are the pair (beta gm_ea, through the mirror) and Cc (through the common-gate device, whose node X2 adds the folding pole). At the frequencies that count, Z_OUT is the 1 uF capacitor and gm_p grows with the load by about 1,000 times between 0 mA and 5 mA, so the crossing sweeps from about 1 kHz to about 0.5 MHz. The phase margin at a load is 90 degrees less the lag of (beta gm_ea + s Cc) Z_EA at the crossing. That product starts at the DC gain beta A_ea, which load regulation and accuracy need high (several hundred), and ends at Cc / C_EA, which the unity-gain frequency at 5 mA must keep low. Between the two it must fall without a steep step, because every frequency in between is a crossing at some load.
 
-The amplifier pole r_o,ea C_EA and the Cc zero beta gm_ea / Cc form such a step, a doublet whose ratio is beta A_ea C_EA / Cc. With the old amplifier that ratio was about 7 at ss_hot and 1.98 V, and the margin fell to 38.7 degrees near 0.1 mA. The shelf splits the step in two. Above its corner 1 / (2 pi R C), about 1 kHz, EA sees the shelf resistance R in parallel with r_o,ea, so the gain falls from beta A_ea to a shelf of beta gm_ea (R || r_o,ea), about 50 at tt, near the lightest crossing, and from the shelf to Cc / C_EA near 0.1 MHz. Each step is then shallow enough. Because the tail follows temperature, the shelf holds within about 1.2 times over the corners, and the DC gain for load regulation and accuracy is untouched. The capacitor across the upper half of the divider cancels the pole of the pair's gate on the tap (about 6 pF on 54 kOhm, near 0.5 MHz), the fault R38 of the design review.
+The amplifier pole r_o,ea C_EA and the Cc zero beta gm_ea / Cc form such a step, a doublet whose ratio is beta A_ea C_EA / Cc. With the old amplifier that ratio was about 7 at ss_hot and 1.98 V, the ratio whose lag a margin of 38.7 degrees implies, and the margin fell to 38.7 degrees near 0.1 mA. The shelf splits the step in two. Above its corner 1 / (2 pi R C), about 1 kHz, EA sees the shelf resistance R in parallel with r_o,ea, so the gain falls from beta A_ea to a shelf of beta gm_ea (R || r_o,ea), about 50 at tt and 5 mA (a scratch AC run of the amplifier's gain, not kept), near the lightest crossing, and from the shelf to Cc / C_EA near 0.1 MHz. Each step is then shallow enough. Because the tail follows temperature, the shelf holds within about 1.2 times over the corners, and the DC gain for load regulation and accuracy is untouched. The capacitor across the upper half of the divider cancels the pole of the pair's gate on the tap (about 6 pF on 54 kOhm, near 0.5 MHz, in the loop model at tt), the fault R38 of the design review.
 
 ``tool/swelt loop`` holds this model (doc/tool.rst), and its least margin over every corner and load from 0 mA to 5 mA at code 20 is 63.5 degrees (ss_hot, 5 mA). ``tool/swelt loop -compare`` holds it to the stability bench within 5 degrees at tt and 5 mA and at ss_hot and 0.1 mA.
 
@@ -208,7 +208,7 @@ Stability
      - 66.0
      - 65.6
 
-At 5 mA f_u lies between 289 kHz and 514 kHz. The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA at ff_hot, where it lies closest to the Cc zero. An ESR of 100 mOhm raises every margin. The design does not rely on ESR.
+At 5 mA and 1 mOhm f_u lies between 287 kHz and 514 kHz (the same runs). The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA at ff_hot, where it lies closest to the Cc zero. At every point of the phase_margin row an ESR of 100 mOhm gives a margin at least as high as 1 mOhm does (the same runs), and the row's worst value is at 1 mOhm, so the design does not rely on ESR.
 
 The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. In the fault gate of the ``signoff run`` of ``make check`` it fell to 39.2 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 13 of 80 values under 45 degrees.
 

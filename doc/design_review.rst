@@ -243,7 +243,7 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
    * - R31
      - ss_hot, 1.98 V, 0.1 mA. With the gain that R30 needs, the crossing passes the doublet of the amplifier pole and the Cc zero between the two loads of the phase_margin row, and the margin falls under 45 degrees there.
      - The ratio of the zero to the pole is beta A_ea C_EA / Cc. The redesign of R36 adds the shelf at EA, which splits the doublet, and a tail that follows temperature, so that the shelf varies less over the corners.
-     - Project row phase_margin_mid at 0.01 mA to 3 mA (59.4 degrees at worst on the schematic), and the load sweep of ``make characterise``.
+     - Project row phase_margin_mid at 0.01 mA to 3 mA (59.4 degrees at worst on the schematic in the ``signoff run`` of ``make check``), and the load sweep of ``make characterise``.
      - yes, schematic
    * - R32 (moderate)
      - tt, 5 mA, code 20. The loop model put p2 a factor of 1.9 above ngspice, outside the check (``tool/swelt loop -compare`` before the fix), because the 5 um table read the VGS of the 0.7 um bias diode 27 mV low (a scratch operating-point comparison, not kept, doc/tool.rst).
@@ -273,27 +273,27 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
    * - R34
      - tt, 1.8 V, code 20, 20 mismatch samples. The old amplifier's VOUT sigma was 3.6% (21.8 mV at the amplifier input), and the core's share of the accuracy budget is 0.20%.
      - One accuracy budget, with the core's share of 0.20% of VOUT. The pair is 4 x 48/20 of pfet_01v8_lvt per side, each sink carries three input currents in six nfet_01v8 20/20, the mirror is four pfet_01v8 20/20 per side, and the divider is res_high_po_2p85.
-     - Project row core_spread over 20 samples at tt, codes 0 and 31 (0.161% and 0.097% on the schematic), and the budget of ``tool/swelt mismatch``, whose largest share (the mirror) agrees with the hand calculation within 18%. The extracted netlist waits for the layout.
+     - Project row core_spread over 20 samples at tt, codes 0 and 31 (0.161% and 0.097% on the schematic in the ``signoff run`` of ``make check``), and the budget of ``tool/swelt mismatch -samples 40``, whose largest share (the mirror) agrees with the hand calculation within 18%. The extracted netlist waits for the layout.
      - schematic yes, extracted not yet
    * - R35
      - Quiescent current at 125 C. 160 uS of gm_ea with the common-gate rule needs 34 uA to 46 uA against the amplifier's 20 uA.
-     - gm_ea follows from the budget: a tail of 2.8 uA to 4.8 uA and 6 uA in each sink. The amplifier draws about 16 uA with its bias at 125 C.
-     - Project row core_quiescent, 39.4 uA at worst against 42 uA (ff_hot, 1.98 V, code 31).
+     - gm_ea follows from the budget: a tail of 2.8 uA to 4.8 uA and 6 uA in each sink. The amplifier draws 15.5 uA to 16.7 uA with its bias at 125 C (the scratch runs of the review of R39 to R41).
+     - Project row core_quiescent, 39.4 uA at worst against 42 uA (ff_hot, 1.98 V, code 31, ``signoff run`` of ``make check``).
      - schematic yes
    * - R36
      - ss_hot, 1.8 V, 0.05 mA to 0.1 mA. Margins of 38.7 to 40 degrees between the two loads of the phase_margin row.
      - The shelf at EA splits the doublet of the amplifier pole and the Cc zero in two, and a tail that follows temperature keeps the shelf within 1.2 times over the corners. The lever that R36 names, a higher tail, widened the doublet in the runs (attempt 1 of doc/core.rst), because its spacing follows beta gm_ea r_o,ea C_EA / Cc.
-     - Project row phase_margin_mid at 0.01, 0.03, 0.1, 0.3, 1, 2 and 3 mA, both supplies, codes 0 and 31, every corner (59.4 degrees at worst on the schematic). ``tool/swelt loop -compare`` at ss_hot and 0.1 mA (83.8 against 82.2 degrees).
+     - Project row phase_margin_mid at 0.01, 0.03, 0.1, 0.3, 1, 2 and 3 mA, both supplies, codes 0 and 31, every corner (59.4 degrees at worst on the schematic in the ``signoff run`` of ``make check``). ``tool/swelt loop -compare`` of ``make check`` at ss_hot and 0.1 mA (83.8 against 82.2 degrees).
      - schematic yes
    * - R37 (moderate)
      - Any load regulation run. Load regulation is a DC figure and sets no floor on f_u.
-     - f_u at 5 mA lies between 289 kHz and 514 kHz, inside the plan's 0.1 MHz to 1 MHz, bounded below by the load step and the wake ramp.
-     - Stretch row undershoot, 6.98 mV at worst. The wake rows wait for ldo_top.
+     - f_u at 5 mA and 1 mOhm lies between 287 kHz and 514 kHz (``signoff run`` of ``make check``), inside the plan's 0.1 MHz to 1 MHz, bounded below by the load step and the wake ramp.
+     - Stretch row undershoot, 6.98 mV at worst in the ``signoff run`` of ``make check``. The wake rows wait for ldo_top.
      - undershoot yes, wake not yet
    * - R38 (moderate)
      - 5 mA with a pair sized for matching. The pair's gate on the 54 kOhm of the divider tap makes a pole near 0.5 MHz.
      - 3.6 pF of cap_mim_m3_2 across the upper half of the divider. The loop model holds the tap with half the gate of one side of the pair.
-     - ``tool/swelt loop -compare`` at tt and 5 mA (69.0 against 66.9 degrees) and tests tap-compensated, tap-pole and tap-overcompensated in tests/loop.test.
+     - ``tool/swelt loop -compare`` of ``make check`` at tt and 5 mA (69.0 against 66.9 degrees) and tests tap-compensated, tap-pole and tap-overcompensated in tests/loop.test.
      - yes
    * - B1
      - ``make`` on a clean clone. Its figures target ran ``signoff sim`` of the buffer bench at tt, where pass_off_ua is 8e-5 uA, and signoff refused the figure as one that seems to lack its unit's prefix.
