@@ -252,7 +252,7 @@ The Cc zero stays within 118 kHz to 134 kHz over the corners because the tail fo
 
 ``tool/swelt loop -compare`` checks the model against ngspice at tt, 5 mA, code 20 and 1 mOhm, and at ss_hot, 0.1 mA, code 20 and 1 mOhm: p2 and p3 within a factor of 1.5 and the margin within 5 degrees of the stability bench. ngspice measures p2 and p3 in a copy of the bench whose probe is replaced by 1e9 H from VOUT to VSENSE and 1 F from VSENSE to ground, so that the loop is closed at DC and open in AC, as the frequencies where the magnitudes at EA and at the pass gate fall 3 dB below their low-frequency values.
 
-.. list-table:: Comparison at code 20 and 1 mOhm (run ``tool/swelt loop -compare`` of ``make check``)
+.. list-table:: Comparison at code 20 and 1 mOhm (run ``tool/swelt loop -compare`` of ``make check`` in the CI of the final cells)
    :header-rows: 1
 
    * - Point, figure
@@ -273,12 +273,12 @@ The Cc zero stays within 118 kHz to 134 kHz over the corners because the tail fo
      - -2.1 deg, within 5
    * - ss_hot, 0.1 mA, p2
      - 284 Hz
-     - 235 Hz
-     - ratio 0.826, within 1.5
+     - 234 Hz
+     - ratio 0.822, within 1.5
    * - ss_hot, 0.1 mA, p3
      - 28.9 MHz
-     - 28.8 MHz
-     - ratio 0.999, within 1.5
+     - 28.9 MHz
+     - ratio 1.000, within 1.5
    * - ss_hot, 0.1 mA, phase margin
      - 83.8 deg
      - 82.2 deg

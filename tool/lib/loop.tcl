@@ -104,7 +104,7 @@ proc swelt::loop::passives {measured buffer core} {
         c_zero [expr {$c_each_zero * [lindex [dict get $buffer zero_cap] 3]}] \
         c_shift [expr {$c_each_shift * [lindex [dict get $buffer shift_cap] 3]}] \
         r_divider [expr {2 * $r_segment_divider * $halves}] \
-        c_divider_body [expr {2 * $c_body_divider * $halves}] \
+        c_divider_segment $c_body_divider \
         c_ff [expr {$c_each_divider * [lindex [dict get $core divider_cap] 3]}] \
         r_drop $r_segment_drop \
         r_tail $r_segment_tail \
@@ -266,8 +266,8 @@ proc swelt::loop::small_signal {corner op buffer pass core passives} {
     set c_ea [expr {[dict get $passives co] + $c_ibuf + [dict get $cn2 cdd] + [dict get $pc2 cdd]}]
 
     # the tap carries half the gate of one input device, because the tail follows
-    # VFB by half, and the body of the divider's segments next to it
-    set c_tap [expr {[dict get $e1 cgg] / 2 + [dict get $passives c_divider_body] / 4}]
+    # VFB by half, and half the body of each of the two segments that meet there
+    set c_tap [expr {[dict get $e1 cgg] / 2 + [dict get $passives c_divider_segment]}]
 
     set ss_buffer [swelt::model::small_signal $corner $buffer_op $buffer $pass]
     set shift_sink [swelt::model::at $corner [dict get $records unit_n] [dict get $buffer_op v_ibias] [dict get $buffer_op v_fb] 0]
@@ -302,7 +302,6 @@ proc swelt::loop::shelf {passives w} {
 
 # VFB per volt at VSENSE: each half of the divider, the upper one bypassed by C_ff
 proc swelt::loop::tap {ss w} {
-    variable beta
     dict with ss {}
     set half [expr {$r_divider / 2}]
     set y_top [list [expr {1.0 / $half}] [expr {$w * $c_ff}]]
@@ -313,6 +312,8 @@ proc swelt::loop::tap {ss w} {
 # admittance at EA, the shelf included
 proc swelt::loop::ea_admittance {ss w} {
     dict with ss {}
+
+    # the n cascode loses its gain where Cc shorts its source
     set y_x2 [list $g_x2 [expr {$w * ($cc + $c_x2)}]]
     set y_n [swelt::model::cmul [list $gds_c2 0] [swelt::model::cmul $y_x2 [swelt::model::cinv [swelt::model::cadd $y_x2 [list $g_c2 0]]]]]
     return [swelt::model::cadd [swelt::model::cadd $y_n [list $g_p [expr {$w * $c_ea}]]] [shelf $passives $w]]
