@@ -1,0 +1,14 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "dropout"
+figure = "dropout.dropout_mv"
+max = 200
+max = 150

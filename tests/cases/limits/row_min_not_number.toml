@@ -1,0 +1,13 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "phase_margin"
+figure = "stability.pm_deg"
+min = "45"
