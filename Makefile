@@ -6,9 +6,9 @@ CELLS = ldo_buffer ldo_pass ldo_core
 DRAWN = ldo_buffer ldo_pass
 CONFIG = signoff/ldo.toml
 
-.PHONY: all tables netlists layouts buffers predict loop bode figures headroom mismatch tests check bench-times p3-hand characterise clean
+.PHONY: all tables sizing sizing-wide netlists layouts buffers predict loop bode figures headroom mismatch tests check bench-times p3-hand characterise clean
 
-all: tables netlists layouts buffers predict loop figures
+all: tables sizing netlists layouts buffers predict loop figures
 
 tables: build/tables/done
 
@@ -16,12 +16,24 @@ build/tables/done: sweeps/tables/mosfet.sp tool/tables.tcl tool/lib/tables.tcl t
 	$(SWELT) tables
 	touch $@
 
+# the sizes of ldo_pass and ldo_buffer, with the predictions checked against the benches
+SIZED = build/sizing/ldo_pass.tcl build/sizing/ldo_buffer.tcl build/sizing/buffers.tcl
+
+sizing: $(SIZED)
+
+$(SIZED) &: build/tables/done spec/regulator.tcl signoff/ldo.limits.toml tool/size.tcl tool/buffers.tcl tool/lib/size.tcl tool/lib/limits.tcl tool/lib/model.tcl tool/lib/ngspice.tcl benches/buffer.sp benches/dropout.sp spec/ldo_core.tcl
+	$(SWELT) size -compare
+
+# the second specification, 0 mA to 10 mA, printed and not gating
+sizing-wide: tables
+	-$(SWELT) size -limits tests/cases/sizing/wide_load.limits.toml -out build/sizing_wide -compare -corners "tt ss_cold"
+
 netlists: $(CELLS:%=build/cells/%.spice)
 
-$(CELLS:%=build/cells/%.spice) &: $(CELLS:%=spec/%.tcl) tool/netlist.tcl
+$(CELLS:%=build/cells/%.spice) &: $(SIZED) spec/ldo_core.tcl tool/netlist.tcl
 	$(SWELT) netlist -out build/cells
 
-buffers: tables
+buffers: sizing
 	$(SWELT) buffers
 
 predict: tables
@@ -37,7 +49,7 @@ bode: tables netlists
 
 layouts: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl cells/%.spice
+build/gds/%.gds: layout/%.tcl cells/%.spice spec/%.tcl
 	mkdir -p build/gds
 	$(MAGIC) $< > build/gds/$*.out 2>&1 || (tail -20 build/gds/$*.out; exit 1)
 	test -s $@
@@ -65,7 +77,7 @@ tests:
 	@echo "listed misses (in signoff/pending, not gating):"
 	-tclsh tests/misses.tcl
 
-check: netlists layouts tables tests buffers predict loop
+check: netlists layouts tables tests buffers predict loop sizing-wide
 	@echo "pending items:"
 	@cat signoff/pending
 	signoff run $(CONFIG)

@@ -17,7 +17,6 @@ array set device {
     xmnx      {nfet_01v8 1 0.15 1}
     xmni      {nfet_01v8 1 0.15 1}
 }
-set resistor_segments 8
 set feedback_cap 20
 set bypass_cap 27
 
@@ -39,10 +38,15 @@ set bottom_rings {
           {xmni {VSS ENB} EN}}}
 }
 
-# resistor chains: segment length, the net at the start of the first segment and at the end
-# of the last
-set level_shift {54 OUT FB_DRIVE}
-set zero {110 Y Z}
+# resistor chains from the sizing: segment length, the net at the start of the first segment
+# and at the end of the last
+set buffer {}
+source spec/ldo_buffer.tcl
+lassign [dict get $buffer shift] - shift_length resistor_segments
+lassign [dict get $buffer zero] - zero_length zero_segments
+if {$zero_segments != $resistor_segments} {error "both chains must have $resistor_segments segments"}
+set level_shift [list $shift_length OUT FB_DRIVE]
+set zero [list $zero_length Y Z]
 
 # Y takes the top track with a free one below it, because every femtofarad on that
 # high-impedance node costs phase margin in the second loop

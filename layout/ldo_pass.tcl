@@ -1,7 +1,11 @@
-set finger_width 200
-set length 0.22
-set fingers 42
+# fingers from the sizing, in four devices side by side
+set pass {}
+source spec/ldo_pass.tcl
 set devices 4
+set finger_width [dict get $pass finger_width]
+set length [dict get $pass length]
+if {[dict get $pass fingers] % $devices != 0} {error "[dict get $pass fingers] fingers do not divide into $devices devices"}
+set fingers [expr {[dict get $pass fingers] / $devices}]
 set stripes 20
 set half_strap 0.13
 set clearance 0.3

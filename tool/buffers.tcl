@@ -38,34 +38,6 @@ namespace eval swelt::buffers {
 interp alias {} swelt::buffers::read_text {} swelt::ngspice::read_text
 interp alias {} swelt::buffers::write_text {} swelt::ngspice::write_text
 
-# a current such as 2u, 2uA or 2e-6, in A
-proc swelt::buffers::current {text} {
-    set scale {{} 1 m 1e-3 u 1e-6 n 1e-9}
-    if {![regexp -nocase {^([-+0-9.eE]+)([mun]?)a?$} $text -> number prefix]
-            || ![string is double -strict $number]} {
-        error "'$text' is not a current"
-    }
-    set value [expr {$number * [dict get $scale [string tolower $prefix]]}]
-    if {$value <= 0} {error "the current must be greater than zero, not $text"}
-    return $value
-}
-
-proc swelt::buffers::options {arguments} {
-    set result [dict create current 2e-6]
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments option]
-        switch -- $option {
-            -current {
-                if {[llength $arguments] == 0} {error "-current needs a value"}
-                set arguments [lassign $arguments value]
-                dict set result current [current $value]
-            }
-            default {error "usage: swelt buffers ?-current I?"}
-        }
-    }
-    return $result
-}
-
 # input voltages from the amplifier floor to its ceiling, evenly, no step above the limit
 proc swelt::buffers::inputs {vdd} {
     variable floor
@@ -140,8 +112,8 @@ proc swelt::buffers::pick_shunt {candidates share} {
     }
 }
 
-# sizes of the three buffers from the tables at the nominal corner
-proc swelt::buffers::size {root current corner vdd} {
+# sizes of the three buffers from the tables at the nominal corner, M1 as {model w l} of the sized pair
+proc swelt::buffers::size {m1 current corner vdd} {
     variable m1_units
     variable shunt_units
     variable shunt_model
@@ -150,10 +122,12 @@ proc swelt::buffers::size {root current corner vdd} {
     variable shunt_share
     package require swelt::tables
 
-    # M1 is the device of ldo_buffer drawn as one finger of its total width.
+    # M1 is the pair device of ldo_buffer drawn as one finger of its total width.
     # The models give its four fingers of 20/0.5 the VSG of one finger within
     # 1 mV at tt, ss_cold and ff_hot, and nf > 1 is avoided in the kit.
-    set m1 [cell_device [file join $root cells ldo_buffer.spice] xm1]
+    foreach key {model w l} {
+        if {![dict exists $m1 $key]} {error "the input device has no $key"}
+    }
     set m1_model [short_name [dict get $m1 model]]
     set unit [expr {$current / $m1_units}]
     set half [expr {$vdd / 2.0}]
@@ -449,17 +423,29 @@ proc swelt::buffers::evaluate {corner inputs outputs folder} {
     return $broken
 }
 
+# the three buffers as tool/swelt size wrote them
+proc swelt::buffers::sized {path} {
+    set buffers {}
+    if {[catch {source $path} message]} {error "$path: $message"}
+    foreach key {corner unit m1 m1_units m1_vsg m1_gm m1_gds shunt shunt_units shunt_vgs} {
+        if {![dict exists $buffers $key]} {error "$path has no $key"}
+    }
+    return $buffers
+}
+
 proc swelt::buffers::main {tool root arguments} {
     variable order
     variable corners
     set start [clock milliseconds]
-    set settings [options $arguments]
+    if {[llength $arguments] > 0} {error "usage: swelt buffers"}
     set specification [swelt::corners::read [file join $root signoff ldo.limits.toml]]
     foreach name $corners {
         if {![dict exists $specification $name]} {error "no corner $name in the specification"}
     }
 
-    set sizing [size $root [dict get $settings current] tt [dict get $specification tt vdd]]
+    set path [file join $root build sizing buffers.tcl]
+    if {![file isfile $path]} {error "no sizes of the three buffers in $path, run tool/swelt size"}
+    set sizing [sized $path]
     print_sizing $sizing
 
     # netlists
@@ -499,7 +485,7 @@ proc swelt::buffers::main {tool root arguments} {
     puts "ordering of Fig. 4 (dual-loop < super source follower < source follower) holds at every point inside the gate window"
 }
 
-# run only from the dispatcher, so that the tests can source this file
-if {[info exists ::argv0] && [file tail $::argv0] eq "swelt"} {
+# run only as the buffers command, so that the tests and tool/swelt size can source this file
+if {[info exists ::command] && $::command eq "buffers"} {
     swelt::buffers::main $tool $root $argv
 }

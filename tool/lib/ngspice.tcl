@@ -31,6 +31,37 @@ proc swelt::ngspice::lib {process} {
     return ".lib $path $process"
 }
 
+# the kit's model files of one corner of the specification, with its resistor and capacitor corner
+proc swelt::ngspice::corner_models {corner} {
+    set combined [file join [pdk_root] sky130A libs.tech combined]
+    if {![file isdirectory $combined]} {error "no sky130A models under PDK_ROOT ($combined)"}
+    set process [dict get $corner process]
+    set res typical
+    set cap typical
+    if {[dict exists $corner res]} {set res [dict get $corner res]}
+    if {[dict exists $corner cap]} {set cap [dict get $corner cap]}
+    foreach {name value} [list res $res cap $cap] {
+        if {$value ni {typical high low}} {error "corner [dict get $corner name]: $name '$value' is not typical, high or low"}
+    }
+    set nominal [dict create typical nom high high low low]
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {lappend lines ".param $name=0"}
+    foreach name {corner_factor process_mc_factor mismatch_factor} {lappend lines ".param $name=1"}
+    set files [list continuous/parameters_fet_$process.spice \
+        continuous/parameters_res_[dict get $nominal $res].spice \
+        continuous/parameters_cap_[dict get $nominal $cap].spice]
+    foreach kind {global fet bjt diodes resistors capacitors} {lappend files continuous/models_$kind.spice}
+    lappend files corners/$process.spice corners/$process/specialized_cells.spice \
+        rescap/res_${res}__cap_$cap.spice rescap/res_${res}__cap_${cap}__lin.spice
+    foreach file $files {
+        set path [file join $combined $file]
+        if {![file exists $path]} {error "no model file $path for corner [dict get $corner name]"}
+        lappend lines ".include $path"
+    }
+    lappend lines ".temp [dict get $corner temp]"
+    return [join $lines \n]
+}
+
 # a whole text file, or an error that names what was looked for
 proc swelt::ngspice::read_text {path {what file}} {
     if {![file isfile $path]} {error "no $what $path"}

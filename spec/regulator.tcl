@@ -1,0 +1,74 @@
+# the design's own choices, which tool/swelt size reads beside the limits of the specification
+
+# headroom stack of the pass gate (V)
+dict set regulator window {
+    floor 0.10
+    ceiling_drop 0.4
+    vg_min 0.6
+    vg_max_margin 0.05
+    design_margin 0.05
+}
+
+# loop budgets
+dict set regulator loop {
+    unity_min 0.1e6
+    unity_max 1e6
+    p3_ratio 5
+}
+
+# output capacitor of the benches
+dict set regulator output {
+    capacitance 1e-6
+}
+
+# wake: the VOUT ramp from 0 V to the wake code, and the pass device's spare current over it
+dict set regulator wake {
+    ramp 90e-6
+    spare 1.3
+}
+
+# feedback divider at beta = 0.5; the pass device may leak half its current at the lowest code
+dict set regulator divider {
+    resistance 200e3
+    leakage_share 0.5
+}
+
+# The 200 um table reads the wake current 1.6% high against a 200 um device in ngspice and
+# interpolates within 3.5%, so the width from the tables is raised by 3%.
+dict set regulator pass {
+    device pfet_01v8
+    table pfet_01v8/200
+    finger_width 200
+    per_instance 4
+    columns 4
+    drive_spare 1.1
+    dropout_margin 0.05
+    table_margin 1.03
+}
+
+# buffer: every mirror is built from unit devices of one unit current
+dict set regulator buffer {
+    current_budget 15e-6
+    unit 1e-6
+    unit_n {nfet_01v8 2 2}
+    unit_p {pfet_01v8 2 2}
+    cascode_bias {nfet_01v8 2 1}
+    pair {pfet_01v8_lvt 20 0.5 4}
+    tail_units 4
+    fold_units 4
+    cascode {nfet_01v8_lvt 2 2 2}
+    loop1_units 2
+    loop1_diode {nfet_01v8 1 1}
+    pulldown_counts {1 2 3 4 5 6 7 8}
+    loop2_units 1
+    pullup {pfet_01v8 10 0.5}
+    shift {res_high_po_0p35 8}
+    shift_cap {cap_mim_m3_1 20 20 1}
+    zero {res_high_po_0p35 110 8}
+    zero_cap {cap_mim_m3_1 27 27 2}
+    switch_small {1 0.15}
+    switch_out {4 0.15}
+}
+
+# sizes set here over the tool's choice, each as key {value reason}
+dict set regulator overrides {}
