@@ -17,7 +17,7 @@ First review
      - Exists
    * - R1
      - ss_cold, VIN 1.62 V, 5 mA. A regular pfet_01v8 as buffer input M1 puts VG,min at 1.2 V to 1.33 V, where no pass device can carry 5 mA.
-     - M1 is pfet_01v8_lvt in its own well tied to its source. Since the repair of R11 the pass gate sits a resistor drop of about 0.43 V above the buffer input, not one VSG. The amplifier floor is at most 0.1 V. The sizing tool is to check the headroom stack before sizing.
+     - M1 is pfet_01v8_lvt in its own well tied to its source. Since the repair of R11 the pass gate sits a resistor drop of about 0.43 V above the buffer input, not one VSG. The amplifier floor is at most 0.1 V. ``tool/swelt size`` sizes that drop from the headroom stack over the resistor corners and stops when no length meets both ends.
      - Row vg_min of the buffer bench at every corner (0.488 V at ss_cold on the extracted cells in the ``signoff run`` of ``make check``, see doc/headroom.rst). ``tool/swelt headroom`` on the tables with its tests just past each limit (tests/equations.test), and the headroom bench of ldo_core at ss_cold, 1.62 V, code 31 and 5 mA (rows amplifier_headroom and gate_headroom: the amplifier output at 0.211 V, the pass gate at 0.624 V, 24 mV above VG,min, on the schematic in the ``signoff run`` of ``make check``).
      - yes, core on the schematic
    * - R2
@@ -48,7 +48,7 @@ First review
    * - R7
      - tt, 5 mA, with a loop gain of 400. The unity-gain frequency falls on the 5 MHz resonance of 1 uF with 1 nH.
      - The loop model holds the Cc zero, the folding pole, ESR and ESL, and sizes to 55 degrees.
-     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 69.0 against 66.9 degrees, f_u 455 kHz against 388 kHz), and phase_margin at both ESR values on the schematic (56.0 degrees at worst, at 1 mOhm). Sizing from the model is not written.
+     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 69.0 against 66.9 degrees, f_u 455 kHz against 388 kHz), and phase_margin at both ESR values on the schematic (56.0 degrees at worst, at 1 mOhm). Sizing of the amplifier and Cc from the model is not written (todo:sizing_tool).
      - yes, sizing not yet
    * - R8
      - CI on two cores. A pass device of 1,090 fingers took 2.2 s per simulated us, and the wake runs alone were about 82 minutes.
@@ -259,7 +259,7 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
 Review of the amplifier's matching and load range
 -------------------------------------------------
 
-R34 to R38 were found by a reviewer who read the plan's sections on matching and load range against the requirements and worked their figures by hand. They led to the redesign of the error amplifier in doc/core.rst. B1 is a fault of the build, numbered apart. R39 to R41 were found afterwards by a reviewer who had no part in the redesign, who read the changed amplifier with the requirements and the plan and simulated its schematic (transients of wake from EN at the corners, 702 stability runs over the corners and the crossings of process and passives, and the margin with added capacitance at EA). The reviewer's decks were scratch runs and are not kept.
+R34 to R38 were found by a reviewer who read the plan's sections on matching and load range against the requirements and worked their figures by hand. They led to the redesign of the error amplifier in doc/core.rst. B1 is a fault of the build, numbered apart. R39 to R41 were found afterwards by a reviewer who had no part in the redesign, who read the changed amplifier with the requirements and the plan and simulated its schematic (transients of wake from EN at the corners, 702 stability runs over the corners and the crossings of process and passives, and the margin with added capacitance at EA). The reviewer's decks were scratch runs and are not kept. R42 was found when ``tool/swelt size`` first sized the level shift.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +315,8 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
      - None in the schematic, because a larger Co with a larger Cc lowers the folding pole by the same factor. The layout must keep the wiring of EA short (the buffer's input, the drains of the two cascodes, Co and the head of the shelf resistor), and 3 mA joins the loads of phase_margin_mid.
      - The rows phase_margin and phase_margin_mid on the extracted ldo_core.
      - not yet
+   * - R42 (moderate)
+     - ss_cold, 1.62 V, code 31, 5 mA, and 20 mismatch samples of the buffer bench at ss_cold. ``tool/swelt size`` centres the level shift in the window of the headroom stack and chose 56 um segments. On those cells the amplifier output at full load fell from 0.211 V to 0.197 V, 43 mV above the knee of its output branch (todo:amp_floor), the dropout at ss_cold rose from 86.9 mV to 99.7 mV, and the gate lag at 200 kHz reached 11.9 degrees in one sample, over the 11.3 degrees of the gate_lag row, which carries no samples. VG,max, which the pull-up holds near VIN, gained 2 mV.
+     - The chain stays at 54 um as an override in ``spec/regulator.tcl``, which the report prints beside the tool's 56 um. The tool's rule sees neither the amplifier's real floor nor the gate lag, so the sizing of the amplifier must check its floor against the buffer's shift, and the gate lag needs a model before the override can go.
+     - The ``signoff run`` and the mismatch runs of the 56 um cells (not kept), test choices-override of tests/size.test, and the rows amplifier_headroom, dropout and gate_lag of the ``signoff run`` of ``make check``.
+     - yes

@@ -73,7 +73,7 @@ The VSG of a follower moves by about 0.41 V between ss_cold and ff_hot. To keep 
 The level-shifted buffer
 ------------------------
 
-The redesigned ``ldo_buffer`` (cells/ldo_buffer.spice, written by ``tool/swelt netlist`` from the sizes in ``spec/ldo_buffer.tcl``) replaces the VSG of M1 by the drop across a resistor. M1 is one half of a differential pair of pfet_01v8_lvt of 20/0.5 (four fingers) with their wells tied to the common source and a tail of 4 uA. The other half, M1b, takes its gate from FB_GATE. The output OUT drives FB_DRIVE through eight sky130_fd_pr__res_high_po_0p35 of 54 um in series (about 430 kOhm) that carry 1 uA to a sink, so FB_DRIVE sits about 0.43 V below OUT. The level above joins FB_DRIVE and FB_GATE, and the loop forces FB_GATE to the buffer input. The pass gate therefore sits about 0.43 V above the input at every corner, whatever the VSG of M1. A 20 x 20 um MIM capacitor across the chain keeps its pole out of the loop.
+The redesigned ``ldo_buffer`` (cells/ldo_buffer.spice, written by ``tool/swelt netlist`` from the sizing of ``tool/swelt size``, doc/tool.rst) replaces the VSG of M1 by the drop across a resistor. M1 is one half of a differential pair of pfet_01v8_lvt of 20/0.5 (four fingers) with their wells tied to the common source and a tail of 4 uA. The other half, M1b, takes its gate from FB_GATE. The output OUT drives FB_DRIVE through eight sky130_fd_pr__res_high_po_0p35 of 54 um in series (about 430 kOhm) that carry 1 uA to a sink, so FB_DRIVE sits about 0.43 V below OUT. The level above joins FB_DRIVE and FB_GATE, and the loop forces FB_GATE to the buffer input. The pass gate therefore sits about 0.43 V above the input at every corner, whatever the VSG of M1. With the input at the floor the sink is in triode and carries about 0.85 uA, so the shift there is smaller than at the ceiling. A 20 x 20 um MIM capacitor across the chain keeps its pole out of the loop. ``tool/swelt size`` would take 56 um segments, which balance the margins of the two ends of the headroom stack over the resistor corners. The chain stays at 54 um as an override of ``spec/regulator.tcl``, because 56 um raised the gate lag at 200 kHz at ss_cold to 11.9 degrees in one of the 20 mismatch samples of the table below (run again with 56 um, not kept), cost the amplifier 14 mV of output headroom and raised the dropout at ss_cold from 86.9 mV to 99.7 mV, while VG,max, which the pull-up holds near VIN, rose by 2 mV (the ``signoff run`` of the 56 um cells, not kept).
 
 The two shunt loops of the paper stay, folded below M1. M1's drain current, about 2 uA, meets four unit sinks of 1 uA at the fold node A and splits between two common-gate pfet_01v8_lvt pairs of 2/2:
 
@@ -153,7 +153,7 @@ The table gives the worst figure over the rows' conditions at each corner, from 
      - 148 Ohm
      - 349 Ohm
 
-Every binding row of the buffer is met at every corner. With its input at the floor and VG,min = 0.488 V at ss_cold, the pass cell carries 67 mA at the wake condition (test pass-wake-at-vg-min in tests/all.tcl, run at a gate of 0.49 V), against 23.4 mA needed.
+Every binding row of the buffer is met at every corner. With its input at the floor and VG,min = 0.488 V at ss_cold, the pass cell carries 67 mA at the wake condition (test pass-wake-at-vg-min in tests/all.tcl, run at a gate of 0.49 V), against 23.83 mA needed.
 
 The p3 row measures the 3 dB corner of the impedance of the pass gate node, as the finding asked. The shunt loops bring r_o,buf down to 150 Ohm to 350 Ohm, so that corner lies at 18 MHz or more, and the row would pass even for a buffer whose own loop is slow, because the output impedance of a shunt-feedback stage rises with frequency only where the loop gain falls. What the regulator's loop sees is the lag from the buffer input to the pass gate. The row gate_lag therefore binds that lag at 200 kHz, the lowest unity-gain frequency, to at most 11.3 degrees, which is the lag of a single pole at 1 MHz. The worst is 7.4 degrees at ss_hot and 5 mA, the lag of a single pole at 1.5 MHz. The stretch row p3_phase gives the frequency at which that lag reaches 45 degrees, at least 1.03 MHz.
 
@@ -223,7 +223,7 @@ The pass device is a sky130_fd_pr__pfet_01v8 sized at a gate voltage of 0.55 V, 
      - 5.5 mA
    * - wake
      - ss_cold, VIN 1.62 V, VG 0.55 V, VSD 0.42 V (VOUT 1.2 V)
-     - 23.4 mA, which is 13 mA into 1 uF for the 90 us ramp plus 5 mA of load, with 30% to spare
+     - 23.83 mA, which is 13.33 mA into 1 uF for the 90 us ramp to 1.2 V plus 5 mA of load, with 30% to spare (the probes below used 23.4 mA, from 13 mA)
    * - leakage
      - ff_hot, VIN 1.98 V, VSG 50 mV, VSD 1.18 V (code 0)
      - at most 2 uA, half of the 4 uA that a 200 kOhm divider draws at 0.8 V
@@ -270,8 +270,8 @@ The pass device is a sky130_fd_pr__pfet_01v8 sized at a gate voltage of 0.55 V, 
 
 The probes use the finger of the cell (200 um, four fingers on one instance), because a 10 um finger carries 8% to 13% more current per um at these biases. A first sizing from 10 um probes left the cell short of 23.4 mA, which the test that simulates the whole cell at the wake condition (pass-wake-current in tests/all.tcl) showed.
 
-The wake condition sets the width everywhere, by a factor of 3.4 to 3.7 over the drive condition. L = 0.21 um is the shortest length that meets all three, with 24% of leakage margin. The pass device is drawn at L = 0.22 um and 33,600 um, which gives 21.1 mA of drive, 24.6 mA of wake current and 1.05 uA of leakage, with about twice the leakage margin for about 25% more gate area. The leakage condition assumes VG,max = VIN - 50 mV, which the level-shifted buffer reaches at every corner from the amplifier's ceiling (see above).
+The wake condition sets the width everywhere, by a factor of 3.4 to 3.7 over the drive condition. L = 0.21 um is the shortest length that meets all three, with 24% of leakage margin, but it is not a length of the tables. ``tool/swelt size`` takes the least gate area among the lengths of the 200 um finger table, L = 0.22 um and 33,600 um, which gives 21.1 mA of drive, 24.6 mA of wake current and 1.05 uA of leakage in the probes. The leakage condition assumes VG,max = VIN - 50 mV, which the level-shifted buffer reaches at every corner from the amplifier's ceiling (see above).
 
-The 33,600 um are 168 fingers of 200 um. A finger has 909 squares of poly at 48.2 Ohm per square (the kit's Magic extraction value), so its gate resistance seen from contacts at both ends is 43.8 kOhm / 12 = 3.65 kOhm. The model's oxide of 4.23 nm (toxe of the pfet_01v8 bin of L = 0.22 um) gives 8.16 fF/um2 and 0.36 pF of gate per finger, which puts the pole of a finger near 120 MHz. That is 24 times the highest p3 of 5 MHz that the loop can ask for, and longer fingers were not used for that reason. Each finger carries 33 uA at 5.5 mA. The kit's models take at most 1000 um on one instance, so the schematic holds 42 instances of four fingers, written by ``tool/swelt netlist`` from ``spec/ldo_pass.tcl``. The layout places four devices of 42 fingers side by side, so that no p-diffusion lies more than 15 um from an n-tap.
+The 33,600 um are 168 fingers of 200 um. A finger has 909 squares of poly at 48.2 Ohm per square (the kit's Magic extraction value), so its gate resistance seen from contacts at both ends is 43.8 kOhm / 12 = 3.65 kOhm. The model's oxide of 4.23 nm (toxe of the pfet_01v8 bin of L = 0.22 um) gives 8.16 fF/um2 and 0.36 pF of gate per finger, which puts the pole of a finger near 120 MHz. That is 24 times the highest p3 of 5 MHz that the loop can ask for, and longer fingers were not used for that reason. Each finger carries 33 uA at 5.5 mA. The kit's models take at most 1000 um on one instance, so the schematic holds 42 instances of four fingers, written by ``tool/swelt netlist`` from the sizing. The layout reads the finger count from ``spec/ldo_pass.tcl`` and places four devices of 42 fingers side by side, so that no p-diffusion lies more than 15 um from an n-tap.
 
 At 5 mA the buffer bench holds the pass gate at 0.631 V at ss_cold and 1.62 V, with the buffer input at 0.209 V, and at 1.001 V at tt and 1.8 V, with the input at 0.586 V (``vg_load_v`` and ``vin_load_v`` in the ``signoff run`` of ``make check``). The amplifier's output therefore sits about 0.1 V above the stack's floor of 0.10 V at full load, and in ``ldo_core`` about 57 mV above the knee of its own output branch, 0.154 V at ss_cold (doc/core.rst).

@@ -1,7 +1,7 @@
 Sizing tool
 ===========
 
-``tool/swelt`` is a tclsh program with one subcommand for each step. It reads the corners of the specification from ``signoff/ldo.limits.toml``, the chosen sizes from ``spec/``, and the device tables that it sweeps from the kit's models, and it runs ngspice with one thread per run and one folder per run, spread over the cores (``SWELT_JOBS``, or every core).
+``tool/swelt`` is a tclsh program with one subcommand for each step. It reads the corners and limits of the specification from ``signoff/ldo.limits.toml``, the design's own choices from ``spec/regulator.tcl``, and the device tables that it sweeps from the kit's models, and it runs ngspice with one thread per run and one folder per run, spread over the cores (``SWELT_JOBS``, or every core).
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,15 @@ Sizing tool
    * - ``headroom``
      - the tables
      - the figures of the headroom report, and the verdict of the headroom stack and of the three pass-device conditions
+   * - ``size``
+     - the limits, ``spec/regulator.tcl``, the tables
+     - ``build/sizing/ldo_pass.tcl``, ``ldo_buffer.tcl``, ``buffers.tcl`` and ``report.txt``; ``-compare`` checks the predicted figures against the benches
    * - ``buffers``
-     - the tables, ``cells/ldo_buffer.spice``
+     - the tables, ``build/sizing/buffers.tcl``, ``cells/ldo_buffer.spice``
      - the three buffers at one bias current and their r_o,buf over the buffer input voltage, ``build/buffers/ro_buf.png``
    * - ``netlist``
-     - ``spec/ldo_buffer.tcl``, ``spec/ldo_pass.tcl``
-     - ``cells/ldo_buffer.spice`` and ``cells/ldo_pass.spice`` (``-out DIR`` writes elsewhere)
+     - ``build/sizing/`` (``-sizing DIR``), ``spec/ldo_core.tcl``
+     - ``cells/ldo_buffer.spice``, ``cells/ldo_pass.spice`` and ``cells/ldo_core.spice`` (``-out DIR`` writes elsewhere)
    * - ``predict``
      - the tables, the sizes, ``benches/buffer.sp``
      - predicted against simulated r_o,buf and p3 at every corner and load, ``build/predict/points.tcl``
@@ -31,7 +34,116 @@ Sizing tool
      - the cells, ``benches/accuracy.sp``, the kit's matching constants
      - the share of VOUT sigma of each matched group of ``ldo_core`` and a hand calculation of the pair, sinks and mirror, ``build/mismatch/report.txt``
 
-``make`` builds the tables, the netlists and the layouts, prints the buffer comparison, the prediction check and the loop model, and runs the benches at tt. ``make bode`` writes the Bode plots of doc/. ``make check`` adds the tests and ``signoff run``. The cells in ``cells/`` are written by ``tool/swelt netlist`` and committed, and ``signoff run`` compares them with a fresh build (the ``[[rebuilt]]`` entries).
+``make`` builds the tables, sizes the output stage, writes the netlists and the layouts, prints the buffer comparison, the prediction check and the loop model, and runs the benches at tt. ``make bode`` writes the Bode plots of doc/. ``make check`` adds the tests, the sizing of the second specification and ``signoff run``. ``spec/ldo_pass.tcl`` and ``spec/ldo_buffer.tcl`` are copies of the sizing, the cells in ``cells/`` are written by ``tool/swelt netlist``, and all of them are committed. ``signoff run`` compares each with a fresh build (the ``[[rebuilt]]`` entries).
+
+Sizing
+------
+
+``tool/swelt size`` sizes the pass device and the buffer. From the limits it reads the corners, the range of VIN (every corner's supply and every row's ``vdd``), the full load (the greatest ``load_ma`` of any row), VOUT of a code (from the row on ``codes.vout_error_pct``), the dropout limit and the wake row with the greatest load. From ``spec/regulator.tcl`` it reads the budgets of the architecture: the headroom stack of the pass gate, the range of the unity-gain frequency and the p3 ratio, the output capacitor, the VOUT ramp of the wake and its spare current, the divider, the pass finger and its margins, and the buffer's unit devices, current shares and current budget. Sizes that the tool does not choose (the unit devices, the pair, the pull-up, the chains of the second loop and the switches) are the design's choices in that file, and the report prints them with their operating points. An override of a size that the tool chooses goes under ``overrides`` with its reason, and the report prints it beside the tool's value.
+
+.. list-table:: What the tool chooses
+   :header-rows: 1
+
+   * - Size
+     - Rule
+   * - pass device length and finger count
+     - For each length of the 200 um finger table, the width that carries the drive condition (1.1 times the full load at VSD = dropout limit - 50 mV) and the wake condition (1.3 times the load plus 1 uF times VOUT of the wake code over the 90 us ramp, at VSD = VIN - VOUT of that code), both with the gate at VG,min - 50 mV and at the worst corner, raised 3% for the table's error and rounded up to a multiple of four fingers. Of the lengths whose leakage at ff_hot (VG = VIN - 50 mV, VSD = VIN - VOUT of code 0) stays within half the divider current, the least gate area wins.
+   * - segment length of the level shift
+     - The chain carries the current of a unit sink whose drain is held at the buffer input, so at the floor the sink is in triode. The shift at the floor (at most 0.6 V - 0.1 V) and at the ceiling (at least 0.4 V - 50 mV) is found at every corner from the segment resistance that a short ngspice run measures with the corner's resistor models, and the length in whole micrometres that balances the two margins is taken.
+   * - pull-down count
+     - Both terms of equation (4) grow with the current of the output branches, so the count is the largest whose buffer current (from the operating point of ``swelt::model``) stays within the 15 uA budget at every corner at the full load. p3 from equation (3), with r_o,buf of (4) and C_P of the sized pass device, must then reach 5 times the highest unity-gain frequency at every corner.
+
+The pass device comes out at 168 fingers of 200/0.22 um, as drawn before the tool existed, with the wake condition binding. The pull-down count comes out at four, as drawn. The level shift comes out at 56 um a segment, 71 mV inside both ends of the window (ss_hot at the floor, ff_cold at the ceiling), where the 54 um of the drawn chain leave 87 mV at the floor and 63 mV at the ceiling. The chain stays at 54 um as the one override of ``spec/regulator.tcl``. On cells with 56 um, the gate lag at 200 kHz reached 11.9 degrees at ss_cold in one of 20 mismatch samples, against 10.3 degrees at 54 um and the 11.3 degrees of the gate_lag row. The amplifier's output at full load lost 14 mV of headroom, and the dropout at ss_cold rose from 86.9 mV to 99.7 mV. VG,max, which the pull-up holds near VIN, gained 2 mV. Those were a ``signoff run`` and ``signoff sim`` runs with 20 samples of the 56 um cells, which are not kept (finding R42 of doc/design_review.rst). A single pull-down would meet p3 alone (6.3 MHz at ff_hot from equation (3)), and four give 14.1 MHz. The report lists every device with its drain current, gm/ID and VDS against VDSsat (2 ID / gm) at the corner where that margin is least. It flags the fold sinks of the buffer, whose VDS of 0.109 V at ss_hot lies under that estimate of VDSsat (0.155 V). The followers of the buffer comparison are sized at the bias of M1 (2 uA) from the sized pair, and the report gives their r_o from the tables in the order of Fig. 4 at tt: 28.7 kOhm for the source follower, 472 Ohm for the super source follower and 187 Ohm for the dual-loop buffer.
+
+Bad input stops the command with a message and removes the files of an earlier sizing from the output folder: a missing or unreadable limits file or ``spec/regulator.tcl``, a section or key missing from it, a negative load or a full load of zero, a VOUT range that the lowest VIN and the dropout limit do not allow, an override of a size the tool does not choose or without a reason, and a specification that no size meets, whose message names the binding row (pass_off for the pass device, vg_min and vg_max for the shift, buffer_current and p3 for the pull-downs). Each is a test in tests/size.test.
+
+``-compare`` writes the netlists of the sizing and runs the buffer bench and the dropout bench with the corner's models at the corner and supply that set each predicted figure. ``-corners LIST`` runs instead the buffer, dropout and pass_transient benches once at each corner of the list. The command fails where a prediction and ngspice differ by more than a factor of 1.5.
+
+.. list-table:: Predicted against simulated at the sizing points (``tool/swelt size -compare``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Predicted
+     - ngspice
+     - Ratio
+   * - vg_min
+     - ss_hot, 1.62 V
+     - 0.514 V
+     - 0.429 V
+     - 0.835
+   * - vg_max
+     - ss_hot, 1.98 V
+     - 1.979 V
+     - 1.977 V
+     - 0.999
+   * - pass_off
+     - ff_hot, 1.98 V
+     - 0.369 uA
+     - 0.419 uA
+     - 1.133
+   * - ro_buf
+     - ff_hot, 1.98 V, 5 mA
+     - 328 Ohm
+     - 356 Ohm
+     - 1.086
+   * - p3
+     - ff_hot, 1.98 V, 5 mA
+     - 20.4 MHz
+     - 18.8 MHz
+     - 0.919
+   * - buffer_current
+     - ff_hot, 1.98 V, 5 mA
+     - 14.4 uA
+     - 14.9 uA
+     - 1.032
+   * - dropout
+     - ss_cold, 5 mA, code 31
+     - 98.2 mV
+     - 87.0 mV
+     - 0.886
+
+The figures are those of the sizing with its override, 54 um. VG,min is the floor plus the shift at the floor, and the bench's gate sits 30 mV to 85 mV lower. VG,max is the lesser of the ceiling plus the shift and VIN less the drop of the pull-up in triode carrying the chain's current. pass_off is the leakage of the pass device at that gate. The dropout is the drop at which the pass device carries the full load with its gate at VG,min and VOUT 1% low at the top code. A scratch study of the dropout bench found that the gate's floor sets the edge at every corner, not the amplifier's tail, which leaves its saturation some 55 mV earlier at ss_cold and costs about 9 mV there.
+
+The second specification, ``tests/cases/sizing/wide_load.limits.toml``, is the project's limits file with a load of 0 mA to 10 mA in every row that names one, and with the dropout and wake rows at 10 mA. ``make sizing-wide`` sizes it into ``build/sizing_wide`` and runs its benches at tt and ss_cold on the schematic, with ldo_core as it is. It does not gate CI.
+
+.. list-table:: The second specification (``make sizing-wide``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt predicted
+     - tt ngspice
+     - ss_cold predicted
+     - ss_cold ngspice
+   * - vg_min (at most 0.6 V)
+     - 0.472 V
+     - 0.443 V
+     - 0.504 V
+     - 0.488 V
+   * - ro_buf
+     - 187 Ohm
+     - 195 Ohm
+     - 166 Ohm
+     - 227 Ohm
+   * - p3 (at least 5 MHz)
+     - 25.9 MHz
+     - 24.7 MHz
+     - 27.5 MHz
+     - 20.2 MHz
+   * - buffer_current (at most 15 uA)
+     - 14.1 uA
+     - 14.2 uA
+     - 13.8 uA
+     - 13.1 uA
+   * - dropout at 10 mA (at most 200 mV)
+     - 16.2 mV
+     - 16.5 mV
+     - 119 mV
+     - 107 mV
+
+The tool gives it 212 fingers at L = 0.22 um (42,400 um), again set by the wake row, with 1.36 uA of leakage at ff_hot, and the buffer of the first specification with the same override. Every figure lies within a factor of 1.5, the worst being r_o,buf at ss_cold (1.36), and every bound is met. The pass_transient bench, with its buffer input at 0.5 V and a load of 120 Ohm, gives a gate undershoot of 97 mV at tt and 154 mV at ss_cold, which the sizing does not predict.
+
+The sizing takes 24 s, of which the table loads and the five passive runs take most, and one run of the buffer bench on the schematic takes 2.1 s to 2.8 s in the same command (``tool/swelt size -compare`` on this machine, with no other simulation running). With the comparison the command takes 33 s.
 
 Device tables
 -------------
@@ -157,7 +269,7 @@ The planted fault ``tests/faults/swap_equation_4.patch`` moves ro2 from the seco
 Buffer comparison
 -----------------
 
-``tool/swelt buffers`` compares the three buffers of the paper at one bias current (Fig. 4 of the paper), at tt, ss_cold and ff_hot. All three have the input device of ``ldo_buffer`` (pfet_01v8_lvt 20/0.5 in its own well tied to its source) at two unit currents of 1 uA. The source follower adds a current source of two units. The super source follower adds a sink of two units at M1's drain, a source of six units into OUT and the shunt M3, an nfet_01v8 of L = 1 um at four units, whose width the tool takes from the tables as the narrowest of 1 um to 64 um whose gm/ID is within 90% of the best (16/1, gm/ID 20.9 /V at tt). The dual-loop buffer is ``ldo_buffer`` as drawn, with FB_DRIVE tied to FB_GATE and its own 1 uA bias. The netlists are written to ``build/buffers/``. Each bench sweeps the input from 0.1 V to VIN - 0.4 V in steps of at most 50 mV and measures the impedance of OUT at 10 Hz with no DC load. A point whose gain from input to output is below 0.5 is marked clipped.
+``tool/swelt buffers`` compares the three buffers of the paper at one bias current (Fig. 4 of the paper), at tt, ss_cold and ff_hot, with the sizes that ``tool/swelt size`` writes to ``build/sizing/buffers.tcl``. All three have the input device of ``ldo_buffer`` (pfet_01v8_lvt 20/0.5 in its own well tied to its source) at two unit currents of 1 uA. The source follower adds a current source of two units. The super source follower adds a sink of two units at M1's drain, a source of six units into OUT and the shunt M3, an nfet_01v8 of L = 1 um at four units, whose width the tool takes from the tables as the narrowest of 1 um to 64 um whose gm/ID is within 90% of the best (16/1, gm/ID 20.9 /V at tt). The dual-loop buffer is ``ldo_buffer`` as sized, with FB_DRIVE tied to FB_GATE and its own 1 uA bias. The netlists are written to ``build/buffers/``. Each bench sweeps the input from 0.1 V to VIN - 0.4 V in steps of at most 50 mV and measures the impedance of OUT at 10 Hz with no DC load. A point whose gain from input to output is below 0.5 is marked clipped.
 
 .. list-table:: r_o,buf at an input of 0.7 V (run ``tool/swelt buffers``)
    :header-rows: 1

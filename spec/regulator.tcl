@@ -71,4 +71,6 @@ dict set regulator buffer {
 }
 
 # sizes set here over the tool's choice, each as key {value reason}
-dict set regulator overrides {}
+dict set regulator overrides {
+    buffer.shift {54 "the 56 um that balance the two ends of the stack raise the gate lag at 200 kHz at ss_cold to 11.9 degrees in one of 20 mismatch samples, against 10.3 degrees at 54 um and a limit of 11.3 degrees, and take 14 mV of the amplifier's output headroom, while VG,max, which the pull-up holds near VIN, gains 2 mV"}
+}

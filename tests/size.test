@@ -97,22 +97,22 @@ test choices-zero {a budget of zero fails} -body {
 } -returnCodes error -match glob -result {*wake: spare must be a number greater than zero, not '0'}
 
 test choices-override-unknown {an override of a size the tool does not choose fails} -body {
-    swelt::size::regulator [variant $choices unknown.tcl "overrides \{\}" "overrides \{buffer.zero \{100 {a reason of words}\}\}"]
+    swelt::size::regulator [variant $choices unknown.tcl "dict set regulator overrides \{" \
+        "dict set regulator overrides \{\n    buffer.zero {100 {a reason of words}}"]
 } -returnCodes error -match glob -result {*buffer.zero is not a size the tool chooses}
 
 test choices-override-reason {an override without a reason of three words fails} -body {
-    swelt::size::regulator [variant $choices short.tcl "overrides \{\}" "overrides \{buffer.shift \{54 {too short}\}\}"]
-} -returnCodes error -match glob -result {*must hold a value and a reason of three words or more}
+    swelt::size::regulator [variant $choices short.tcl "dict set regulator overrides \{" \
+        "dict set regulator overrides \{\n    pass.fingers {172 {too short}}"]
+} -returnCodes error -match glob -result {*the override of pass.fingers must hold a value and a reason of three words or more}
 
-test choices-override {an override replaces the tool's value and is reported beside it} -body {
-    set regulator [swelt::size::regulator [variant $choices override.tcl "overrides \{\}" \
-        "overrides \{buffer.shift \{54 {the drawn chain stays}\}\}"]]
-    swelt::size::choose $regulator buffer.shift 56
-} -result {54 {buffer.shift 56 54 {the drawn chain stays}}}
+test choices-override {the override of spec/regulator.tcl replaces the tool's value of the shift} -body {
+    lrange [lindex [swelt::size::choose [swelt::size::regulator $choices] buffer.shift 56] 1] 0 2
+} -result {buffer.shift 56 54}
 
 test choices-no-override {without an override the tool's value stands} -body {
-    swelt::size::choose [swelt::size::regulator $choices] buffer.shift 56
-} -result {56 {}}
+    swelt::size::choose [swelt::size::regulator $choices] pass.fingers 168
+} -result {168 {}}
 
 # pass device
 test pass-sized {the pass device is 168 fingers of 200/0.22 um, set by the wake row} -body {
@@ -270,9 +270,15 @@ test command-usage {an unknown option fails} -body {
 # the sizing of the project's specification, once for the tests below
 set sized [swelt::size::run $limits $choices [file join $scratch runs]]
 
-test sized-buffer {the buffer's shift and pull-downs are 56 um and four} -body {
-    list [dict get $sized buffer shift] [dict get $sized buffer pulldown]
-} -result {{res_high_po_0p35 56 8} {nfet_01v8 1 1 4}}
+test sized-buffer {the tool chooses 56 um for the shift, the override keeps 54 um, and four pull-downs} -body {
+    list [dict get $sized shift_result length] [dict get $sized buffer shift] [dict get $sized buffer pulldown] \
+        [lrange [lindex [dict get $sized overrides] 0] 0 2]
+} -result {56 {res_high_po_0p35 54 8} {nfet_01v8 1 1 4} {buffer.shift 56 54}}
+
+test sized-report-override {the report prints the override beside the tool's value} -body {
+    set report [swelt::size::report $sized signoff/ldo.limits.toml spec/regulator.tcl]
+    regexp {buffer.shift: 54 in place of the tool's 56, because } $report
+} -result 1
 
 test sized-files-first-line {each sizing file names its generator on its first line} -body {
     set files [swelt::size::sizing_files $sized signoff/ldo.limits.toml spec/regulator.tcl]

@@ -427,7 +427,7 @@ proc swelt::buffers::evaluate {corner inputs outputs folder} {
 proc swelt::buffers::sized {path} {
     set buffers {}
     if {[catch {source $path} message]} {error "$path: $message"}
-    foreach key {corner unit m1 m1_units m1_vsg m1_gm m1_gds shunt shunt_units shunt_vgs} {
+    foreach key {corner unit m1 m1_units m1_vsg m1_gm m1_gds shunt shunt_units shunt_vgs shunt_candidates} {
         if {![dict exists $buffers $key]} {error "$path has no $key"}
     }
     return $buffers

@@ -758,7 +758,6 @@ proc swelt::size::sizing_files {result limits_path regulator_path} {
 
     set lines [list $title "# the three buffers of the comparison at the bias of M1" ""]
     dict for {key value} [dict get $result followers] {
-        if {$key eq "shunt_candidates"} continue
         lappend lines "dict set buffers $key [list $value]"
     }
     dict set files buffers.tcl [join $lines \n]\n
@@ -830,6 +829,9 @@ proc swelt::size::report {result limits_path regulator_path} {
     lappend lines [format "  chosen: %d um per segment, %.0f mV of margin at both ends (%s at the floor, %s at the ceiling)" \
         [dict get $shift_result length] [expr {[dict get $shift_result margin] * 1e3}] \
         [lindex [dict get $shift_result top] 0] [lindex [dict get $shift_result bottom] 0]]
+    if {$shift != [dict get $shift_result length]} {
+        lappend lines "  the shifts above are those of the $shift um of the override below"
+    }
 
     # pull-downs
     lappend lines "" [format "output branches: pull-down count against the buffer budget of %s and p3 of at least %s\
