@@ -14,7 +14,7 @@ dict set buffer loop1_diode {nfet_01v8 1 1}
 dict set buffer pulldown {nfet_01v8 1 1 4}
 dict set buffer loop2_units 1
 dict set buffer pullup {pfet_01v8 10 0.5}
-dict set buffer shift {res_high_po_0p35 56 8}
+dict set buffer shift {res_high_po_0p35 54 8}
 dict set buffer shift_cap {cap_mim_m3_1 20 20 1}
 dict set buffer zero {res_high_po_0p35 110 8}
 dict set buffer zero_cap {cap_mim_m3_1 27 27 2}

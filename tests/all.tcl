@@ -309,10 +309,10 @@ test pass-wake-current {the cell carries 0.732 uA/um times 33,600 um at the wake
     within [pass_cell pass_wake ss -40 1.62 0.55 1.2] [expr {0.732498e-6 * 33600}] 0.02
 } -result 1
 
-# vg_min of the extracted buffer at ss_cold, 0.502 V in the signoff run of
-# the sized buffer, rounded up; 23.83 mA is the wake condition of tool/swelt size
+# vg_min of the extracted buffer at ss_cold, 0.488 V in the signoff run of
+# the level-shifted buffer, rounded up; 23.83 mA is the wake condition of tool/swelt size
 test pass-wake-at-vg-min {the cell carries the 23.83 mA wake current with its gate at the buffer's VG,min} -body {
-    expr {[pass_cell pass_wake_vg_min ss -40 1.62 0.51 1.2] >= 23.83e-3}
+    expr {[pass_cell pass_wake_vg_min ss -40 1.62 0.49 1.2] >= 23.83e-3}
 } -result 1
 
 test pass-leakage {the cell leaks 0.0313 nA/um times 33,600 um at ff_hot} -body {

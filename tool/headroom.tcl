@@ -68,11 +68,11 @@ proc headroom::verdict_line {label result unit scale} {
         "[number [expr {[dict get $result limit] * $scale}]] $unit" [dict get $result verdict]]
 }
 
-# options; the default shift is the sized buffer's 1 uA through about 450 kOhm at tt
+# options; the default shift is the drawn buffer's 1 uA through about 430 kOhm
 set options [dict create \
     -tables [file join $root build tables] \
     -limits [file join $root signoff ldo.limits.toml] \
-    -shift 0.45]
+    -shift 0.43]
 if {[llength $argv] % 2} {error $headroom::usage}
 foreach {option value} $argv {
     if {![dict exists $options $option]} {error "unknown option '$option', $headroom::usage"}
