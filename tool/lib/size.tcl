@@ -4,6 +4,7 @@ package require swelt::tables
 package require swelt::equations
 package require swelt::model
 package require swelt::ngspice
+package require swelt::predict
 
 namespace eval swelt::size {
     variable pi [expr {acos(-1)}]
@@ -328,7 +329,7 @@ proc swelt::size::passives {spec regulator folder} {
     set outputs [swelt::ngspice::batch $jobs]
     set result {}
     dict for {name corner} [dict get $spec corners] {
-        set values [figures [dict get $outputs passives_$name] {r_short r_long r_zero czero cshift}]
+        set values [swelt::predict::figures [dict get $outputs passives_$name] {r_short r_long r_zero czero cshift}]
         dict with values {}
         set slope [expr {($r_long - $r_short) / 50.0}]
         dict set result $name [dict create slope $slope offset [expr {$r_short - 50 * $slope}] \
@@ -336,22 +337,6 @@ proc swelt::size::passives {spec regulator folder} {
             c_zero [expr {$czero * [lindex [dict get $buffer zero_cap] 3]}] c_shift $cshift]
     }
     return $result
-}
-
-# name = number lines of a run; every name must be there once
-proc swelt::size::figures {text names} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $names} {
-            if {![string is double -strict $value] || $value != $value} {error "$name is not a number: '$value'"}
-            if {[dict exists $found $name]} {error "$name is printed twice"}
-            dict set found $name $value
-        }
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {error "no $name in the ngspice output"}
-    }
-    return $found
 }
 
 # Segment length of the level shift, centred in the window that VG,min and VG,max leave over
@@ -428,6 +413,26 @@ proc swelt::size::pass_sizes {regulator fingers length} {
         finger_width [dict get $choice finger_width] per_instance [dict get $choice per_instance] length $length]
 }
 
+# the passives of swelt::model at one corner, for the chains of the buffer's sizes
+proc swelt::size::buffer_passives {values buffer} {
+    lassign [dict get $buffer shift] - length count
+    return [dict create r_shift [expr {([dict get $values offset] + [dict get $values slope] * $length) * $count}] \
+        r_zero [dict get $values r_zero] c_zero [dict get $values c_zero]]
+}
+
+# the buffer at the full load at every corner, with the current it draws
+proc swelt::size::corner_points {spec regulator sizes pass passives} {
+    set points {}
+    dict for {corner values} $passives {
+        set model [buffer_passives $values $sizes]
+        set point [buffer_point $corner [dict get $spec corners $corner vdd] [dict get $spec load] $sizes $pass $model]
+        dict set point current [buffer_current [dict get $point op] [dict get $regulator buffer]]
+        dict set point model $model
+        dict set points $corner $point
+    }
+    return $points
+}
+
 # currents drawn from VIN by the buffer at an operating point of swelt::model
 proc swelt::size::buffer_current {op buffer} {
     dict with op {}
@@ -458,25 +463,11 @@ proc swelt::size::pulldown {spec regulator pair shift passives pass} {
     set buffer [dict get $regulator buffer]
     set budget [dict get $buffer current_budget]
     set target [expr {[dict get $regulator loop p3_ratio] * [dict get $regulator loop unity_max]}]
-    set load [dict get $spec load]
     set rows {}
     foreach count [lsort -integer [dict get $buffer pulldown_counts]] {
         set sizes [buffer_sizes $regulator $pair $shift $count]
-        set points {}
-        set problem {}
-        dict for {corner values} $passives {
-            set vin [dict get $spec corners $corner vdd]
-            set model [dict create r_shift [expr {([dict get $values offset] + [dict get $values slope] * $shift) \
-                * [lindex [dict get $sizes shift] 2]}] r_zero [dict get $values r_zero] c_zero [dict get $values c_zero]]
-            if {[catch {buffer_point $corner $vin $load $sizes $pass $model} point]} {
-                set problem $point
-                break
-            }
-            dict set point current [buffer_current [dict get $point op] $buffer]
-            dict set points $corner $point
-        }
-        if {$problem ne ""} {
-            lappend rows [dict create count $count problem $problem within 0 meets 0]
+        if {[catch {corner_points $spec $regulator $sizes $pass $passives} points]} {
+            lappend rows [dict create count $count problem $points within 0 meets 0]
             continue
         }
         set most [lindex [lsort -real -decreasing -index 1 [lmap {c p} $points {list $c [dict get $p current]}]] 0]
@@ -509,7 +500,8 @@ proc swelt::size::pulldown {spec regulator pair shift passives pass} {
 
 # every transistor of the buffer and the pass device at one operating point, as
 # {name role device width length count vgs vds vsb} with magnitudes for pfets
-proc swelt::size::bias_devices {op buffer pass vin vout} {
+proc swelt::size::bias_devices {corner op buffer pass vin vout} {
+    set load [dict get $op load]
     dict with op {}
     set rows {}
     foreach {name role key count vgs vds vsb} [list \
@@ -538,9 +530,12 @@ proc swelt::size::bias_devices {op buffer pass vin vout} {
         if {$key eq "pair"} {set fingers [lindex $entry 3]}
         lappend rows [list $name $role $device $width $length $repeat $fingers $vgs $vds $vsb]
     }
+    # the pass device at the load with VOUT at the top code, where its VSD is least
+    set table [dict get $pass device]/[dict get $pass finger_width]
     set width [expr {[dict get $pass fingers] * [dict get $pass finger_width]}]
-    lappend rows [list xpass "pass device" [dict get $pass device]/[dict get $pass finger_width] \
-        $width [dict get $pass length] 1 [dict get $pass fingers] [expr {$vin - $v_gate}] [expr {$vin - $vout}] 0]
+    set vsg [swelt::tables::vgs_at $corner $table [dict get $pass length] $width $load [expr {$vin - $vout}] 0]
+    lappend rows [list xpass "pass device" $table $width [dict get $pass length] 1 [dict get $pass fingers] \
+        $vsg [expr {$vin - $vout}] 0]
     return $rows
 }
 
@@ -649,18 +644,11 @@ proc swelt::size::run {limits_path regulator_path folder} {
     set buffer [buffer_sizes $regulator $pair $shift $pulldowns]
 
     # operating points at the full load, and the devices at each corner
-    set points {}
+    set points [corner_points $spec $regulator $buffer $pass $passives]
     set devices {}
-    dict for {corner values} $passives {
-        set vin [dict get $spec corners $corner vdd]
-        set model [dict create r_shift [expr {([dict get $values offset] + [dict get $values slope] * $shift) \
-            * [lindex [dict get $buffer shift] 2]}] r_zero [dict get $values r_zero] c_zero [dict get $values c_zero]]
-        set point [buffer_point $corner $vin [dict get $spec load] $buffer $pass $model]
-        dict set point current [buffer_current [dict get $point op] [dict get $regulator buffer]]
-        dict set point model $model
-        dict set points $corner $point
-        dict set devices $corner [device_figures $corner \
-            [bias_devices [dict get $point op] $buffer $pass $vin [dict get $spec vout_max]]]
+    dict for {corner point} $points {
+        dict set devices $corner [device_figures $corner [bias_devices $corner [dict get $point op] $buffer $pass \
+            [dict get $spec corners $corner vdd] [dict get $spec vout_max]]]
     }
 
     # followers at the bias of M1
@@ -862,7 +850,7 @@ proc swelt::size::report {result limits_path regulator_path} {
     set worst [worst_devices $devices]
     dict for {name entry} $worst {
         dict with entry {}
-        set note [expr {$vds < $vdsat ? "triode" : ""}]
+        set note [expr {$vds < $vdsat ? "VDS under VDSsat" : ""}]
         lappend lines [format "  %-5s %-32s %-15s %8s %6s %5d %5d %8s %10s %7.1f %8.3f %8.3f %s" $name $role \
             [lindex [split $device /] 0] $width $length $repeat $fingers $corner [si $id uA 1e6] $gm_id $vds $vdsat $note]
     }
