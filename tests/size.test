@@ -310,6 +310,22 @@ test device-currents {the report's currents of M4 and the pull-downs agree with 
         [expr {abs([dict get [lindex $m2 0] id] / abs([dict get $measured m2_a]) - 1) < 0.1}]
 } -result {1 1}
 
+# second simulation of the report's r_o of the super source follower, at tt and an input of 0.7 V
+test super-follower-second-simulation {the super source follower's r_o of the report agrees with its bench within a factor of 1.5} -body {
+    set followers [dict get $sized followers]
+    set netlist [file join $scratch buffer_super.spice]
+    swelt::buffers::write_text $netlist [swelt::buffers::netlist $top super $followers]
+    set corner [dict create name tt process tt temp 27 vdd 1.8]
+    set deck [swelt::buffers::bench $top super $corner $followers {0.7000} $netlist]
+    set point [lindex [swelt::buffers::parse [swelt::ngspice::run [file join $scratch super] super $deck] {0.7000}] 0]
+    set shunt [dict get $followers shunt]
+    set gm3 [dict get [swelt::tables::lookup tt nfet_01v8 [dict get $shunt l] [dict get $shunt w] \
+        [dict get $followers shunt_vgs] 0.9 0] gm]
+    set predicted [swelt::equations::super_follower_ro [dict get $followers m1_gm] $gm3 [expr {1.0 / [dict get $followers m1_gds]}]]
+    set ratio [expr {[dict get $point ro] / $predicted}]
+    expr {$ratio > 1 / 1.5 && $ratio < 1.5}
+} -result 1
+
 test vdsat-hand {VDSsat of the report is 2 ID / gm of the same table point} -body {
     set device [lindex [dict get $sized devices tt] 0]
     set point [swelt::tables::lookup tt nfet_01v8 2 2 [dict get $device vgs] [dict get $device vds] 0]
