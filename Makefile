@@ -6,9 +6,9 @@ CELLS = ldo_buffer ldo_pass ldo_core
 DRAWN = ldo_buffer ldo_pass
 CONFIG = signoff/ldo.toml
 
-.PHONY: all tables sizing sizing-wide netlists layouts buffers predict loop bode figures headroom mismatch tests check bench-times p3-hand characterise clean
+.PHONY: all tables sizing sizing-wide netlists decks layouts buffers predict loop bode figures headroom mismatch tests check bench-times p3-hand characterise clean
 
-all: tables sizing netlists layouts buffers predict loop figures
+all: tables sizing netlists decks layouts buffers predict loop figures
 
 tables: build/tables/done
 
@@ -27,6 +27,14 @@ $(SIZED) &: build/tables/done spec/regulator.tcl signoff/ldo.limits.toml tool/si
 # the second specification, 0 mA to 10 mA, printed and not gating
 sizing-wide: tables
 	-$(SWELT) size -limits tests/cases/sizing/wide_load.limits.toml -out build/sizing_wide -compare -corners "tt ss_cold"
+
+# the benches of ldo_core, written from the specification
+DECKS = stability regulation dropout psrr transient core_quiescent headroom
+
+decks: $(DECKS:%=build/benches/%.sp)
+
+$(DECKS:%=build/benches/%.sp) &: $(DECKS:%=tool/templates/%.sp) tool/benches.tcl tool/lib/benches.tcl spec/regulator.tcl signoff/ldo.limits.toml
+	$(SWELT) benches -out build/benches
 
 netlists: $(CELLS:%=build/cells/%.spice)
 
@@ -77,7 +85,7 @@ tests:
 	@echo "listed misses (in signoff/pending, not gating):"
 	-tclsh tests/misses.tcl
 
-check: netlists layouts tables tests buffers predict loop sizing-wide
+check: netlists decks layouts tables tests buffers predict loop sizing-wide
 	@echo "pending items:"
 	@cat signoff/pending
 	signoff run $(CONFIG)

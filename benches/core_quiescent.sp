@@ -1,7 +1,7 @@
-* core_quiescent: VIN current of ldo_core enabled with no load, IBIAS fed from a source of its own
+* core_quiescent: VIN current of ldo_core enabled with no load, IBIAS fed from a source of its own, written by tool/swelt benches
 .param vdd=1.8 code=20
 .param selected={code}
-.param vref={(0.8 + selected * 0.02) / 2}
+.param vref={(0.8 + selected * 0.02) * 0.5}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ldo_buffer.spice
 .include ../cells/ldo_pass.spice

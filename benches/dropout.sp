@@ -1,7 +1,7 @@
-* dropout: VIN lowered from 1.98 V until VOUT of ldo_core falls 1% below its value at 1.98 V
+* dropout: VIN lowered from 1.98 V until VOUT of ldo_core falls 1% below its value at 1.98 V, written by tool/swelt benches
 .param vdd=1.98 load_ma=5 code=31
 .param selected={code}
-.param vref={(0.8 + selected * 0.02) / 2}
+.param vref={(0.8 + selected * 0.02) * 0.5}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ldo_buffer.spice
 .include ../cells/ldo_pass.spice

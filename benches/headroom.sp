@@ -1,7 +1,7 @@
-* headroom: error amplifier output and pass gate of ldo_core at the least headroom, against the limits of the headroom stack
+* headroom: error amplifier output and pass gate of ldo_core at the least headroom, against the limits of the headroom stack, written by tool/swelt benches
 .param vdd=1.62 load_ma=5 code=31
 .param selected={code}
-.param vref={(0.8 + selected * 0.02) / 2}
+.param vref={(0.8 + selected * 0.02) * 0.5}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ldo_buffer.spice
 .include ../cells/ldo_pass.spice
@@ -18,7 +18,7 @@ iload vout 0 {load_ma * 1m}
 set num_threads=1
 op
 
-* floors of the headroom stack: amplifier output 0.10 V, pass gate VG,min of 0.6 V
+* floors of the headroom stack: the amplifier output and VG,min of the pass gate
 let ea_v=v(xcore.ea)
 let vg_v=v(xcore.gate)
 let ea_margin_mv=1000*(ea_v-0.1)

@@ -1,7 +1,7 @@
-* psrr: supply rejection of ldo_core from VIN to VOUT, at the row's load
+* psrr: supply rejection of ldo_core from VIN to VOUT, at the row's load, written by tool/swelt benches
 .param vdd=1.8 load_ma=5 code=20 esr_mohm=1
 .param selected={code}
-.param vref={(0.8 + selected * 0.02) / 2}
+.param vref={(0.8 + selected * 0.02) * 0.5}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ldo_buffer.spice
 .include ../cells/ldo_pass.spice

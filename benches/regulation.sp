@@ -1,7 +1,7 @@
-* regulation: load and line regulation of ldo_core, from operating points
+* regulation: load and line regulation of ldo_core, from operating points, written by tool/swelt benches
 .param vdd=1.8 load_ma=0 code=20
 .param selected={code}
-.param vref={(0.8 + selected * 0.02) / 2}
+.param vref={(0.8 + selected * 0.02) * 0.5}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ldo_buffer.spice
 .include ../cells/ldo_pass.spice
@@ -17,16 +17,16 @@ iload vout 0 {load_ma * 1m}
 .control
 set num_threads=1
 
-* load step at the row's supply, in ten steps because one step of 5 mA can land
-* the solver on a false point far below ground
-dc iload 0 5m 0.5m
+* load step at the row's supply, in ten steps because one step of the full load can
+* land the solver on a false point far below ground
+dc iload 0 5m 500u
 let vout_0ma=v(vout)[0]
-let vout_5ma=v(vout)[10]
-let load_mv=1000*abs(vout_0ma-vout_5ma)
+let vout_full=v(vout)[10]
+let load_mv=1000*abs(vout_0ma-vout_full)
 let lift_mv=1000*(vout_0ma-2*v(vref)[0])
 let gate_room_mv=1000*(v(vin)[0]-v(xcore.gate)[0])
 echo "vout_0ma_v = $&vout_0ma"
-echo "vout_5ma_v = $&vout_5ma"
+echo "vout_5ma_v = $&vout_full"
 echo "load_mv = $&load_mv"
 echo "lift_mv = $&lift_mv"
 echo "gate_room_mv = $&gate_room_mv"

@@ -1,7 +1,7 @@
-* stability: loop gain of ldo_core, broken by a probe between VOUT and VSENSE
+* stability: loop gain of ldo_core, broken by a probe between VOUT and VSENSE, written by tool/swelt benches
 .param vdd=1.8 load_ma=5 code=20 esr_mohm=1 inject=0
 .param selected={code}
-.param vref={(0.8 + selected * 0.02) / 2}
+.param vref={(0.8 + selected * 0.02) * 0.5}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ldo_buffer.spice
 .include ../cells/ldo_pass.spice

@@ -1,7 +1,7 @@
-* transient: VOUT of ldo_core for a load step from 0.1 mA to 5 mA with a 1 us edge
+* transient: VOUT of ldo_core for a load step from 0.1 mA to 5 mA with a 1 us edge, written by tool/swelt benches
 .param vdd=1.8 code=20 esr_mohm=1 light_ma=0.1 heavy_ma=5
 .param selected={code}
-.param vref={(0.8 + selected * 0.02) / 2}
+.param vref={(0.8 + selected * 0.02) * 0.5}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/ldo_buffer.spice
 .include ../cells/ldo_pass.spice

@@ -16,9 +16,10 @@ dict set regulator loop {
     p3_ratio 5
 }
 
-# output capacitor of the benches
+# output capacitor of the benches, with its series inductance
 dict set regulator output {
     capacitance 1e-6
+    inductance 1e-9
 }
 
 # wake: the VOUT ramp from 0 V to the wake code, and the pass device's spare current over it
@@ -27,8 +28,9 @@ dict set regulator wake {
     spare 1.3
 }
 
-# feedback divider at beta = 0.5; the pass device may leak half its current at the lowest code
+# feedback divider; the pass device may leak half its current at the lowest code
 dict set regulator divider {
+    beta 0.5
     resistance 200e3
     leakage_share 0.5
 }

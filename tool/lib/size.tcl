@@ -13,9 +13,9 @@ namespace eval swelt::size {
     variable sections {
         window {floor ceiling_drop vg_min vg_max_margin design_margin}
         loop {unity_min unity_max p3_ratio}
-        output {capacitance}
+        output {capacitance inductance}
         wake {ramp spare}
-        divider {resistance leakage_share}
+        divider {beta resistance leakage_share}
         pass {device table finger_width per_instance columns drive_spare dropout_margin table_margin}
         buffer {current_budget unit unit_n unit_p cascode_bias pair tail_units
             fold_units cascode loop1_units loop1_diode pulldown_counts loop2_units pullup shift

@@ -1,0 +1,33 @@
+* transient: VOUT of ldo_core for a load step from @LIGHT_MA@ mA to @FULL_MA@ mA with a @EDGE_US@ us edge, written by tool/swelt benches
+.param vdd=@VDD@ code=@CODE@ esr_mohm=@ESR_MOHM@ light_ma=@LIGHT_MA@ heavy_ma=@FULL_MA@
+.param selected={code}
+.param vref={(@VOUT_BASE@ + selected * @VOUT_STEP@) * @BETA@}
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/ldo_buffer.spice
+.include ../cells/ldo_pass.spice
+.include ../cells/ldo_core.spice
+
+vsupply vin 0 {vdd}
+ven en 0 {vdd}
+ibias vin ibias @UNIT@
+vreference vref 0 {vref}
+xcore vin 0 vout vout vref en ibias ldo_core
+
+cload vout cap_esl @CAPACITANCE@
+lload cap_esl cap_esr @INDUCTANCE@
+rload cap_esr 0 {esr_mohm * 1m}
+iload vout 0 pwl(0 {light_ma * 1m} 5u {light_ma * 1m} @RISE_END@ {heavy_ma * 1m} 40u {heavy_ma * 1m} @FALL_END@ {light_ma * 1m})
+
+.control
+set num_threads=1
+tran 10n 70u
+meas tran vout_before avg v(vout) from=4u to=5u
+meas tran vout_low min v(vout) from=5u to=40u
+meas tran vout_loaded avg v(vout) from=38u to=40u
+meas tran vout_high max v(vout) from=@FALL_END@ to=70u
+let undershoot_mv=1000*(vout_before-vout_low)
+let overshoot_mv=1000*(vout_high-vout_loaded)
+echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
+.endc
+.end
