@@ -17,16 +17,16 @@ build/tables/done: sweeps/tables/mosfet.sp tool/tables.tcl tool/lib/tables.tcl t
 	touch $@
 
 # the sizes of ldo_pass and ldo_buffer, with the predictions checked against the benches
-SIZED = build/sizing/ldo_pass.tcl build/sizing/ldo_buffer.tcl build/sizing/buffers.tcl
+SIZED = build/sizing/ldo_pass.tcl build/sizing/ldo_buffer.tcl build/sizing/ldo_core.tcl build/sizing/buffers.tcl
 
 sizing: $(SIZED)
 
-$(SIZED) &: build/tables/done spec/regulator.tcl signoff/ldo.limits.toml tool/size.tcl tool/buffers.tcl tool/lib/size.tcl tool/lib/limits.tcl tool/lib/model.tcl tool/lib/ngspice.tcl benches/buffer.sp benches/dropout.sp spec/ldo_core.tcl
+$(SIZED) &: build/tables/done spec/regulator.tcl signoff/ldo.limits.toml tool/size.tcl tool/buffers.tcl tool/lib/size.tcl tool/lib/coresize.tcl tool/lib/loop.tcl tool/lib/limits.tcl tool/lib/model.tcl tool/lib/ngspice.tcl benches/buffer.sp benches/dropout.sp
 	$(SWELT) size -compare
 
 # the second specification, 0 mA to 10 mA, printed and not gating
 sizing-wide: tables
-	-$(SWELT) size -limits tests/cases/sizing/wide_load.limits.toml -out build/sizing_wide -compare -corners "tt ss_cold"
+	-$(SWELT) size -limits tests/cases/sizing/wide_load.limits.toml -regulator tests/cases/sizing/wide_load.regulator.tcl -out build/sizing_wide -compare -corners "tt ss_cold ss_hot"
 
 # the benches of ldo_core, written from the specification
 DECKS = stability regulation dropout psrr transient core_quiescent headroom
@@ -38,7 +38,7 @@ $(DECKS:%=build/benches/%.sp) &: $(DECKS:%=tool/templates/%.sp) tool/benches.tcl
 
 netlists: $(CELLS:%=build/cells/%.spice)
 
-$(CELLS:%=build/cells/%.spice) &: $(SIZED) spec/ldo_core.tcl tool/netlist.tcl
+$(CELLS:%=build/cells/%.spice) &: $(SIZED) tool/netlist.tcl
 	$(SWELT) netlist -out build/cells
 
 buffers: sizing

@@ -72,7 +72,51 @@ dict set regulator buffer {
     switch_out {4 0.15}
 }
 
+# error amplifier, compensation and divider of ldo_core: budgets, then the design's choices
+# in the form of the sizing, each entry a device, width, length (um) and a count. Units
+# carry one microampere and the sinks are units too. The tail is mirrored from a current
+# that rises with temperature, so that gm of the pair and the gain of the shelf stay nearly
+# constant. The capacitor on the gate of the common-gate devices keeps it still up to a few
+# MHz, or the fold pole that limits the margin at full load moves down. The shelf at the
+# amplifier output, a resistor and a capacitor to VSS, holds the gain between a few hundred
+# hertz and the Cc zero near beta gm R. The capacitor across the upper half of the divider
+# cancels the pole of the pair's gate on the tap. The switches that hold EA, the tail's gate
+# and PB at VIN in sleep are long, because open they still leak: each nA into EA is 0.04 mV
+# of offset at the amplifier's input, and a short one on PB or the tail's gate cost 3 dB of
+# PSRR at ff_hot.
+dict set regulator core {
+    current_budget 20e-6
+    spread 0.2
+    gain_margin 2
+    margin 55
+    load_fractions {0 0.002 0.006 0.02 0.06 0.2 0.4 1}
+    cc_counts {4 5 6 7 8 9 10 11 12}
+    unit_n {nfet_01v8 20 20}
+    unit_p {pfet_01v8 2 2}
+    sink_units 6
+    tail_source {nfet_01v8 20 2}
+    tail_resistor {res_high_po_0p35 77}
+    tail_units 4
+    pair {pfet_01v8_lvt 48 20 4}
+    cascode_n {nfet_01v8_lvt 64 2}
+    cascode_n_bias {nfet_01v8_lvt 2.5 4}
+    cascode_n_cap {cap_mim_m3_2 30 30 3}
+    mirror {pfet_01v8 20 20 4}
+    cascode_p {pfet_01v8 8 2}
+    cascode_p_drop {res_high_po_0p35 250}
+    cascode_p_bias {pfet_01v8 2 2}
+    cc {cap_mim_m3_2 30 30}
+    co {cap_mim_m3_2 5 5 1}
+    shelf_resistor {res_high_po_0p35 250 24}
+    shelf_capacitor {cap_mim_m3_2 30 30 16}
+    divider {res_high_po_2p85 2}
+    divider_cap {cap_mim_m3_2 30 30 2}
+    switch {1 0.15}
+    switch_long {1 1}
+}
+
 # sizes set here over the tool's choice, each as key {value reason}
 dict set regulator overrides {
+    core.cc {8 "the loop model ranks 7 units above 8 at mid loads, where it is 7 to 11 degrees optimistic, but on the stability bench 7 units give 55.0 degrees at ff_hot and 3 mA against 59.4 degrees with 8"}
     buffer.shift {54 "the 56 um that balance the two ends of the stack raise the gate lag at 200 kHz at ss_cold to 11.9 degrees in one of 20 mismatch samples, against 10.3 degrees at 54 um and a limit of 11.3 degrees, and take 14 mV of the amplifier's output headroom, while VG,max, which the pull-up holds near VIN, gains 2 mV"}
 }

@@ -20,7 +20,7 @@ if {[dict get $options -tables] ne ""} {swelt::tables::directory [dict get $opti
 set out [file normalize [dict get $options -out]]
 set limits_path [dict get $options -limits]
 set regulator_path [dict get $options -regulator]
-set outputs {ldo_pass.tcl ldo_buffer.tcl buffers.tcl report.txt}
+set outputs {ldo_pass.tcl ldo_buffer.tcl ldo_core.tcl buffers.tcl report.txt}
 
 # nothing of an earlier sizing stays beside a failed one
 foreach file $outputs {file delete [file join $out $file]}
@@ -29,6 +29,15 @@ if {[catch {swelt::size::run [file join $root $limits_path] [file join $root $re
         [file join $out runs]} result options_error]} {
     foreach file $outputs {file delete [file join $out $file]}
     return -options $options_error $result
+}
+if {[catch {
+    package require swelt::coresize
+    dict set result core [swelt::coresize::run [dict get $result spec] [dict get $result regulator] \
+        [dict get $result buffer] [dict get $result pass] [file join $out runs]]
+    dict lappend result overrides {*}[dict get $result core overrides]
+} message options_error]} {
+    foreach file $outputs {file delete [file join $out $file]}
+    return -options $options_error $message
 }
 set files [swelt::size::sizing_files $result $limits_path $regulator_path]
 dict set files report.txt [swelt::size::report $result $limits_path $regulator_path]
@@ -90,6 +99,43 @@ dict for {name seconds} $times {
 }
 puts [format "wall time of the sizing                    %6.1f s" $sizing_time]
 if {[llength $misses] > 0} {puts "missed: [join $misses {; }]"}
+
+# the core: its benches from the specification, then the loop, regulation and current
+set core_failed {}
+if {[dict exists $result core]} {
+    package require swelt::benches
+    set benches [file join $out benches]
+    dict for {name text} [swelt::benches::write_all [file join $root $limits_path] [file join $root $regulator_path]] {
+        swelt::ngspice::write_text [file join $benches $name.sp] $text
+    }
+    set core_runs [swelt::coresize::compare_runs $result $root [file join $out cells] $benches [dict get $options -corners]]
+    set jobs {}
+    foreach run $core_runs {
+        lappend jobs [file join $out compare [dict get $run name]] [dict get $run name] [dict get $run deck]
+    }
+    set begin [clock milliseconds]
+    set core_outputs [swelt::ngspice::batch $jobs]
+    set core_time [expr {([clock milliseconds] - $begin) / 1000.0}]
+    puts ""
+    puts [format "%-30s %-15s %12s %12s %10s" "point of ldo_core" figure predicted ngspice "ratio/diff"]
+    foreach row [swelt::coresize::compare_rows $result $core_runs $core_outputs] {
+        lassign $row where figure predicted measured comparison verdict unit scale
+        if {$measured eq "-"} {
+            puts [format "%-30s %-15s %12s %12s %10s %s" $where $figure [swelt::size::si $predicted $unit $scale] - - $verdict]
+            continue
+        }
+        set shown [expr {$figure eq "pm" ? [format %+.1f $comparison] : [format %.3f $comparison]}]
+        puts [format "%-30s %-15s %12s %12s %10s %s" $where $figure [swelt::size::si $predicted $unit $scale] \
+            [swelt::size::si $measured $unit $scale] $shown $verdict]
+        if {$verdict ne "pass"} {lappend core_failed "$where $figure"}
+    }
+    puts [format "wall time of the %d runs of ldo_core's benches, %d at a time: %.1f s" [llength $core_runs] \
+        [swelt::ngspice::workers] $core_time]
+    if {[llength $core_failed] > 0} {
+        puts "outside the factor of $swelt::loop::ratio or $swelt::loop::degrees degrees (listed, not failing): [join $core_failed {; }]"
+    }
+}
+
 if {$failed} {
     error "$failed of [llength $verdicts] predictions lie outside a factor of [dict get $options -tolerance] of ngspice"
 }

@@ -480,8 +480,9 @@ proc swelt::loop::ea_corner {ss} {
 
 # benches/stability.sp with the corner's models, the cells by absolute path and
 # the point's parameters, writing its loop gain to loop.txt in the run folder
-proc swelt::loop::stability_deck {root corner load code esr} {
-    set path [file join $root benches stability.sp]
+proc swelt::loop::stability_deck {root corner load code esr {cells {}} {path {}}} {
+    if {$cells eq ""} {set cells [file join $root cells]}
+    if {$path eq ""} {set path [file join $root benches stability.sp]}
     if {![file exists $path]} {error "no bench $path"}
     set channel [open $path]
     set text [read $channel]
@@ -489,7 +490,7 @@ proc swelt::loop::stability_deck {root corner load code esr} {
     set count [regsub -line {^\.lib .*$} $text [string trimright [swelt::predict::header $corner]] text]
     if {$count != 1} {error "$path must hold exactly one .lib line"}
     foreach cell {ldo_buffer ldo_pass ldo_core} {
-        set count [regsub -line "^\\.include \\S*$cell\\.spice$" $text ".include [file join $root cells $cell.spice]" text]
+        set count [regsub -line "^\\.include \\S*$cell\\.spice$" $text ".include [file join $cells $cell.spice]" text]
         if {$count != 1} {error "$path must include $cell.spice once"}
     }
     foreach {name value} [list vdd [dict get $corner vdd] load_ma $load code $code esr_mohm $esr] {
@@ -510,8 +511,8 @@ proc swelt::loop::stability_deck {root corner load code esr} {
 # One ac current at a time is injected into EA and into GATE. p2_hz is the
 # first frequency at which |v(EA)| falls 3 dB below its value at 1 Hz, p3_hz
 # the same for |v(GATE)| against its value at 10 Hz, as in the buffer bench.
-proc swelt::loop::poles_deck {root corner load code esr} {
-    set text [stability_deck $root $corner $load $code $esr]
+proc swelt::loop::poles_deck {root corner load code esr {cells {}} {path {}}} {
+    set text [stability_deck $root $corner $load $code $esr $cells $path]
     set probes 0
     set core 0
     set body [split [string range $text 0 [string first .control $text]-1] \n]

@@ -20,6 +20,7 @@ namespace eval swelt::size {
         buffer {current_budget unit unit_n unit_p cascode_bias pair tail_units
             fold_units cascode loop1_units loop1_diode pulldown_counts loop2_units pullup shift
             shift_cap zero zero_cap switch_small switch_out}
+        core {}
         overrides {}
     }
 
@@ -27,6 +28,7 @@ namespace eval swelt::size {
     variable overridable {
         pass {fingers length}
         buffer {pulldown shift}
+        core {divider cc}
     }
 }
 
@@ -744,6 +746,14 @@ proc swelt::size::sizing_files {result limits_path regulator_path} {
     }
     dict set files ldo_buffer.tcl [join $lines \n]\n
 
+    if {[dict exists $result core]} {
+        set lines [list $title "# each entry: device, width, length (um), and a count of repeated instances" ""]
+        dict for {key value} [dict get $result core sizes] {
+            lappend lines "dict set core $key [list $value]"
+        }
+        dict set files ldo_core.tcl [join $lines \n]\n
+    }
+
     set lines [list $title "# the three buffers of the comparison at the bias of M1" ""]
     dict for {key value} [dict get $result followers] {
         lappend lines "dict set buffers $key [list $value]"
@@ -896,8 +906,10 @@ proc swelt::size::report {result limits_path regulator_path} {
             [dict get $figure vdd] [dict get $figure load] [dict get $figure condition]]
     }
 
+    if {[dict exists $result core]} {lappend lines {*}[core_report [dict get $result core]]}
+
     # overrides
-    lappend lines "" "overrides of spec/regulator.tcl"
+    lappend lines "" "overrides of $regulator_path"
     if {[llength $overrides] == 0} {lappend lines "  none"}
     foreach override $overrides {
         lassign $override key tool chosen reason
@@ -1022,4 +1034,44 @@ proc swelt::size::bound {result name} {
         buffer_current {return [list max [dict get $regulator buffer current_budget]]}
     }
     return {}
+}
+
+# the core's part of the report
+proc swelt::size::core_report {core} {
+    set lines {}
+    set divider [dict get $core divider]
+    lappend lines "" [format "divider of ldo_core, %d segments of %s" [dict get $divider segments] [dict get $divider device]]
+    lappend lines [format "  %-8s %12s %14s %14s" corner resistance "current, code 0" "current, top code"]
+    dict for {corner values} [dict get $divider currents] {
+        lassign $values resistance low high
+        lappend lines [format "  %-8s %12s %14s %14s" $corner [si $resistance kOhm 1e-3] [si $low uA 1e6] [si $high uA 1e6]]
+    }
+    lappend lines [format "  chosen: %d um per segment, the design's resistance at tt" [dict get $divider length]]
+
+    set cc [dict get $core cc]
+    lappend lines "" "Cc of ldo_core from the loop model at every corner, both end codes and the loads of the design, ESR\
+        [si [dict get $core esr] mOhm 1e3]"
+    lappend lines [format "  %-6s %-34s %s" count "least margin" "least margin with load"]
+    dict for {count result} [dict get $cc results] {
+        lassign [dict get $result least] least where
+        lassign [dict get $result loaded] loaded loaded_where
+        lappend lines [format "  %-6d %-34s %s" $count "[format %.1f $least] deg at [join $where { }]" \
+            "[format %.1f $loaded] deg at [join $loaded_where { }]"]
+    }
+    lappend lines [format "  chosen: %d units, the greatest least margin with load" [dict get $cc count]]
+    if {[dict get $cc shortfall] ne ""} {lappend lines "  missed: [dict get $cc shortfall]"}
+
+    lappend lines "" "load regulation from the amplifier's gain, the pass gate's swing from no load to the full load"
+    lappend lines [format "  %-8s %-5s %10s %8s %12s" corner code swing gain "VOUT change"]
+    foreach row [dict get $core regulation] {
+        lappend lines [format "  %-8s %-5s %10s %8.0f %12s" [dict get $row corner] [dict get $row code] \
+            [si [dict get $row swing] mV 1e3] [dict get $row gain] [si [dict get $row load_regulation] mV 1e3]]
+    }
+    set worst [pick [dict get $core regulation] load_regulation max]
+    set goal [expr {[dict get $core regulation_limit] / [dict get $core core gain_margin]}]
+    lappend lines [format "  worst %s at %s, code %s, against the limit of %s; the design's goal of %s (%gx margin) is %s" \
+        [si [dict get $worst load_regulation] mV 1e3] [dict get $worst corner] [dict get $worst code] \
+        [si [dict get $core regulation_limit] mV 1e3] [si $goal mV 1e3] [dict get $core core gain_margin] \
+        [expr {[dict get $worst load_regulation] <= $goal ? "met" : "not met"}]]
+    return $lines
 }

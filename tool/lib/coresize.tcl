@@ -1,0 +1,382 @@
+package provide swelt::coresize 1.0
+package require swelt::size
+package require swelt::loop
+package require swelt::predict
+package require swelt::ngspice
+
+namespace eval swelt::coresize {
+    variable budgets {current_budget spread gain_margin margin load_fractions cc_counts}
+    variable keys {unit_n unit_p sink_units tail_source tail_resistor tail_units pair cascode_n
+        cascode_n_bias cascode_n_cap mirror cascode_p cascode_p_drop cascode_p_bias cc co
+        shelf_resistor shelf_capacitor divider divider_cap switch switch_long}
+}
+
+# the core section of the design's choices, every key present
+proc swelt::coresize::choices {regulator} {
+    variable budgets
+    variable keys
+    if {![dict exists $regulator core]} {error "the design's choices have no section core"}
+    set core [dict get $regulator core]
+    foreach key [concat $budgets $keys] {
+        if {![dict exists $core $key]} {error "section core has no $key"}
+    }
+    foreach key {current_budget spread gain_margin margin} {
+        swelt::size::positive "section core" $key [dict get $core $key]
+    }
+    foreach fraction [dict get $core load_fractions] {
+        if {![string is double -strict $fraction] || $fraction < 0 || $fraction > 1} {
+            error "section core: load fraction '$fraction' is not between 0 and 1"
+        }
+    }
+    foreach count [dict get $core cc_counts] {
+        if {![string is integer -strict $count] || $count < 1} {error "section core: Cc count '$count' is not a count"}
+    }
+    return $core
+}
+
+# resistance of a divider segment at two lengths, at one corner
+proc swelt::coresize::divider_deck {corner device} {
+    set lines [list "* divider segments at [dict get $corner name], written by tool/swelt size" \
+        [swelt::ngspice::corner_models $corner]]
+    foreach {name length} {short 200 long 400} {
+        lappend lines "x$name n$name 0 0 sky130_fd_pr__$device l=$length" "v$name n$name 0 0.05"
+    }
+    lappend lines .control "set num_threads=1" op
+    foreach name {short long} {
+        lappend lines "let r_$name = 0.05 / abs(i(v$name))" "echo \"r_$name = \$&r_$name\""
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# Segment length of the divider: the whole divider takes the design's resistance at the
+# typical corner, in whole micrometres, and the divider's current at each corner follows.
+proc swelt::coresize::divider {spec regulator core folder} {
+    lassign [dict get $core divider] device halves
+    set corners [dict get $spec corners]
+    if {![dict exists $corners tt]} {error "the specification has no corner tt for the divider's resistance"}
+    set jobs {}
+    dict for {name corner} $corners {
+        lappend jobs [file join $folder divider $name] divider_$name [divider_deck $corner $device]
+    }
+    set outputs [swelt::ngspice::batch $jobs]
+    set segments [expr {2 * $halves}]
+    set target [expr {[dict get $regulator divider resistance] / $segments}]
+    set lines {}
+    dict for {name corner} $corners {
+        set values [swelt::predict::figures [dict get $outputs divider_$name] {r_short r_long}]
+        set slope [expr {([dict get $values r_long] - [dict get $values r_short]) / 200.0}]
+        dict set lines $name [list $slope [expr {[dict get $values r_short] - 200 * $slope}]]
+    }
+    lassign [dict get $lines tt] slope offset
+    set length [expr {round(($target - $offset) / $slope)}]
+    if {$length < 1} {error "a divider of [dict get $regulator divider resistance] Ohm needs no length of $device"}
+    set currents {}
+    dict for {name line} $lines {
+        lassign $line slope offset
+        set resistance [expr {$segments * ($offset + $slope * $length)}]
+        dict set currents $name [list $resistance [expr {[dict get $spec vout_min] / $resistance}] \
+            [expr {[dict get $spec vout_max] / $resistance}]]
+    }
+    return [dict create length $length segments $segments device $device currents $currents]
+}
+
+# the core in the form of the sizing
+proc swelt::coresize::core_sizes {core divider_length cc_count} {
+    variable keys
+    set sizes {}
+    foreach key $keys {dict set sizes $key [dict get $core $key]}
+    lassign [dict get $core divider] device halves
+    dict set sizes divider [list $device $divider_length $halves]
+    dict set sizes cc [list {*}[dict get $core cc] $cc_count]
+    return $sizes
+}
+
+# The loop at every corner, load and both end codes, as {corner load code} -> {op values}.
+# The operating points do not depend on Cc, so one set serves every count.
+proc swelt::coresize::points {spec core core_sizes buffer pass folder} {
+    set corners [dict get $spec corners]
+    set jobs {}
+    dict for {name corner} $corners {
+        lappend jobs [file join $folder loop $name] loop_$name [swelt::loop::passives_deck $corner $buffer $core_sizes]
+    }
+    set outputs [swelt::ngspice::batch $jobs]
+    set full [dict get $spec load]
+    set result {}
+    dict for {name corner} $corners {
+        set measured [swelt::predict::figures [dict get $outputs loop_$name] [swelt::loop::passive_names]]
+        set values [swelt::loop::passives $measured $buffer $core_sizes]
+        dict set result passives $name $measured
+        foreach fraction [dict get $core load_fractions] {
+            foreach code [list [dict get $spec code_min] [dict get $spec code_max]] {
+                set load [expr {$fraction * $full}]
+                set op [swelt::loop::operating_point $name [dict get $corner vdd] $load $code $buffer $pass $core_sizes $values]
+                dict set result ops [list $name $fraction $code] $op
+            }
+        }
+    }
+    return $result
+}
+
+# least margin of the loop model over the points, for one Cc count, as {least where loaded loaded_where}
+proc swelt::coresize::margins {points core_sizes buffer pass count esr} {
+    set sizes $core_sizes
+    dict set sizes cc [lreplace [dict get $sizes cc] 3 3 $count]
+    set least {}
+    set loaded {}
+    set rows {}
+    dict for {point op} [dict get $points ops] {
+        lassign $point name fraction code
+        set values [swelt::loop::passives [dict get $points passives $name] $buffer $sizes]
+        set ss [swelt::loop::small_signal $name $op $buffer $pass $sizes $values]
+        set figures [swelt::loop::figures $ss $esr]
+        set pm [dict get $figures pm]
+        dict set rows $point $figures
+        if {$least eq "" || $pm < [lindex $least 0]} {set least [list $pm $point]}
+        if {$fraction > 0 && ($loaded eq "" || $pm < [lindex $loaded 0])} {set loaded [list $pm $point]}
+    }
+    return [dict create least $least loaded $loaded rows $rows]
+}
+
+# The Cc count with the greatest least margin of the loop model over the loaded points at
+# every corner and end code; a tie goes to the smaller count. The margin at no load, which
+# the shelf sets and Cc hardly moves, is checked with the rest against the design's target.
+proc swelt::coresize::cc_count {points core_sizes buffer pass core esr limit} {
+    set results {}
+    foreach count [lsort -integer [dict get $core cc_counts]] {
+        dict set results $count [margins $points $core_sizes $buffer $pass $count $esr]
+    }
+    set best [best_count $results]
+    lassign [dict get $results $best least] least where
+    if {$least < $limit} {
+        error [format "no Cc count keeps the loop model's margin at the %g degrees of row phase_margin: %d, the best,\
+            gives %.1f degrees at %s, so row phase_margin binds" $limit $best $least $where]
+    }
+    set shortfall {}
+    if {$least < [dict get $core margin]} {
+        set shortfall [format "the loop model's margin of %.1f degrees at %s with %d units is under the design's %g degrees" \
+            $least [join $where { }] $best [dict get $core margin]]
+    }
+    return [dict create count $best results $results shortfall $shortfall]
+}
+
+# of {count -> {loaded {margin point}}}, the count of the greatest loaded margin; a tie goes to the smaller count
+proc swelt::coresize::best_count {results} {
+    if {[dict size $results] == 0} {error "no Cc counts to choose from"}
+    set best {}
+    foreach count [lsort -integer [dict keys $results]] {
+        if {![dict exists $results $count loaded]} {error "Cc count $count has no loaded margin"}
+        set margin [lindex [dict get $results $count loaded] 0]
+        if {![string is double -strict $margin] || $margin != $margin} {error "Cc count $count: margin '$margin' is not a number"}
+        if {$best eq "" || $margin > [lindex [dict get $results $best loaded] 0]} {set best $count}
+    }
+    return $best
+}
+
+# Load regulation from the gain: the pass gate moves by dVG between no load and full load,
+# and VOUT moves by dVG over beta times the amplifier's DC gain, the buffer's gain being one.
+proc swelt::coresize::regulation {spec points core_sizes buffer pass count esr} {
+    set sizes $core_sizes
+    dict set sizes cc [lreplace [dict get $sizes cc] 3 3 $count]
+    set rows {}
+    dict for {point op} [dict get $points ops] {
+        lassign $point name fraction code
+        if {$fraction != 1} continue
+        set light [dict get $points ops [list $name 0 $code]]
+        set values [swelt::loop::passives [dict get $points passives $name] $buffer $sizes]
+        set figures [swelt::loop::figures [swelt::loop::small_signal $name $op $buffer $pass $sizes $values] $esr]
+        set gain [expr {[dict get $figures gm_ea] * [dict get $figures ro_ea]}]
+        set swing [expr {abs([dict get $light v_gate] - [dict get $op v_gate])}]
+        lappend rows [dict create corner $name code $code swing $swing gain $gain \
+            load_regulation [expr {$swing / ($swelt::loop::beta * $gain)}]]
+    }
+    return $rows
+}
+
+# the sizing of the core, after the output stage
+proc swelt::coresize::run {spec regulator buffer pass folder} {
+    set core [choices $regulator]
+    set divider_result [divider $spec $regulator $core $folder]
+    lassign [swelt::size::choose $regulator core.divider [dict get $divider_result length]] length divider_override
+    set esr [expr {[lindex [swelt::limits::at_values [swelt::limits::read [dict get $spec path]] esr_mohm] 0] * 1e-3}]
+    set sizes [core_sizes $core $length [lindex [dict get $core cc_counts] 0]]
+    set points [points $spec $core $sizes $buffer $pass $folder]
+    check_regulation [regulation $spec $points $sizes $buffer $pass [lindex [dict get $sizes cc] 3] $esr] \
+        [regulation_limit $spec]
+    set margin_row [swelt::limits::row [swelt::limits::read [dict get $spec path]] phase_margin]
+    set cc_result [cc_count $points $sizes $buffer $pass $core $esr [dict get $margin_row min]]
+    lassign [swelt::size::choose $regulator core.cc [dict get $cc_result count]] count cc_override
+    set sizes [core_sizes $core $length $count]
+    set overrides {}
+    foreach override [list $divider_override $cc_override] {
+        if {$override ne ""} {lappend overrides $override}
+    }
+
+    # load regulation against its limit
+    set rows [regulation $spec $points $sizes $buffer $pass $count $esr]
+    set limit [regulation_limit $spec]
+    check_regulation $rows $limit
+    return [dict create core $core sizes $sizes divider $divider_result cc $cc_result points $points \
+        regulation $rows regulation_limit $limit overrides $overrides esr $esr]
+}
+
+proc swelt::coresize::regulation_limit {spec} {
+    set row [swelt::limits::row [swelt::limits::read [dict get $spec path]] load_regulation]
+    if {![dict exists $row max]} {error "the load_regulation row has no max"}
+    return [expr {[dict get $row max] * 1e-3}]
+}
+
+# the topology cannot meet a load regulation below what its gain gives at the worst corner
+proc swelt::coresize::check_regulation {rows limit} {
+    set worst [swelt::size::pick $rows load_regulation max]
+    if {[dict get $worst load_regulation] > $limit} {
+        error [format "the amplifier's gain of %.0f at %s moves VOUT by %.3g mV for the %.0f mV swing of the pass gate,\
+            against %.3g mV, so row load_regulation binds and the topology cannot meet it" [dict get $worst gain] \
+            [dict get $worst corner] [expr {[dict get $worst load_regulation] * 1e3}] [expr {[dict get $worst swing] * 1e3}] \
+            [expr {$limit * 1e3}]]
+    }
+    return $worst
+}
+
+# VIN current of the core with no load, from an operating point of the loop: the bias
+# branches, the tail, both branches of the mirror, the buffer and the divider
+proc swelt::coresize::core_current {corner op core_sizes buffer pass regulator} {
+    dict with op {}
+    set records [swelt::loop::records $core_sizes]
+    set unit [dict get $regulator buffer unit]
+    set i_cn [dict get [swelt::model::at $corner [dict get $records unit_p] $v_pb [expr {$vin - $v_cn}] 0] id]
+    set i_cp [dict get [swelt::model::at $corner [dict get $records unit_n] $v_ibias $v_cp 0] id]
+    set buffer_op $buffer_op
+    dict set buffer_op i_cb [dict get [swelt::model::at $corner [dict get [swelt::model::records $buffer $pass] unit_p] \
+        [dict get $buffer_op v_pb] [expr {$vin - [dict get $buffer_op v_cg]}] 0] id]
+    set buffer_current [swelt::size::buffer_current $buffer_op [dict get $regulator buffer]]
+    return [expr {2 * $unit + $i_source + $i_tail + $i_cn + $i_1 + $i_2 + $i_cp + $buffer_current + $i_divider}]
+}
+
+# runs of the core's comparison: the stability bench at every load at the corner and code of
+# the least loaded margin, the poles there at the full load, the regulation bench at the worst
+# load regulation and the quiescent bench at the greatest current; or, with a list of corners,
+# the stability, regulation and dropout benches once at each
+proc swelt::coresize::compare_runs {result root cells benches corners} {
+    set spec [dict get $result spec]
+    set core [dict get $result core]
+    set regulator [dict get $result regulator]
+    set full [dict get $spec load]
+    set esr [expr {[dict get $core esr] * 1e3}]
+    set count [lindex [dict get $core sizes cc] 3]
+    set runs {}
+    if {[llength $corners] == 0} {
+        lassign [dict get $core cc results $count loaded] - point
+        lassign $point name - code
+        set corner [dict get $spec corners $name]
+        foreach fraction [dict get $core core load_fractions] {
+            set load [format %g [expr {$fraction * $full * 1e3}]]
+            lappend runs [dict create name stability_${name}_$load kind stability point [list $name $fraction $code] \
+                deck [swelt::loop::stability_deck $root $corner $load $code [format %g $esr] $cells [file join $benches stability.sp]]]
+        }
+        set load [format %g [expr {$full * 1e3}]]
+        lappend runs [dict create name poles_${name}_$load kind poles point [list $name 1 $code] \
+            deck [swelt::loop::poles_deck $root $corner $load $code [format %g $esr] $cells [file join $benches stability.sp]]]
+        set worst [swelt::size::pick [dict get $core regulation] load_regulation max]
+        set corner [dict get $spec corners [dict get $worst corner]]
+        lappend runs [dict create name regulation_[dict get $worst corner] kind regulation point $worst \
+            deck [bench $corner regulation $cells $benches [list vdd [dict get $corner vdd] code [dict get $worst code]]]]
+        set currents [currents $result]
+        set most [swelt::size::pick $currents current max]
+        set corner [dict get $spec corners [dict get $most corner]]
+        lappend runs [dict create name core_quiescent_[dict get $most corner] kind quiescent point $most \
+            deck [bench $corner core_quiescent $cells $benches [list vdd [dict get $corner vdd] code [dict get $most code]]]]
+        return $runs
+    }
+    foreach name $corners {
+        set corner [dict get $spec corners $name]
+        set code [dict get $spec code_min]
+        set load [format %g [expr {$full * 1e3}]]
+        lappend runs [dict create name stability_$name kind stability point [list $name 1 $code] \
+            deck [swelt::loop::stability_deck $root $corner $load $code [format %g $esr] $cells [file join $benches stability.sp]]]
+        set row [lsearch -inline -index 1 [lmap entry [dict get $core regulation] {list $entry "[dict get $entry corner] [dict get $entry code]"}] "$name $code"]
+        lappend runs [dict create name regulation_$name kind regulation point [lindex $row 0] \
+            deck [bench $corner regulation $cells $benches [list vdd [dict get $corner vdd] code $code]]]
+    }
+    return $runs
+}
+
+# a generated bench with the corner's models and the given cells
+proc swelt::coresize::bench {corner name cells benches parameters} {
+    set text [swelt::ngspice::read_text [file join $benches $name.sp] bench]
+    if {[regsub -line {^\.lib .*$} $text [string map {\\ \\\\ & \\&} [swelt::ngspice::corner_models $corner]] text] != 1} {
+        error "$name.sp must hold exactly one .lib line"
+    }
+    foreach cell {ldo_buffer ldo_pass ldo_core} {
+        regsub -line "^\\.include \\S*$cell\\.spice$" $text ".include [file join $cells $cell.spice]" text
+    }
+    foreach {key value} $parameters {
+        if {[regsub -line "^(\\.param .*\\m$key=)\\S+" $text "\\1$value" text] != 1} {error "$name.sp has no parameter $key"}
+    }
+    return $text
+}
+
+# predicted VIN current of the core with no load at every corner and end code
+proc swelt::coresize::currents {result} {
+    set core [dict get $result core]
+    set rows {}
+    foreach code [list [dict get $result spec code_min] [dict get $result spec code_max]] {
+        dict for {name corner} [dict get $result spec corners] {
+            set op [dict get $core points ops [list $name 0 $code]]
+            lappend rows [dict create corner $name code $code current \
+                [core_current $name $op [dict get $core sizes] [dict get $result buffer] [dict get $result pass] [dict get $result regulator]]]
+        }
+    }
+    return $rows
+}
+
+# rows of {where figure predicted measured comparison verdict unit scale}; margins by difference
+proc swelt::coresize::compare_rows {result runs outputs} {
+    set core [dict get $result core]
+    set count [lindex [dict get $core sizes cc] 3]
+    set rows {}
+    foreach run $runs {
+        set output [dict get $outputs [dict get $run name]]
+        set point [dict get $run point]
+        switch -- [dict get $run kind] {
+            stability {
+                lassign $point name fraction code
+                set predicted [dict get $core cc results $count rows $point]
+                set bench [swelt::loop::bench_figures $output]
+                set where [format "%s, %g mA, code %s" $name [expr {$fraction * [dict get $result spec load] * 1e3}] $code]
+                lassign [swelt::loop::compare_margin [dict get $predicted pm] [dict get $bench pm_deg] $swelt::loop::degrees] difference verdict
+                lappend rows [list $where pm [dict get $predicted pm] [dict get $bench pm_deg] $difference $verdict deg 1]
+                lassign [lindex [swelt::predict::compare [list [list $where f_u [dict get $predicted f_u] [dict get $bench ugf_hz]]] \
+                    $swelt::loop::ratio] 0] - - - - ratio verdict
+                lappend rows [list $where f_u [dict get $predicted f_u] [dict get $bench ugf_hz] $ratio $verdict kHz 1e-3]
+            }
+            poles {
+                lassign $point name fraction code
+                set predicted [dict get $core cc results $count rows $point]
+                set poles [swelt::loop::pole_figures $output]
+                set where [format "%s, %g mA, code %s" $name [expr {[dict get $result spec load] * 1e3}] $code]
+                foreach {figure key unit scale} {p2 p2_hz Hz 1 p3 p3_hz MHz 1e-6} {
+                    lassign [lindex [swelt::predict::compare [list [list $where $figure [dict get $predicted $figure] [dict get $poles $key]]] \
+                        $swelt::loop::ratio] 0] - - - - ratio verdict
+                    lappend rows [list $where $figure [dict get $predicted $figure] [dict get $poles $key] $ratio $verdict $unit $scale]
+                }
+                lappend rows [list $where p1 [dict get $predicted p1] - - "not measured" Hz 1]
+            }
+            regulation {
+                set measured [expr {[dict get [swelt::predict::figures $output {load_mv}] load_mv] * 1e-3}]
+                set where "[dict get $point corner], code [dict get $point code]"
+                lassign [lindex [swelt::predict::compare [list [list $where load_regulation [dict get $point load_regulation] $measured]] \
+                    $swelt::loop::ratio] 0] - - - - ratio verdict
+                lappend rows [list $where load_regulation [dict get $point load_regulation] $measured $ratio $verdict mV 1e3]
+            }
+            quiescent {
+                set measured [expr {[dict get [swelt::predict::figures $output {core_iq_ua}] core_iq_ua] * 1e-6}]
+                set where "[dict get $point corner], code [dict get $point code], no load"
+                lassign [lindex [swelt::predict::compare [list [list $where core_current [dict get $point current] $measured]] \
+                    $swelt::loop::ratio] 0] - - - - ratio verdict
+                lappend rows [list $where core_current [dict get $point current] $measured $ratio $verdict uA 1e6]
+            }
+        }
+    }
+    return $rows
+}
