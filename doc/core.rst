@@ -1,7 +1,7 @@
 Regulator core
 ==============
 
-``ldo_core`` closes the loop of the regulator: a PMOS-input folded-cascode error amplifier after the paper "LDO Linear Regulator Using Efficient Buffer Frequency Compensation" (Section IV, Fig. 5), the current-buffer compensation, ``ldo_buffer``, ``ldo_pass`` and the divider. ``tool/swelt netlist`` writes ``cells/ldo_core.spice`` from the sizes in ``spec/ldo_core.tcl``. The cell has no layout yet.
+``ldo_core`` closes the loop of the regulator: a PMOS-input folded-cascode error amplifier after the paper "LDO Linear Regulator Using Efficient Buffer Frequency Compensation" (Section IV, Fig. 5), the current-buffer compensation, ``ldo_buffer``, ``ldo_pass`` and the divider. ``tool/swelt netlist`` writes ``cells/ldo_core.spice`` from the sizing of ``tool/swelt size`` (doc/tool.rst), which sizes the divider and Cc and takes the rest from the design's choices in ``spec/regulator.tcl``. The cell has no layout yet.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -30,7 +30,7 @@ The tail of the input pair is not a unit mirror. An nfet_01v8 of 20/2 (``xtg``) 
 
 The input pair is pfet_01v8_lvt, four devices of 48/20 on each side, with their wells on the tail. VFB drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries six unit sinks, 6 uA, about three times the current of an input device. nfet_01v8_lvt common-gate devices of 64/2 lead from X1 to the mirror input and from X2 to EA. Their gate CN comes from a diode of nfet_01v8_lvt 2.5/4 at 1 uA and is held by three 30 x 30 um sky130_fd_pr__cap_mim_m3_2 to VSS. Without that capacitor CN follows the fold nodes above about 1 MHz, and the margin at 5 mA was up to 9 degrees lower (attempt 7 below). At ss_cold, 1.62 V, code 31 and 5 mA the amplifier output sits at 0.211 V, the fold node at 0.087 V and the common-gate device keeps 0.124 V (``ea_v``, ``sink_vds_mv`` and ``cg_vds_mv`` of the headroom bench in the ``signoff run`` of ``make check``). The sinks are then a little below their knee, on purpose, because the common-gate device needs the room more (see Design attempts). At 125 C the fold nodes sit higher, where the sinks need it. The load is a cascoded mirror of four pfet_01v8 20/20 on each side with pfet_01v8 cascodes of 8/2, whose gate sits one VSG below a drop of 250 um of res_high_po_0p35 at 1 uA from VIN. Each branch of the fold carries about 4 uA.
 
-The compensation is eight 30 x 30 um cap_mim_m3_2 (Cc, 14.5 pF) from VSENSE into X2, with no nulling resistor, and one 5 x 5 um (Co) from EA to VSS. The amplifier output also carries the shelf, 24 segments of res_high_po_0p35 of 250 um (about 6 MOhm) in series with sixteen 30 x 30 um cap_mim_m3_2 (29 pF) to VSS. The divider is res_high_po_2p85, two segments of 470 um in each half (about 215 kOhm), switched off by an nfet at its foot when EN is low. Two 30 x 30 um cap_mim_m3_2 (3.6 pF) lie across its upper half. EN low also shorts IBIAS, and ``ldo_buffer`` then pulls the pass gate to VIN.
+The compensation is eight 30 x 30 um cap_mim_m3_2 (Cc, 14.5 pF) from VSENSE into X2, with no nulling resistor, and one 5 x 5 um (Co) from EA to VSS. The amplifier output also carries the shelf, 24 segments of res_high_po_0p35 of 250 um (about 6 MOhm) in series with sixteen 30 x 30 um cap_mim_m3_2 (29 pF) to VSS. The divider is res_high_po_2p85, two segments of 438 um in each half (200 kOhm at tt), switched off by an nfet at its foot when EN is low. Two 30 x 30 um cap_mim_m3_2 (3.6 pF) lie across its upper half. EN low also shorts IBIAS, and ``ldo_buffer`` then pulls the pass gate to VIN.
 
 Loop
 ----
@@ -215,7 +215,7 @@ The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` 
 Accuracy under mismatch
 -----------------------
 
-The spread of VOUT comes from the threshold mismatch of the amplifier's matched groups and the resistor mismatch of the divider, each reaching VOUT through the loop. The pair reaches the input one to one. A sink or a mirror device reaches it multiplied by its gm over the gm of one input device, so those groups run at long channels and in moderate inversion, and each sink carries three input currents rather than five. The divider's ratio reaches VOUT directly, so it is res_high_po_2p85 with 1,340 um2 in each segment, where 0.35 um wide segments of 50 um alone gave 0.22%.
+The spread of VOUT comes from the threshold mismatch of the amplifier's matched groups and the resistor mismatch of the divider, each reaching VOUT through the loop. The pair reaches the input one to one. A sink or a mirror device reaches it multiplied by its gm over the gm of one input device, so those groups run at long channels and in moderate inversion, and each sink carries three input currents rather than five. The divider's ratio reaches VOUT directly, so it is res_high_po_2p85 with 1,250 um2 in each segment (1,340 um2 in the runs of the budget below, at 470 um), where 0.35 um wide segments of 50 um alone gave 0.22%.
 
 ``tool/swelt mismatch`` (``make mismatch``, doc/tool.rst) varies one group at a time with the kit's own mismatch models, 40 samples at tt, 1.8 V and 1 mA, with the same seeds in every group. The table below is its run on the cells of this design (246 s of ngspice on five workers). Each group's share is its variance over the sum of the groups' variances.
 
@@ -312,4 +312,4 @@ The old amplifier had a VOUT sigma of 3.6% at code 20 (20 samples) and margins o
 Open figures
 ------------
 
-The output branch keeps its gain down to 0.154 V at ss_cold, against the floor of 0.10 V that the headroom stack of doc/headroom.rst assumes. The miss stands in signoff/pending (todo:amp_floor) and as the case amp-floor-limit of tests/misses.tcl. The PSRR stretch row stands as todo:psrr. The sizes in ``spec/ldo_core.tcl`` were chosen by the runs above, not by the tool, and sizing from the model is pending (todo:sizing_tool).
+The output branch keeps its gain down to 0.154 V at ss_cold, against the floor of 0.10 V that the headroom stack of doc/headroom.rst assumes. The miss stands in signoff/pending (todo:amp_floor) and as the case amp-floor-limit of tests/misses.tcl. The PSRR stretch row stands as todo:psrr. The sizes of the amplifier were chosen by the runs above, not by the tool, and are the design's choices in ``spec/regulator.tcl``. The tool sizes the divider and Cc, and the rest of the sizing from the model is pending (todo:sizing_tool).

@@ -259,7 +259,7 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
 Review of the amplifier's matching and load range
 -------------------------------------------------
 
-R34 to R38 were found by a reviewer who read the plan's sections on matching and load range against the requirements and worked their figures by hand. They led to the redesign of the error amplifier in doc/core.rst. B1 is a fault of the build, numbered apart. R39 to R41 were found afterwards by a reviewer who had no part in the redesign, who read the changed amplifier with the requirements and the plan and simulated its schematic (transients of wake from EN at the corners, 702 stability runs over the corners and the crossings of process and passives, and the margin with added capacitance at EA). The reviewer's decks were scratch runs and are not kept. R42 was found when ``tool/swelt size`` first sized the level shift.
+R34 to R38 were found by a reviewer who read the plan's sections on matching and load range against the requirements and worked their figures by hand. They led to the redesign of the error amplifier in doc/core.rst. B1 is a fault of the build, numbered apart. R39 to R41 were found afterwards by a reviewer who had no part in the redesign, who read the changed amplifier with the requirements and the plan and simulated its schematic (transients of wake from EN at the corners, 702 stability runs over the corners and the crossings of process and passives, and the margin with added capacitance at EA). The reviewer's decks were scratch runs and are not kept. R42 and R43 were found when ``tool/swelt size`` first sized the level shift and the divider.
 
 .. list-table::
    :header-rows: 1
@@ -319,4 +319,9 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
      - ss_cold, 1.62 V, code 31, 5 mA, and 20 mismatch samples of the buffer bench at ss_cold. ``tool/swelt size`` centres the level shift in the window of the headroom stack and chose 56 um segments. On those cells the amplifier output at full load fell from 0.211 V to 0.197 V, 43 mV above the knee of its output branch (todo:amp_floor), the dropout at ss_cold rose from 86.9 mV to 99.7 mV, and the gate lag at 200 kHz reached 11.9 degrees in one sample, over the 11.3 degrees of the gate_lag row, which carries no samples. VG,max, which the pull-up holds near VIN, gained 2 mV.
      - The chain stays at 54 um as an override in ``spec/regulator.tcl``, which the report prints beside the tool's 56 um. The tool's rule sees neither the amplifier's real floor nor the gate lag, so the sizing of the amplifier must check its floor against the buffer's shift, and the gate lag needs a model before the override can go.
      - The ``signoff run`` and the mismatch runs of the 56 um cells (not kept), test choices-override of tests/size.test, and the rows amplifier_headroom, dropout and gate_lag of the ``signoff run`` of ``make check``.
+     - yes
+   * - R43 (moderate)
+     - ff_cold, 1.98 V, code 31, no load. The plan budgets the divider at 200 kOhm, 4 uA to 7 uA, but res_high_po_2p85 spans 166 kOhm at ff_cold to 241 kOhm at ss_hot for one length, so no length holds 4 uA at code 0 and 7 uA at code 31 at every corner. ``tool/swelt size`` takes 200 kOhm at tt, which draws 8.5 uA at code 31 at ff_cold and 3.3 uA at code 0 at ss_hot. The drawn 470 um drew 8.0 uA and 3.1 uA.
+     - None in the divider. The current budget holds as a whole in row core_quiescent, and the pass device's leakage is checked against half the divider current at code 0 with 200 kOhm, where it leaks most at ff_hot with 4.4 uA of divider current.
+     - Row core_quiescent (40.0 uA at ff_hot, code 31, against 42 uA, on the schematic in the ``signoff run`` of the sized core) and the divider table of the sizing report.
      - yes

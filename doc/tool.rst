@@ -21,8 +21,11 @@ Sizing tool
    * - ``buffers``
      - the tables, ``build/sizing/buffers.tcl``, ``cells/ldo_buffer.spice``
      - the three buffers at one bias current and their r_o,buf over the buffer input voltage, ``build/buffers/ro_buf.png``
+   * - ``benches``
+     - the limits, ``spec/regulator.tcl``, ``tool/templates/``
+     - the seven benches of ldo_core in ``benches/`` (``-out DIR`` writes elsewhere)
    * - ``netlist``
-     - ``build/sizing/`` (``-sizing DIR``), ``spec/ldo_core.tcl``
+     - ``build/sizing/`` (``-sizing DIR``)
      - ``cells/ldo_buffer.spice``, ``cells/ldo_pass.spice`` and ``cells/ldo_core.spice`` (``-out DIR`` writes elsewhere)
    * - ``predict``
      - the tables, the sizes, ``benches/buffer.sp``
@@ -143,7 +146,135 @@ The second specification, ``tests/cases/sizing/wide_load.limits.toml``, is the p
 
 The tool gives it 212 fingers at L = 0.22 um (42,400 um), again set by the wake row, with 1.36 uA of leakage at ff_hot, and the buffer of the first specification with the same override. Every figure lies within a factor of 1.5, the worst being r_o,buf at ss_cold (1.36), and every bound is met. The pass_transient bench, with its buffer input at 0.5 V and a load of 120 Ohm, gives a gate undershoot of 97 mV at tt and 154 mV at ss_cold, which the sizing does not predict.
 
-The sizing takes 24 s, of which the table loads and the five passive runs take most, and one run of the buffer bench on the schematic takes 2.1 s to 2.8 s in the same command (``tool/swelt size -compare`` on this machine, with no other simulation running). With the comparison the command takes 33 s.
+The sizing of the output stage takes 24 s, of which the table loads and the five passive runs take most, and one run of the buffer bench on the schematic takes 2.1 s to 2.8 s in the same command (``tool/swelt size -compare`` on this machine, with no other simulation running). With the comparison the output stage takes 33 s.
+
+Sizing of the core
+~~~~~~~~~~~~~~~~~~
+
+After the output stage the command sizes the divider and Cc of ``ldo_core`` and writes ``build/sizing/ldo_core.tcl``, whose committed copy is ``spec/ldo_core.tcl``. The other sizes of the core (the pair, the fold sinks, the mirror, the cascodes and their biases, the tail, the shelf, Co and the divider's capacitor) are the design's choices in the section core of ``spec/regulator.tcl``, beside the core's budgets.
+
+.. list-table:: What the tool chooses in the core
+   :header-rows: 1
+
+   * - Size
+     - Rule
+   * - divider segment length
+     - The whole divider takes the design's 200 kOhm at tt, from the segment resistance that short ngspice runs measure at two lengths with each corner's resistor models. The report gives the divider current at codes 0 and 31 at every corner.
+   * - Cc count
+     - The loop model (``swelt::loop``) at every corner, both end codes and the design's loads (0 to 1 times the full load in eight steps), for each count from 4 to 12 units. The count with the greatest least margin over the loaded points wins. The margin at no load, which the shelf sets and Cc hardly moves, counts with the rest against the design's 55 degrees, and a best count under the 45 degrees of row phase_margin stops the command with that row named.
+   * - load regulation check
+     - The pass gate's swing between no load and the full load at each corner and end code, over beta times the amplifier's DC gain gm_ea r_o,ea from the model. A worst figure over the load_regulation row stops the command with the row named, as a specification of 0.1 mV does (test infeasible-regulation of tests/coresize.test).
+
+The operating points do not depend on Cc, so one set of 80 serves every count, and the core's part of the sizing takes about 100 s. The tool gives the divider 438 um a segment, against the 470 um (215 kOhm at tt) drawn before it, and the core was taken to 438 um after a ``signoff run`` on the schematic met every ldo_core row with it. The divider then draws 4.0 uA at code 0 and 7.1 uA at code 31 at tt, and 8.5 uA at code 31 at ff_cold. The tool's Cc is 7 units, the greatest least margin with load (64.3 degrees against 63.2 degrees for 8). Cc stays at 8 units as an override, because on the stability bench 7 units gave 55.0 degrees at ff_hot and 3 mA against 59.4 degrees with 8 (scratch runs of the schematic at ff_hot, ss_hot and tt, 0.3 mA to 5 mA, code 0, not kept). The loop model ranks them the other way at exactly the mid loads where it is 7 to 11 degrees optimistic (todo:loop_model_mid_load). The model's load regulation is 3.9 mV at ss_cold and code 31, within the 5 mV of the row but not within the 2.5 mV that the architecture's 2x margin asks. The bench gives 2.9 mV there.
+
+With ``-compare`` the command writes the benches of the specification into ``build/sizing/benches`` and runs, with the sizing's netlists, the stability bench at every load of the design at the corner and code of the least loaded margin, the poles deck there at the full load, the regulation bench at the corner of the worst load regulation, the headroom bench, 20 mismatch samples of the accuracy bench with the kit's ``tt_mm`` models, and the quiescent bench at the corner of the greatest current. The rows go to ``build/sizing/core_compare.txt``. A row outside a factor of 1.5, or 5 degrees for a margin, is printed and listed (case core-predictions of tests/misses.tcl, todo:core_predictions) and does not stop the command.
+
+.. list-table:: The core predicted against simulated (``tool/swelt size -compare``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Predicted
+     - ngspice
+     - Ratio or difference
+   * - pm
+     - ss_hot, code 31, 0 mA to 0.3 mA
+     - 66.9 deg to 83.9 deg
+     - 66.8 deg to 82.3 deg
+     - -4.5 deg to +0.2 deg
+   * - pm
+     - ss_hot, code 31, 1 mA and 2 mA
+     - 71.9 deg and 70.2 deg
+     - 63.1 deg and 60.4 deg
+     - -8.8 deg and -9.8 deg, outside
+   * - pm
+     - ss_hot, code 31, 5 mA
+     - 63.2 deg
+     - 60.5 deg
+     - -2.8 deg
+   * - f_u
+     - ss_hot, code 31, 0 mA to 5 mA
+     - 1.34 kHz to 369 kHz
+     - 1.48 kHz to 317 kHz
+     - 0.86 to 1.13
+   * - p2
+     - ss_hot, code 31, 5 mA
+     - 308 Hz
+     - 258 Hz
+     - 0.836
+   * - p3
+     - ss_hot, code 31, 5 mA
+     - 22.9 MHz
+     - 22.5 MHz
+     - 0.985
+   * - load_regulation
+     - ss_cold, code 31
+     - 3.88 mV
+     - 2.92 mV
+     - 0.753
+   * - amplifier_headroom
+     - ss_cold, code 31, 5 mA
+     - 190 mV
+     - 111 mV
+     - 0.584, outside
+   * - gate_headroom
+     - ss_cold, code 31, 5 mA
+     - 25.1 mV
+     - 24.4 mV
+     - 0.971
+   * - VOUT sigma
+     - tt, code 0, 1 mA, 20 samples
+     - 1.02 mV
+     - 0.82 mV
+     - 0.803
+   * - core current
+     - ff_hot, code 31, no load
+     - 37.3 uA
+     - 40.0 uA
+     - 1.071
+
+p1 is printed (493 Hz at that point) but not measured, because no bench separates it. Line regulation is not predicted. The model holds VFB at VREF and has no systematic offset, so it cannot give the change of VOUT with VIN. VOUT sigma is the root sum of squares of the pair, the fold sinks and the mirror, each referred to the input by its gm from the tables and A_VT of the kit, over beta. The amplifier's headroom is the model's EA less the floor of 0.10 V. It lies 80 mV above the bench, because the buffer's model puts its input that much high at the full load, as it puts VG,min 30 mV to 85 mV high. The ldo_core part of the comparison took 34 s for 13 runs on four cores.
+
+The second specification is sized whole with ``tests/cases/sizing/wide_load.regulator.tcl``, the project's choices without the override of Cc, whose reason is a bench run at 5 mA. The core gets the same divider and 5 units of Cc. Its best least model margin is 49.6 degrees at ss_hot, 10 mA and code 31, above the 45 degrees of the row and under the design's 55 degrees. ``make sizing-wide`` then runs the stability and regulation benches at the full load and code 0 at tt, ss_cold and ss_hot, beside the output stage's benches.
+
+.. list-table:: The second specification's core (``make sizing-wide``, schematic, 10 mA, code 0)
+   :header-rows: 1
+
+   * - Corner
+     - pm predicted
+     - pm ngspice
+     - f_u predicted
+     - f_u ngspice
+     - load_regulation predicted
+     - load_regulation ngspice
+   * - tt
+     - 57.0 deg
+     - 58.7 deg
+     - 626 kHz
+     - 513 kHz
+     - 3.26 mV
+     - 2.18 mV
+   * - ss_cold
+     - 59.0 deg
+     - 52.9 deg
+     - 694 kHz
+     - 494 kHz
+     - 4.42 mV
+     - 3.24 mV
+   * - ss_hot
+     - 50.0 deg
+     - 49.9 deg
+     - 489 kHz
+     - 399 kHz
+     - 2.97 mV
+     - 2.30 mV
+
+The margin at ss_cold lies 6.1 degrees under the model, and both it and the model's margin under 55 degrees stand as todo:second_specification. Every other figure lies within a factor of 1.5, and the benches meet the 45 degrees and the 5 mV of the rows at these points.
+
+Benches
+-------
+
+``tool/swelt benches`` writes the seven benches of ldo_core (stability, regulation, dropout, psrr, transient, core_quiescent and headroom) from templates in ``tool/templates/``. It fills in the specification's nominal supply (corner tt), the VIN range and its tenth as the sweep step, the full load, the wake code and the top code, VOUT of a code and beta, the least ESR of the rows, the load step of the undershoot row (0.1 mA to the full load with a 1 us edge), and from ``spec/regulator.tcl`` the output capacitor and its series inductance, the unit bias current, the floor of the headroom stack and VG,min. Every bench names its generator on its first line. The committed benches are its output, and ``signoff run`` compares each with a fresh build (``[[rebuilt]]``). A limits file without the load step or the ESR, a load step that does not end at the full load, and a placeholder without a value stop the command before it writes anything (tests/benches.test).
 
 Device tables
 -------------

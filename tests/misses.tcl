@@ -27,6 +27,23 @@ test loop-model-mid-load {the loop model lies within 5 degrees of the stability 
     set verdict
 } -result pass
 
+# todo:core_predictions, the comparison that make writes with tool/swelt size -compare
+test core-predictions {every prediction of ldo_core lies within a factor of 1.5 or 5 degrees of its bench} -body {
+    set path [file join $top build sizing core_compare.txt]
+    if {![file isfile $path]} {error "no $path, run make"}
+    set channel [open $path]
+    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    if {[llength $lines] == 0} {error "no comparison in $path"}
+    set failed {}
+    foreach line $lines {
+        set fields [lmap field [split [string map {" | " \x1f} $line] \x1f] {lindex $field 0}]
+        if {[llength $fields] != 6} {error "cannot read '$line'"}
+        if {[lindex $fields 5] eq "fail"} {lappend failed "[lindex $fields 0] [lindex $fields 1]"}
+    }
+    join $failed {; }
+} -result {}
+
 set total $::tcltest::numTests(Total)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

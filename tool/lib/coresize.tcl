@@ -281,6 +281,13 @@ proc swelt::coresize::compare_runs {result root cells benches corners} {
         set corner [dict get $spec corners [dict get $worst corner]]
         lappend runs [dict create name regulation_[dict get $worst corner] kind regulation point $worst \
             deck [bench $corner regulation $cells $benches [list vdd [dict get $corner vdd] code [dict get $worst code]]]]
+        set headroom [dict get $spec corners ss_cold]
+        lappend runs [dict create name headroom_ss_cold kind headroom point [list ss_cold 1 [dict get $spec code_max]] \
+            deck [bench $headroom headroom $cells $benches {}]]
+        set seeds {}
+        for {set seed 1} {$seed <= 20} {incr seed} {lappend seeds $seed}
+        lappend runs [dict create name spread_tt kind spread point [list tt 1e-3 [dict get $spec code_min]] \
+            deck [samples_deck $root $cells $seeds [dict get $spec code_min]]]
         set currents [currents $result]
         set most [swelt::size::pick $currents current max]
         set corner [dict get $spec corners [dict get $most corner]]
@@ -369,6 +376,34 @@ proc swelt::coresize::compare_rows {result runs outputs} {
                     $swelt::loop::ratio] 0] - - - - ratio verdict
                 lappend rows [list $where load_regulation [dict get $point load_regulation] $measured $ratio $verdict mV 1e3]
             }
+            headroom {
+                set op [dict get $core points ops $point]
+                set window [dict get $result regulator window]
+                set measured [swelt::predict::figures $output {ea_margin_mv vg_margin_mv}]
+                set where "[lindex $point 0], full load, code [lindex $point 2]"
+                foreach {figure predicted key} [list amplifier_headroom [expr {[dict get $op v_ea] - [dict get $window floor]}] ea_margin_mv \
+                        gate_headroom [expr {[dict get $op v_gate] - [dict get $window vg_min]}] vg_margin_mv] {
+                    set value [expr {[dict get $measured $key] * 1e-3}]
+                    if {$predicted <= 0 || $value <= 0} {
+                        lappend rows [list $where $figure $predicted $value - "not compared, not positive" mV 1e3]
+                        continue
+                    }
+                    lassign [lindex [swelt::predict::compare [list [list $where $figure $predicted $value]] $swelt::loop::ratio] 0] - - - - ratio verdict
+                    lappend rows [list $where $figure $predicted $value $ratio $verdict mV 1e3]
+                }
+            }
+            spread {
+                lassign $point name load code
+                set values [swelt::loop::passives [dict get $core points passives $name] [dict get $result buffer] [dict get $core sizes]]
+                set op [swelt::loop::operating_point $name [dict get $result spec corners $name vdd] $load $code \
+                    [dict get $result buffer] [dict get $result pass] [dict get $core sizes] $values]
+                set predicted [dict get [spread $name $op [dict get $core sizes]] all]
+                set errors [swelt::mismatch::samples $output 20]
+                set measured [expr {[swelt::mismatch::sigma $errors] / 100 * [dict get $op v_out]}]
+                set where "$name, 1 mA, code $code, 20 samples"
+                lassign [lindex [swelt::predict::compare [list [list $where vout_sigma $predicted $measured]] $swelt::loop::ratio] 0] - - - - ratio verdict
+                lappend rows [list $where vout_sigma $predicted $measured $ratio $verdict mV 1e3]
+            }
             quiescent {
                 set measured [expr {[dict get [swelt::predict::figures $output {core_iq_ua}] core_iq_ua] * 1e-6}]
                 set where "[dict get $point corner], code [dict get $point code], no load"
@@ -379,4 +414,47 @@ proc swelt::coresize::compare_rows {result runs outputs} {
         }
     }
     return $rows
+}
+
+# Sigma of VOUT from the threshold mismatch of the pair, the fold sinks and the mirror, each
+# referred to the input by its gm over that of one side of the pair, at an operating point.
+# A side of n devices of one size has a sigma of A_VT / sqrt(W L n), and both sides count.
+proc swelt::coresize::spread {corner op core_sizes} {
+    package require swelt::mismatch
+    set records [swelt::loop::records $core_sizes]
+    dict with op {}
+    set constants [swelt::mismatch::constants [file join [swelt::mismatch::kit] continuous models_global.spice] \
+        [list [lindex [dict get $core_sizes pair] 0] [lindex [dict get $core_sizes unit_n] 0] [lindex [dict get $core_sizes mirror] 0]]]
+    set pair [swelt::model::at $corner [dict get $records pair] [expr {$v_t - $v_ref}] [expr {$v_t - $v_x1}] 0]
+    set sinks [swelt::model::at $corner [dict get $records sinks] $v_ibias $v_x1 0]
+    set mirror [swelt::model::at $corner [dict get $records mirror] [expr {$vin - $v_n1}] [expr {$vin - $v_p1}] 0]
+    set gm_ea [dict get $pair gm]
+    set groups [list \
+        pair $pair [dict get $core_sizes pair] [lindex [dict get $core_sizes pair] 3] \
+        sinks $sinks [dict get $core_sizes unit_n] [dict get $core_sizes sink_units] \
+        mirror $mirror [dict get $core_sizes mirror] [lindex [dict get $core_sizes mirror] 3]]
+    set result {}
+    set sum 0.0
+    foreach {name point entry count} $groups {
+        lassign $entry device width length
+        set sigma_vt [expr {[dict get $constants $device] / sqrt($width * $length * $count)}]
+        set share [expr {sqrt(2.0) * [dict get $point gm] / $gm_ea * $sigma_vt / $swelt::loop::beta}]
+        dict set result $name $share
+        set sum [expr {$sum + $share ** 2}]
+    }
+    dict set result all [expr {sqrt($sum)}]
+    dict set result vout $v_out
+    return $result
+}
+
+# the accuracy bench with the kit's mismatch models, one sample for each seed, as the VOUT errors in %
+proc swelt::coresize::samples_deck {root cells seeds code} {
+    package require swelt::mismatch
+    set path [file join $root benches accuracy.sp]
+    set bench [swelt::ngspice::read_text $path bench]
+    set includes {}
+    foreach cell {ldo_buffer ldo_pass ldo_core} {dict set includes $cell [file join $cells $cell.spice]}
+    set header ".lib [file join [swelt::mismatch::kit] sky130.lib.spice] tt_mm"
+    return [swelt::mismatch::deck $bench $path $header $includes [dict create code $code] \
+        [swelt::mismatch::sample_control [swelt::mismatch::control $bench $path] $seeds]]
 }

@@ -773,7 +773,7 @@ proc swelt::size::report {result limits_path regulator_path} {
     dict with result {}
     set lines {}
     set load [expr {[dict get $spec load] * 1e3}]
-    lappend lines "sizing of ldo_pass and ldo_buffer from $limits_path and $regulator_path" ""
+    lappend lines "sizing of ldo_pass, ldo_buffer and ldo_core from $limits_path and $regulator_path" ""
     lappend lines [format "specification: VIN %.2f V to %.2f V, VOUT %.3f V (code %s) to %.3f V (code %s), load up to %g mA,\
         dropout %.0f mV, %s at code %s and %g mA within %.0f us" \
         [dict get $spec vin_min] [dict get $spec vin_max] [dict get $spec vout_min] [dict get $spec code_min] \
