@@ -151,7 +151,7 @@ The sizing of the output stage takes 24 s, of which the table loads and the five
 Sizing of the core
 ~~~~~~~~~~~~~~~~~~
 
-After the output stage the command sizes the divider and Cc of ``ldo_core`` and writes ``build/sizing/ldo_core.tcl``, whose committed copy is ``spec/ldo_core.tcl``. The other sizes of the core (the pair, the fold sinks, the mirror, the cascodes and their biases, the tail, the shelf, Co and the divider's capacitor) are the design's choices in the section core of ``spec/regulator.tcl``, beside the core's budgets.
+After the output stage the command sizes the divider and Cc of ``ldo_core`` and writes ``build/sizing/ldo_core.tcl``, whose committed copy is ``spec/ldo_core.tcl``. The other sizes of the core (the pair, the fold sinks, the mirror, the cascodes and their biases, the tail, the shelf and the divider's capacitor) are the design's choices in the section core of ``spec/regulator.tcl``, beside the core's budgets.
 
 .. list-table:: What the tool chooses in the core
    :header-rows: 1
@@ -162,6 +162,10 @@ After the output stage the command sizes the divider and Cc of ``ldo_core`` and 
      - The whole divider takes the design's 200 kOhm at tt, from the segment resistance that short ngspice runs measure at two lengths with each corner's resistor models. The report gives the divider current at codes 0 and 31 at every corner.
    * - Cc count
      - The loop model (``swelt::loop``) at every corner, both end codes and the design's loads (0 to 1 times the full load in eight steps), for each count from 4 to 12 units. The count with the greatest least margin over the loaded points wins. The margin at no load, which the shelf sets and Cc hardly moves, counts with the rest against the design's 55 degrees, and a best count under the 45 degrees of row phase_margin stops the command with that row named.
+   * - Co count
+     - The same rule over 1, 2, 4 and 8 units of 5 x 5 um cap_mim_m3_2, with Cc in place. One unit wins (63.2 degrees with load, 48.6 degrees at 8 units), as drawn.
+   * - spread check
+     - VOUT sigma at tt, 1 mA and code 0 from the threshold mismatch of the pair, the fold sinks and the mirror, each referred to the input by its gm from the tables and A_VT of the kit, over beta. A figure over the core's share of 0.2% stops the command with row core_spread named. It is 1.02 mV, 0.128%.
    * - load regulation check
      - The pass gate's swing between no load and the full load at each corner and end code, over beta times the amplifier's DC gain gm_ea r_o,ea from the model. A worst figure over the load_regulation row stops the command with the row named, as a specification of 0.1 mV does (test infeasible-regulation of tests/coresize.test).
 

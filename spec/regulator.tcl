@@ -91,6 +91,7 @@ dict set regulator core {
     margin 55
     load_fractions {0 0.002 0.006 0.02 0.06 0.2 0.4 1}
     cc_counts {4 5 6 7 8 9 10 11 12}
+    co_counts {1 2 4 8}
     unit_n {nfet_01v8 20 20}
     unit_p {pfet_01v8 2 2}
     sink_units 6
@@ -106,7 +107,7 @@ dict set regulator core {
     cascode_p_drop {res_high_po_0p35 250}
     cascode_p_bias {pfet_01v8 2 2}
     cc {cap_mim_m3_2 30 30}
-    co {cap_mim_m3_2 5 5 1}
+    co {cap_mim_m3_2 5 5}
     shelf_resistor {res_high_po_0p35 250 24}
     shelf_capacitor {cap_mim_m3_2 30 30 16}
     divider {res_high_po_2p85 2}

@@ -106,6 +106,27 @@ about = "|VOUT(0 mA) - VOUT(5 mA)|"}]]
         [swelt::coresize::regulation_limit $spec]
 } -returnCodes error -match glob -result {the amplifier's gain of * moves VOUT by * mV*against 0.1 mV, so row load_regulation binds*}
 
+# hand calculation of the pair's share: its gm over its own gm is one, so the share is
+# sqrt(2) A_VT / sqrt(W L n) over beta
+test spread-pair-hand {the pair's share of the VOUT sigma is sqrt(2) A_VT / sqrt(W L n) / beta} -body {
+    set regulator [swelt::size::regulator $choices]
+    set core [swelt::coresize::choices $regulator]
+    set sizes [swelt::coresize::core_sizes $core 438 8]
+    set spec [swelt::size::specification $limits]
+    set buffer [swelt::model::sizes $top ldo_buffer buffer]
+    set pass [swelt::model::sizes $top ldo_pass pass]
+    set measured [swelt::ngspice::run [file join $scratch spread] passives \
+        [swelt::loop::passives_deck [dict get $spec corners tt] $buffer $sizes]]
+    set values [swelt::loop::passives [swelt::predict::figures $measured [swelt::loop::passive_names]] $buffer $sizes]
+    set op [swelt::loop::operating_point tt 1.8 1e-3 0 $buffer $pass $sizes $values]
+    set spread [swelt::coresize::spread tt $op $sizes]
+    set constant [dict get [swelt::mismatch::constants [file join [swelt::mismatch::kit] continuous models_global.spice] \
+        pfet_01v8_lvt] pfet_01v8_lvt]
+    set hand [expr {sqrt(2.0) * $constant / sqrt(48 * 20 * 4) / 0.5}]
+    list [format %.4g [expr {[dict get $spread pair] / $hand}]] \
+        [expr {[dict get $spread all] > [dict get $spread sinks] && [dict get $spread all] > [dict get $spread mirror]}]
+} -result {1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

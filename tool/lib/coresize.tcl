@@ -5,7 +5,7 @@ package require swelt::predict
 package require swelt::ngspice
 
 namespace eval swelt::coresize {
-    variable budgets {current_budget spread gain_margin margin load_fractions cc_counts}
+    variable budgets {current_budget spread gain_margin margin load_fractions cc_counts co_counts}
     variable keys {unit_n unit_p sink_units tail_source tail_resistor tail_units pair cascode_n
         cascode_n_bias cascode_n_cap mirror cascode_p cascode_p_drop cascode_p_bias cc co
         shelf_resistor shelf_capacitor divider divider_cap switch switch_long}
@@ -28,8 +28,10 @@ proc swelt::coresize::choices {regulator} {
             error "section core: load fraction '$fraction' is not between 0 and 1"
         }
     }
-    foreach count [dict get $core cc_counts] {
-        if {![string is integer -strict $count] || $count < 1} {error "section core: Cc count '$count' is not a count"}
+    foreach key {cc_counts co_counts} {
+        foreach count [dict get $core $key] {
+            if {![string is integer -strict $count] || $count < 1} {error "section core: $key holds '$count', which is not a count"}
+        }
     }
     return $core
 }
@@ -89,6 +91,7 @@ proc swelt::coresize::core_sizes {core divider_length cc_count} {
     lassign [dict get $core divider] device halves
     dict set sizes divider [list $device $divider_length $halves]
     dict set sizes cc [list {*}[dict get $core cc] $cc_count]
+    dict set sizes co [list {*}[dict get $core co] [lindex [lsort -integer [dict get $core co_counts]] 0]]
     return $sizes
 }
 
@@ -119,9 +122,9 @@ proc swelt::coresize::points {spec core core_sizes buffer pass folder} {
 }
 
 # least margin of the loop model over the points, for one Cc count, as {least where loaded loaded_where}
-proc swelt::coresize::margins {points core_sizes buffer pass count esr} {
+proc swelt::coresize::margins {points core_sizes buffer pass count esr {key cc}} {
     set sizes $core_sizes
-    dict set sizes cc [lreplace [dict get $sizes cc] 3 3 $count]
+    dict set sizes $key [lreplace [dict get $sizes $key] 3 3 $count]
     set least {}
     set loaded {}
     set rows {}
@@ -207,8 +210,17 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     set cc_result [cc_count $points $sizes $buffer $pass $core $esr [dict get $margin_row min]]
     lassign [swelt::size::choose $regulator core.cc [dict get $cc_result count]] count cc_override
     set sizes [core_sizes $core $length $count]
+
+    # Co by the same rule, with Cc in place
+    set co_results {}
+    foreach units [lsort -integer [dict get $core co_counts]] {
+        dict set co_results $units [margins $points $sizes $buffer $pass $units $esr co]
+    }
+    set co_count [best_count $co_results]
+    lassign [swelt::size::choose $regulator core.co $co_count] co_units co_override
+    dict set sizes co [lreplace [dict get $sizes co] 3 3 $co_units]
     set overrides {}
-    foreach override [list $divider_override $cc_override] {
+    foreach override [list $divider_override $cc_override $co_override] {
         if {$override ne ""} {lappend overrides $override}
     }
 
@@ -216,8 +228,20 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     set rows [regulation $spec $points $sizes $buffer $pass $count $esr]
     set limit [regulation_limit $spec]
     check_regulation $rows $limit
+
+    # spread of VOUT at tt, 1 mA and the lowest code, against the core's share
+    set values [swelt::loop::passives [dict get $points passives tt] $buffer $sizes]
+    set op [swelt::loop::operating_point tt [dict get $spec corners tt vdd] 1e-3 [dict get $spec code_min] \
+        $buffer $pass $sizes $values]
+    set spread [spread tt $op $sizes]
+    set share [expr {[dict get $spread all] / [dict get $spread vout] * 100}]
+    if {$share > [dict get $core spread]} {
+        error [format "the pair, sinks and mirror give a VOUT sigma of %.3f%% at tt and code %s against the core's %g%%,\
+            so row core_spread binds" $share [dict get $spec code_min] [dict get $core spread]]
+    }
     return [dict create core $core sizes $sizes divider $divider_result cc $cc_result points $points \
-        regulation $rows regulation_limit $limit overrides $overrides esr $esr]
+        co [dict create count $co_count results $co_results] \
+        regulation $rows regulation_limit $limit overrides $overrides esr $esr spread $spread]
 }
 
 proc swelt::coresize::regulation_limit {spec} {

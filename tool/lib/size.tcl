@@ -28,7 +28,7 @@ namespace eval swelt::size {
     variable overridable {
         pass {fingers length}
         buffer {pulldown shift}
-        core {divider cc}
+        core {divider cc co}
     }
 }
 
@@ -1059,6 +1059,15 @@ proc swelt::size::core_report {core} {
             "[format %.1f $loaded] deg at [join $loaded_where { }]"]
     }
     lappend lines [format "  chosen: %d units, the greatest least margin with load" [dict get $cc count]]
+    set co [dict get $core co]
+    lappend lines "" "Co of ldo_core by the same rule, with Cc in place"
+    dict for {count result} [dict get $co results] {
+        lassign [dict get $result least] least where
+        lassign [dict get $result loaded] loaded loaded_where
+        lappend lines [format "  %-6d %-34s %s" $count "[format %.1f $least] deg at [join $where { }]" \
+            "[format %.1f $loaded] deg at [join $loaded_where { }]"]
+    }
+    lappend lines [format "  chosen: %d units" [dict get $co count]]
     if {[dict get $cc shortfall] ne ""} {lappend lines "  missed: [dict get $cc shortfall]"}
 
     lappend lines "" "load regulation from the amplifier's gain, the pass gate's swing from no load to the full load"
@@ -1073,5 +1082,12 @@ proc swelt::size::core_report {core} {
         [si [dict get $worst load_regulation] mV 1e3] [dict get $worst corner] [dict get $worst code] \
         [si [dict get $core regulation_limit] mV 1e3] [si $goal mV 1e3] [dict get $core core gain_margin] \
         [expr {[dict get $worst load_regulation] <= $goal ? "met" : "not met"}]]
+    set spread [dict get $core spread]
+    lappend lines "" [format "VOUT sigma at tt, 1 mA and code 0 from the threshold mismatch, against the core's share of %g%%" \
+        [dict get $core core spread]]
+    foreach group {pair sinks mirror all} {
+        lappend lines [format "  %-7s %10s" $group [si [dict get $spread $group] mV 1e3]]
+    }
+    lappend lines [format "  %.3f%% of VOUT" [expr {[dict get $spread all] / [dict get $spread vout] * 100}]]
     return $lines
 }
