@@ -85,7 +85,7 @@ The regulation bench steps its sweeps because one step of 5 mA let the solver se
 
 The locked quiescent_current row needs ``ldo_top``. Until then the project row core_quiescent holds the core's share against 42 uA, the sum of the budgets of the architecture for the amplifier (20 uA), the buffer (15 uA) and the divider (7 uA). The project row zero_load_gate requires the pass gate at 0 mA to sit at least 50 mV under VIN, below the buffer's reach of VIN - 50 mV, so that the loop and not the pass leakage holds VOUT at no load. The rows amplifier_headroom and gate_headroom hold the amplifier output above the 0.10 V floor of the headroom stack and the pass gate above the buffer's VG,min of 0.6 V at the least headroom (ss_cold, 1.62 V, code 31, 5 mA). The row phase_margin_mid holds the limit of the phase_margin row at 0.01 mA, 0.03 mA, 0.1 mA, 0.3 mA, 1 mA and 2 mA. The row core_spread holds the sigma of the VOUT error of 20 fixed-seed mismatch samples at tt, 1.8 V and 1 mA, at codes 0 and 31, against the core's share of 0.20% in the accuracy budget of the architecture.
 
-.. list-table:: Worst value of each row over the corners of the specification (``signoff run`` of ``make check``, schematic of ldo_core)
+.. list-table:: Worst value of each row over the corners of the specification (``signoff run`` of the sized core with its 438 um divider, schematic of ldo_core)
    :header-rows: 1
 
    * - Row
@@ -94,23 +94,23 @@ The locked quiescent_current row needs ``ldo_top``. Until then the project row c
      - Where
    * - phase_margin
      - at least 45 deg
-     - 56.0 deg
+     - 56.8 deg
      - ff_hot, code 0, 1 mOhm, 0 mA, 1.98 V
    * - phase_margin_mid
      - at least 45 deg
-     - 59.4 deg
-     - ff_hot, code 0, 2 mA, 1.62 V
+     - 59.3 deg
+     - ff_hot, code 0, 3 mA, 1.62 V
    * - load_regulation
      - at most 5 mV
-     - 2.92 mV
+     - 2.90 mV
      - ss_cold, code 31, 1.62 V
    * - line_regulation
      - at most 10 mV/V
-     - 2.33 mV/V
+     - 2.41 mV/V
      - ss_cold, code 31, 5 mA
    * - dropout
      - at most 200 mV
-     - 86.9 mV
+     - 87.2 mV
      - ss_cold
    * - psrr (stretch)
      - at least 40 dB
@@ -118,15 +118,15 @@ The locked quiescent_current row needs ``ldo_top``. Until then the project row c
      - ss_cold, code 20, 5 mA, 1.62 V
    * - undershoot (stretch)
      - at most 30 mV
-     - 6.98 mV
+     - 6.97 mV
      - ff_hot, code 20, 1.62 V
    * - zero_load_gate
      - at least 50 mV
-     - 114 mV
+     - 117 mV
      - ff_hot, code 0, 1.98 V
    * - core_quiescent
      - at most 42 uA
-     - 39.4 uA
+     - 40.0 uA
      - ff_hot, code 31, 1.98 V
    * - amplifier_headroom
      - at least 0 mV
@@ -141,16 +141,16 @@ The locked quiescent_current row needs ``ldo_top``. Until then the project row c
      - 0.161 %
      - tt, code 0 (0.097 % at code 31)
 
-Load regulation at ff_hot, where the old amplifier came within 1.3 times of the limit, is now at most 1.87 mV (code 0, 1.62 V), 2.7 times inside it. At ff_hot, 1.98 V, code 0 and 0 mA, where the pass device leaks most, the pass gate sits 114 mV under VIN, so the loop and not leakage holds VOUT there.
+Load regulation at ff_hot, where the old amplifier came within 1.3 times of the limit, is now at most 1.85 mV (code 0, 1.62 V), 2.7 times inside it. At ff_hot, 1.98 V, code 0 and 0 mA, where the pass device leaks most, the pass gate sits 117 mV under VIN, so the loop and not leakage holds VOUT there. The divider of 438 um (200 kOhm at tt) draws about 7% more than the 470 um of the runs below, which raised the margin at no load by about 0.8 degrees and the core's current at ff_hot by 0.5 uA.
 
 At the headroom point the amplifier output is 0.211 V and the pass gate 0.624 V. The knee of the amplifier's output branch at ss_cold is 0.154 V (``amp_floor`` in ``make headroom``, the output where the branch's output resistance falls to a tenth of its value at 0.6 V), so the output now sits 57 mV above the knee, against 8 mV before. The floor of 0.10 V that the headroom stack of doc/headroom.rst assumes is still not reached (todo:amp_floor).
 
-PSRR at 10 kHz is at least 35.8 dB, at ss_cold, 1.62 V and 5 mA, and at most 38.3 dB at 5 mA at the other corners. It was 31.6 dB at ss_cold before and 39.8 dB to 43.5 dB elsewhere. At 10 kHz the loop gain is the shelf's, not the DC gain, which costs a few dB at the corners where the old amplifier had more. The stretch row stands in signoff/pending as todo:psrr.
+PSRR at 10 kHz is at least 35.8 dB, at ss_cold, 1.62 V and 5 mA, and at most 38.4 dB at 5 mA at the other corners (the ``signoff run`` of the sized core). It was 31.6 dB at ss_cold before and 39.8 dB to 43.5 dB elsewhere. At 10 kHz the loop gain is the shelf's, not the DC gain, which costs a few dB at the corners where the old amplifier had more. The stretch row stands in signoff/pending as todo:psrr.
 
 Stability
 ---------
 
-.. list-table:: Least phase margin over both supplies and codes 0 and 31 at 1 mOhm, by load in mA (``signoff run`` of ``make check``, rows phase_margin and phase_margin_mid, 200 runs)
+.. list-table:: Least phase margin over both supplies and codes 0 and 31 at 1 mOhm, by load in mA (``signoff run`` of the sized core, rows phase_margin and phase_margin_mid, 220 runs)
    :header-rows: 1
 
    * - Corner
@@ -163,54 +163,54 @@ Stability
      - 2
      - 5
    * - tt
-     - 62.0
-     - 77.0
-     - 82.7
+     - 62.8
+     - 77.2
+     - 82.8
      - 83.5
-     - 78.3
+     - 78.4
      - 68.4
-     - 66.5
-     - 65.4
+     - 66.4
+     - 65.2
    * - ss_cold
-     - 67.0
-     - 79.9
-     - 84.1
+     - 67.7
+     - 80.0
+     - 84.2
      - 84.1
      - 78.3
      - 69.5
-     - 65.8
-     - 61.6
-   * - ss_hot
+     - 65.7
      - 61.5
-     - 78.5
+   * - ss_hot
+     - 62.4
+     - 78.6
      - 83.2
-     - 81.7
-     - 73.4
-     - 64.3
-     - 63.6
-     - 61.7
+     - 81.8
+     - 73.5
+     - 64.2
+     - 63.4
+     - 61.5
    * - ff_hot
-     - 56.0
-     - 71.9
-     - 80.0
-     - 82.0
-     - 75.9
+     - 56.8
+     - 72.2
+     - 80.1
+     - 82.1
+     - 76.1
      - 63.1
-     - 59.4
-     - 60.9
+     - 59.3
+     - 60.5
    * - ff_cold
-     - 60.1
-     - 73.1
-     - 80.5
+     - 60.9
+     - 73.3
+     - 80.6
      - 83.7
-     - 79.7
+     - 79.8
      - 68.5
-     - 66.0
-     - 65.6
+     - 65.9
+     - 65.4
 
-At 5 mA and 1 mOhm f_u lies between 287 kHz and 514 kHz (the same runs). The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA at ff_hot, where it lies closest to the Cc zero. At every point of the phase_margin row an ESR of 100 mOhm gives a margin at least as high as 1 mOhm does (the same runs), and the row's worst value is at 1 mOhm, so the design does not rely on ESR.
+At 5 mA and 1 mOhm f_u lies between 289 kHz and 514 kHz (the same runs). The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA to 3 mA at ff_hot, where it lies closest to the Cc zero. At every point of the phase_margin row an ESR of 100 mOhm gives a margin at least as high as 1 mOhm does (the same runs), and the row's worst value is at 1 mOhm, so the design does not rely on ESR.
 
-The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. The patch shrinks M4 in the committed sizing, which ``tool/swelt netlist -sizing spec`` reads, because ``tool/swelt size`` refuses that pull-up on the p3 row (test pulldown-weak-pullup of tests/size.test). In the fault gate of the ``signoff run`` of ``make check`` it fell to 39.2 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 13 of 80 values under 45 degrees.
+The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. The patch shrinks M4 in the committed sizing, which ``tool/swelt netlist -sizing spec`` reads, because ``tool/swelt size`` refuses that pull-up on the p3 row (test pulldown-weak-pullup of tests/size.test). In the fault gate of the ``signoff run`` of the CI of the sized buffer it fell to 38.8 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 13 of 80 values under 45 degrees.
 
 Accuracy under mismatch
 -----------------------

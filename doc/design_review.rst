@@ -23,12 +23,12 @@ First review
    * - R2
      - ff_hot, VIN 1.98 V, code 0, 0 mA. At L = 0.15 um the pass device leaks 34 nA/um, more than the divider draws, and VOUT climbs at no load.
      - L = 0.22 um from the leakage probe, 1.05 uA at 33,600 um and VSG 50 mV. VG,max of at least VIN - 50 mV.
-     - Probe pass_leak in make headroom. Rows vg_max and pass_off, met at ff_hot since the repair of R11. Tests pass-length-short and pass-length-drawn in tests/equations.test, which reject L = 0.15 um and accept L = 0.22 um on the 200 um tables. load_regulation at ff_hot and the project row zero_load_gate: at 1.98 V, code 0 and 0 mA VOUT sits 2.0 mV above target and the pass gate 115 mV under VIN (schematic of ldo_core, ``signoff run`` of ``make check``).
+     - Probe pass_leak in make headroom. Rows vg_max and pass_off, met at ff_hot since the repair of R11. Tests pass-length-short and pass-length-drawn in tests/equations.test, which reject L = 0.15 um and accept L = 0.22 um on the 200 um tables. load_regulation at ff_hot and the project row zero_load_gate: at 1.98 V, code 0 and 0 mA VOUT sits 0.1 mV above target and the pass gate 117 mV under VIN (schematic of ldo_core, ``signoff run`` of the sized core).
      - yes, core on the schematic
    * - R3
      - ss_cold, VIN 1.62 V, code 31. A pfet_01v8 input pair needs about 1.05 V of VSG, and only codes 0 to 2 can regulate.
      - The amplifier's input pair is pfet_01v8_lvt with its well tied to the tail.
-     - Tool headroom case, stability and regulation rows at ss_cold and code 31. On the schematic of ldo_core at ss_cold and code 31 the phase margin is at least 61.6 degrees, load regulation 2.92 mV, line regulation 2.33 mV/V and dropout 86.9 mV (``signoff run`` of ``make check``, doc/core.rst).
+     - Tool headroom case, stability and regulation rows at ss_cold and code 31. On the schematic of ldo_core at ss_cold and code 31 the phase margin is at least 61.5 degrees, load regulation 2.90 mV, line regulation 2.41 mV/V and dropout 87.2 mV (``signoff run`` of the sized core, doc/core.rst).
      - stability and regulation yes (schematic), tool case not yet
    * - R4
      - Wake at any corner. An LDO enabled straight at code 0 sees a 0.8 V step and charges 1 uF with the saturated pass current, hundreds of mA.
@@ -48,7 +48,7 @@ First review
    * - R7
      - tt, 5 mA, with a loop gain of 400. The unity-gain frequency falls on the 5 MHz resonance of 1 uF with 1 nH.
      - The loop model holds the Cc zero, the folding pole, ESR and ESL, and sizes to 55 degrees.
-     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 69.0 against 66.9 degrees, f_u 455 kHz against 388 kHz), and phase_margin at both ESR values on the schematic (56.0 degrees at worst, at 1 mOhm). Sizing of the amplifier and Cc from the model is not written (todo:sizing_tool).
+     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 69.0 against 66.9 degrees, f_u 455 kHz against 388 kHz), and phase_margin at both ESR values on the schematic (56.8 degrees at worst, at 1 mOhm, in the ``signoff run`` of the sized core). Sizing of the amplifier and Cc from the model is not written (todo:sizing_tool).
      - yes, sizing not yet
    * - R8
      - CI on two cores. A pass device of 1,090 fingers took 2.2 s per simulated us, and the wake runs alone were about 82 minutes.
@@ -218,7 +218,7 @@ R28 and R29 were found while the device tables and the buffer comparison were bu
    * - R29 (moderate)
      - tt and ff_hot, buffer input within 0.45 V of VIN. The dual-loop buffer holds its output at the rail through M4 alone, so its r_o,buf rises to about 1 kOhm, above the super source follower, and the ordering of Fig. 4 breaks there.
      - None in the cell. The pass device is off there, so the comparison orders the buffers only where every output lies below VIN - 50 mV, and prints the points it leaves out. At 0 mA the divider's 4 uA holds the gate about 0.1 V below VIN even at ff_hot (1.05 uA at 50 mV from the leakage probe, with about 100 mV per decade), so the closed loop works inside the window.
-     - ``tool/swelt buffers`` and tests window-* in tests/buffers.test. The phase_margin row at 0 mA (56.0 degrees at worst) and the project row zero_load_gate (the gate at least 114 mV under VIN) on the schematic of ldo_core.
+     - ``tool/swelt buffers`` and tests window-* in tests/buffers.test. The phase_margin row at 0 mA (56.8 degrees at worst) and the project row zero_load_gate (the gate at least 114 mV under VIN) on the schematic of ldo_core.
      - yes, core on the schematic
 
 Regulation benches
@@ -237,13 +237,13 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
      - Exists
    * - R30
      - ff_hot, 1.62 V, code 0, 0 mA to 5 mA. Load regulation of 12.3 mV, because the fold sinks and the load mirror of the amplifier sat in triode at 125 C and the amplifier gain was about 80.
-     - The common-gate bias comes from a long nfet_01v8_lvt diode whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from 250 um of drop resistor. Load regulation was 3.96 mV at worst, and the redesign of R34 brought it to 2.92 mV (ss_cold, 1.62 V, code 31).
+     - The common-gate bias comes from a long nfet_01v8_lvt diode whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from 250 um of drop resistor. Load regulation was 3.96 mV at worst, and the redesign of R34 brought it to 2.92 mV (ss_cold, 1.62 V, code 31), and 2.90 mV with the sized divider.
      - Row load_regulation on the schematic of ldo_core in the ``signoff run`` of ``make check``, and over all codes in ``make characterise``.
      - yes, schematic
    * - R31
      - ss_hot, 1.98 V, 0.1 mA. With the gain that R30 needs, the crossing passes the doublet of the amplifier pole and the Cc zero between the two loads of the phase_margin row, and the margin falls under 45 degrees there.
      - The ratio of the zero to the pole is beta A_ea C_EA / Cc. The redesign of R36 adds the shelf at EA, which splits the doublet, and a tail that follows temperature, so that the shelf varies less over the corners.
-     - Project row phase_margin_mid at 0.01 mA to 3 mA (59.4 degrees at worst on the schematic in the ``signoff run`` of ``make check``), and the load sweep of ``make characterise``.
+     - Project row phase_margin_mid at 0.01 mA to 3 mA (59.3 degrees at worst on the schematic in the ``signoff run`` of the sized core), and the load sweep of ``make characterise``.
      - yes, schematic
    * - R32 (moderate)
      - tt, 5 mA, code 20. The loop model put p2 a factor of 1.9 above ngspice, outside the check (``tool/swelt loop -compare`` before the fix), because the 5 um table read the VGS of the 0.7 um bias diode 27 mV low (a scratch operating-point comparison, not kept, doc/tool.rst).
@@ -252,7 +252,7 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
      - yes
    * - R33 (moderate)
      - ss_cold, 1.62 V, 5 mA. PSRR at 10 kHz of 31.6 dB against the stretch limit of 40 dB, because the amplifier output sat 8 mV above the knee of its branch and the loop gain was 20 dB lower than at 1.98 V.
-     - None yet. After the redesign of R34 the output sits 57 mV above the knee and PSRR is 35.8 dB there, but the loop gain at 10 kHz is now the shelf's, and the other corners give 37.0 dB to 38.3 dB at 5 mA.
+     - None yet. After the redesign of R34 the output sits 57 mV above the knee and PSRR is 35.8 dB there, but the loop gain at 10 kHz is now the shelf's, and the other corners give 37.0 dB to 38.4 dB at 5 mA.
      - Stretch row psrr in the ``signoff run`` of ``make check``, and todo:psrr in signoff/pending.
      - row yes, missed
 
@@ -283,7 +283,7 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
    * - R36
      - ss_hot, 1.8 V, 0.05 mA to 0.1 mA. Margins of 38.7 to 40 degrees between the two loads of the phase_margin row.
      - The shelf at EA splits the doublet of the amplifier pole and the Cc zero in two, and a tail that follows temperature keeps the shelf within 1.2 times over the corners. The lever that R36 names, a higher tail, widened the doublet in the runs (attempt 1 of doc/core.rst), because its spacing follows beta gm_ea r_o,ea C_EA / Cc.
-     - Project row phase_margin_mid at 0.01, 0.03, 0.1, 0.3, 1, 2 and 3 mA, both supplies, codes 0 and 31, every corner (59.4 degrees at worst on the schematic in the ``signoff run`` of ``make check``). ``tool/swelt loop -compare`` of ``make check`` at ss_hot and 0.1 mA (83.8 against 82.2 degrees).
+     - Project row phase_margin_mid at 0.01, 0.03, 0.1, 0.3, 1, 2 and 3 mA, both supplies, codes 0 and 31, every corner (59.3 degrees at worst on the schematic in the ``signoff run`` of the sized core). ``tool/swelt loop -compare`` of ``make check`` at ss_hot and 0.1 mA (83.8 against 82.2 degrees).
      - schematic yes
    * - R37 (moderate)
      - Any load regulation run. Load regulation is a DC figure and sets no floor on f_u.
