@@ -166,6 +166,8 @@ After the output stage the command sizes the divider and Cc of ``ldo_core`` and 
      - The same rule over 1, 2, 4 and 8 units of 5 x 5 um cap_mim_m3_2, with Cc in place. One unit wins (63.2 degrees with load, 48.6 degrees at 8 units), as drawn.
    * - spread check
      - VOUT sigma at tt, 1 mA and code 0 from the threshold mismatch of the pair, the fold sinks and the mirror, each referred to the input by its gm from the tables and A_VT of the kit, over beta. A figure over the core's share of 0.2% stops the command with row core_spread named. It is 1.02 mV, 0.128%.
+   * - headroom check
+     - At every corner the amplifier output of the model at the full load and the top code must stay above the floor of its output branch, VDSsat (2 ID / gm from the tables) of the output-side sinks and the n cascode, and at no load and the lowest code below the ceiling, VIN less that of the mirror and the p cascode. A violation stops the command with row amplifier_headroom named. At ss_cold the floor is 0.178 V, within a factor of 1.16 of the 0.154 V knee of the probe amp_floor of ``make headroom`` (test branch-floor-probe), and the model's output lies 112 mV above it. The least room under the ceiling is 158 mV at ff_hot.
    * - load regulation check
      - The pass gate's swing between no load and the full load at each corner and end code, over beta times the amplifier's DC gain gm_ea r_o,ea from the model. A worst figure over the load_regulation row stops the command with the row named, as a specification of 0.1 mV does (test infeasible-regulation of tests/coresize.test).
 

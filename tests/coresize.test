@@ -127,6 +127,24 @@ test spread-pair-hand {the pair's share of the VOUT sigma is sqrt(2) A_VT / sqrt
         [expr {[dict get $spread all] > [dict get $spread sinks] && [dict get $spread all] > [dict get $spread mirror]}]
 } -result {1 1}
 
+# second simulation of the branch's floor: the amp_floor probe of make headroom at ss_cold
+test branch-floor-probe {the floor of the output branch from the tables lies within a factor of 1.5 of the probe's knee at ss_cold} -body {
+    set spec [swelt::size::specification $limits]
+    set regulator [swelt::size::regulator $choices]
+    set sizes [swelt::coresize::core_sizes [swelt::coresize::choices $regulator] 438 8]
+    set buffer [swelt::model::sizes $top ldo_buffer buffer]
+    set pass [swelt::model::sizes $top ldo_pass pass]
+    set measured [swelt::ngspice::run [file join $scratch branch] passives \
+        [swelt::loop::passives_deck [dict get $spec corners ss_cold] $buffer $sizes]]
+    set values [swelt::loop::passives [swelt::predict::figures $measured [swelt::loop::passive_names]] $buffer $sizes]
+    set op [swelt::loop::operating_point ss_cold 1.62 5e-3 31 $buffer $pass $sizes $values]
+    set floor [dict get [swelt::coresize::branch ss_cold $op $sizes] floor]
+    set output [exec tclsh [file join $top sweeps headroom run.tcl] [file join $top sweeps headroom amp_floor.sp]]
+    if {![regexp {ss_cold floor vin=1.62 floor_v = ([-+0-9.eE]+)} $output -> knee]} {error "no ss_cold floor in: $output"}
+    set ratio [expr {$floor / $knee}]
+    expr {$ratio > 1 / 1.5 && $ratio < 1.5}
+} -result 1
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -368,7 +368,7 @@ proc swelt::buffers::print_sizing {sizing} {
     puts [format "  M3 of the super source follower: %s %g/%g, %g units, VGS %.3f V" \
         [dict get $shunt model] [dict get $shunt w] [dict get $shunt l] \
         [dict get $sizing shunt_units] [dict get $sizing shunt_vgs]]
-    puts [format "  dual-loop buffer: cells/ldo_buffer.spice as drawn, unit current %.3g uA" \
+    puts [format "  dual-loop buffer: cells/ldo_buffer.spice as sized, unit current %.3g uA" \
         [expr {$swelt::buffers::cell_unit * 1e6}]]
 }
 

@@ -229,6 +229,24 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     set limit [regulation_limit $spec]
     check_regulation $rows $limit
 
+    # the amplifier's output inside its branch: at the full load and top code it sits lowest,
+    # at no load and the lowest code highest
+    set headroom {}
+    dict for {name corner} [dict get $spec corners] {
+        set low [branch $name [dict get $points ops [list $name 1 [dict get $spec code_max]]] $sizes]
+        set high [branch $name [dict get $points ops [list $name 0 [dict get $spec code_min]]] $sizes]
+        lappend headroom [dict create corner $name floor [dict get $low floor] low [dict get $low ea] \
+            above [expr {[dict get $low ea] - [dict get $low floor]}] ceiling [dict get $high ceiling] \
+            high [dict get $high ea] below [expr {[dict get $high ceiling] - [dict get $high ea]}]]
+    }
+    foreach {key what} {above floor below ceiling} {
+        set worst [swelt::size::pick $headroom $key min]
+        if {[dict get $worst $key] < 0} {
+            error [format "the amplifier's output leaves its branch at %s, %.0f mV past the %s, so row amplifier_headroom binds" \
+                [dict get $worst corner] [expr {-[dict get $worst $key] * 1e3}] $what]
+        }
+    }
+
     # spread of VOUT at tt, 1 mA and the lowest code, against the core's share
     set values [swelt::loop::passives [dict get $points passives tt] $buffer $sizes]
     set op [swelt::loop::operating_point tt [dict get $spec corners tt vdd] 1e-3 [dict get $spec code_min] \
@@ -241,7 +259,7 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     }
     return [dict create core $core sizes $sizes divider $divider_result cc $cc_result points $points \
         co [dict create count $co_count results $co_results] \
-        regulation $rows regulation_limit $limit overrides $overrides esr $esr spread $spread]
+        regulation $rows regulation_limit $limit overrides $overrides esr $esr spread $spread headroom $headroom]
 }
 
 proc swelt::coresize::regulation_limit {spec} {
@@ -481,4 +499,21 @@ proc swelt::coresize::samples_deck {root cells seeds code} {
     set header ".lib [file join [swelt::mismatch::kit] sky130.lib.spice] tt_mm"
     return [swelt::mismatch::deck $bench $path $header $includes [dict create code $code] \
         [swelt::mismatch::sample_control [swelt::mismatch::control $bench $path] $seeds]]
+}
+
+# Floor and ceiling of the amplifier's output branch from the tables at an operating point:
+# the output needs VDSsat (2 ID / gm) of the output-side sinks and of the n cascode above
+# VSS, and that of the mirror and the p cascode below VIN.
+proc swelt::coresize::branch {corner op core_sizes} {
+    set records [swelt::loop::records $core_sizes]
+    dict with op {}
+    set sink [swelt::model::at $corner [dict get $records sinks] $v_ibias $v_x2 0]
+    set cascode [swelt::model::at $corner [dict get $records cascode_n] [expr {$v_cn - $v_x2}] [expr {$v_ea - $v_x2}] $v_x2]
+    set mirror [swelt::model::at $corner [dict get $records mirror] [expr {$vin - $v_n1}] [expr {$vin - $v_p2}] 0]
+    set cascode_p [swelt::model::at $corner [dict get $records cascode_p] [expr {$v_p2 - $v_cp}] [expr {$v_p2 - $v_ea}] [expr {$vin - $v_p2}]]
+    set floor 0.0
+    foreach point [list $sink $cascode] {set floor [expr {$floor + 2 * [dict get $point id] / [dict get $point gm]}]}
+    set drop 0.0
+    foreach point [list $mirror $cascode_p] {set drop [expr {$drop + 2 * [dict get $point id] / [dict get $point gm]}]}
+    return [dict create floor $floor ceiling [expr {$vin - $drop}] ea $v_ea]
 }

@@ -1082,6 +1082,14 @@ proc swelt::size::core_report {core} {
         [si [dict get $worst load_regulation] mV 1e3] [dict get $worst corner] [dict get $worst code] \
         [si [dict get $core regulation_limit] mV 1e3] [si $goal mV 1e3] [dict get $core core gain_margin] \
         [expr {[dict get $worst load_regulation] <= $goal ? "met" : "not met"}]]
+    lappend lines "" "amplifier output against its branch's floor and ceiling (VDSsat as 2 ID / gm from the tables)"
+    lappend lines [format "  %-8s %10s %12s %10s %10s %12s %10s" corner floor "EA, full" above ceiling "EA, no load" below]
+    foreach row [dict get $core headroom] {
+        dict with row {}
+        lappend lines [format "  %-8s %10s %12s %10s %10s %12s %10s" $corner [si $floor V 1] [si $low V 1] [si $above mV 1e3] \
+            [si $ceiling V 1] [si $high V 1] [si $below mV 1e3]]
+    }
+
     set spread [dict get $core spread]
     lappend lines "" [format "VOUT sigma at tt, 1 mA and code 0 from the threshold mismatch, against the core's share of %g%%" \
         [dict get $core core spread]]
