@@ -379,6 +379,13 @@ proc swelt::coresize::currents {result} {
     return $rows
 }
 
+# one comparison row by ratio
+proc swelt::coresize::ratio_row {where figure predicted measured unit scale} {
+    lassign [lindex [swelt::predict::compare [list [list $where $figure $predicted $measured]] $swelt::loop::ratio] 0] \
+        - - - - ratio verdict
+    return [list $where $figure $predicted $measured $ratio $verdict $unit $scale]
+}
+
 # rows of {where figure predicted measured comparison verdict unit scale}; margins by difference
 proc swelt::coresize::compare_rows {result runs outputs} {
     set core [dict get $result core]
@@ -395,9 +402,7 @@ proc swelt::coresize::compare_rows {result runs outputs} {
                 set where [format "%s, %g mA, code %s" $name [expr {$fraction * [dict get $result spec load] * 1e3}] $code]
                 lassign [swelt::loop::compare_margin [dict get $predicted pm] [dict get $bench pm_deg] $swelt::loop::degrees] difference verdict
                 lappend rows [list $where pm [dict get $predicted pm] [dict get $bench pm_deg] $difference $verdict deg 1]
-                lassign [lindex [swelt::predict::compare [list [list $where f_u [dict get $predicted f_u] [dict get $bench ugf_hz]]] \
-                    $swelt::loop::ratio] 0] - - - - ratio verdict
-                lappend rows [list $where f_u [dict get $predicted f_u] [dict get $bench ugf_hz] $ratio $verdict kHz 1e-3]
+                lappend rows [ratio_row $where f_u [dict get $predicted f_u] [dict get $bench ugf_hz] kHz 1e-3]
             }
             poles {
                 lassign $point name fraction code
@@ -405,18 +410,14 @@ proc swelt::coresize::compare_rows {result runs outputs} {
                 set poles [swelt::loop::pole_figures $output]
                 set where [format "%s, %g mA, code %s" $name [expr {[dict get $result spec load] * 1e3}] $code]
                 foreach {figure key unit scale} {p2 p2_hz Hz 1 p3 p3_hz MHz 1e-6} {
-                    lassign [lindex [swelt::predict::compare [list [list $where $figure [dict get $predicted $figure] [dict get $poles $key]]] \
-                        $swelt::loop::ratio] 0] - - - - ratio verdict
-                    lappend rows [list $where $figure [dict get $predicted $figure] [dict get $poles $key] $ratio $verdict $unit $scale]
+                    lappend rows [ratio_row $where $figure [dict get $predicted $figure] [dict get $poles $key] $unit $scale]
                 }
                 lappend rows [list $where p1 [dict get $predicted p1] - - "not measured" Hz 1]
             }
             regulation {
                 set measured [expr {[dict get [swelt::predict::figures $output {load_mv}] load_mv] * 1e-3}]
                 set where "[dict get $point corner], code [dict get $point code]"
-                lassign [lindex [swelt::predict::compare [list [list $where load_regulation [dict get $point load_regulation] $measured]] \
-                    $swelt::loop::ratio] 0] - - - - ratio verdict
-                lappend rows [list $where load_regulation [dict get $point load_regulation] $measured $ratio $verdict mV 1e3]
+                lappend rows [ratio_row $where load_regulation [dict get $point load_regulation] $measured mV 1e3]
             }
             headroom {
                 set op [dict get $core points ops $point]
@@ -430,8 +431,7 @@ proc swelt::coresize::compare_rows {result runs outputs} {
                         lappend rows [list $where $figure $predicted $value - "not compared, not positive" mV 1e3]
                         continue
                     }
-                    lassign [lindex [swelt::predict::compare [list [list $where $figure $predicted $value]] $swelt::loop::ratio] 0] - - - - ratio verdict
-                    lappend rows [list $where $figure $predicted $value $ratio $verdict mV 1e3]
+                    lappend rows [ratio_row $where $figure $predicted $value mV 1e3]
                 }
             }
             spread {
@@ -443,15 +443,12 @@ proc swelt::coresize::compare_rows {result runs outputs} {
                 set errors [swelt::mismatch::samples $output 20]
                 set measured [expr {[swelt::mismatch::sigma $errors] / 100 * [dict get $op v_out]}]
                 set where "$name, 1 mA, code $code, 20 samples"
-                lassign [lindex [swelt::predict::compare [list [list $where vout_sigma $predicted $measured]] $swelt::loop::ratio] 0] - - - - ratio verdict
-                lappend rows [list $where vout_sigma $predicted $measured $ratio $verdict mV 1e3]
+                lappend rows [ratio_row $where vout_sigma $predicted $measured mV 1e3]
             }
             quiescent {
                 set measured [expr {[dict get [swelt::predict::figures $output {core_iq_ua}] core_iq_ua] * 1e-6}]
                 set where "[dict get $point corner], code [dict get $point code], no load"
-                lassign [lindex [swelt::predict::compare [list [list $where core_current [dict get $point current] $measured]] \
-                    $swelt::loop::ratio] 0] - - - - ratio verdict
-                lappend rows [list $where core_current [dict get $point current] $measured $ratio $verdict uA 1e6]
+                lappend rows [ratio_row $where core_current [dict get $point current] $measured uA 1e6]
             }
         }
     }

@@ -1051,24 +1051,13 @@ proc swelt::size::core_report {core} {
     set cc [dict get $core cc]
     lappend lines "" "Cc of ldo_core from the loop model at every corner, both end codes and the loads of the design, ESR\
         [si [dict get $core esr] mOhm 1e3]"
-    lappend lines [format "  %-6s %-34s %s" count "least margin" "least margin with load"]
-    dict for {count result} [dict get $cc results] {
-        lassign [dict get $result least] least where
-        lassign [dict get $result loaded] loaded loaded_where
-        lappend lines [format "  %-6d %-34s %s" $count "[format %.1f $least] deg at [join $where { }]" \
-            "[format %.1f $loaded] deg at [join $loaded_where { }]"]
-    }
+    lappend lines {*}[margin_lines [dict get $cc results]]
     lappend lines [format "  chosen: %d units, the greatest least margin with load" [dict get $cc count]]
+    if {[dict get $cc shortfall] ne ""} {lappend lines "  missed: [dict get $cc shortfall]"}
     set co [dict get $core co]
     lappend lines "" "Co of ldo_core by the same rule, with Cc in place"
-    dict for {count result} [dict get $co results] {
-        lassign [dict get $result least] least where
-        lassign [dict get $result loaded] loaded loaded_where
-        lappend lines [format "  %-6d %-34s %s" $count "[format %.1f $least] deg at [join $where { }]" \
-            "[format %.1f $loaded] deg at [join $loaded_where { }]"]
-    }
+    lappend lines {*}[margin_lines [dict get $co results]]
     lappend lines [format "  chosen: %d units" [dict get $co count]]
-    if {[dict get $cc shortfall] ne ""} {lappend lines "  missed: [dict get $cc shortfall]"}
 
     lappend lines "" "load regulation from the amplifier's gain, the pass gate's swing from no load to the full load"
     lappend lines [format "  %-8s %-5s %10s %8s %12s" corner code swing gain "VOUT change"]
@@ -1097,5 +1086,17 @@ proc swelt::size::core_report {core} {
         lappend lines [format "  %-7s %10s" $group [si [dict get $spread $group] mV 1e3]]
     }
     lappend lines [format "  %.3f%% of VOUT" [expr {[dict get $spread all] / [dict get $spread vout] * 100}]]
+    return $lines
+}
+
+# the least margins of the loop model for each count of a capacitor
+proc swelt::size::margin_lines {results} {
+    set lines [list [format "  %-6s %-34s %s" count "least margin" "least margin with load"]]
+    dict for {count result} $results {
+        lassign [dict get $result least] least where
+        lassign [dict get $result loaded] loaded loaded_where
+        lappend lines [format "  %-6d %-34s %s" $count "[format %.1f $least] deg at [join $where { }]" \
+            "[format %.1f $loaded] deg at [join $loaded_where { }]"]
+    }
     return $lines
 }
