@@ -210,7 +210,7 @@ Stability
 
 At 5 mA and 1 mOhm f_u lies between 289 kHz and 514 kHz (the same runs). The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA to 3 mA at ff_hot, where it lies closest to the Cc zero. At every point of the phase_margin row an ESR of 100 mOhm gives a margin at least as high as 1 mOhm does (the same runs), and the row's worst value is at 1 mOhm, so the design does not rely on ESR.
 
-The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. The patch shrinks M4 in the committed sizing, which ``tool/swelt netlist -sizing spec`` reads, because ``tool/swelt size`` refuses that pull-up on the p3 row (test pulldown-weak-pullup of tests/size.test). In the fault gate of the ``signoff run`` of the CI of the sized buffer it fell to 38.8 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 13 of 80 values under 45 degrees.
+The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. The patch shrinks M4 in the committed sizing, which ``tool/swelt netlist -sizing spec`` reads, because ``tool/swelt size`` refuses that pull-up on the p3 row (test pulldown-weak-pullup of tests/size.test). In the fault gate of the ``signoff run`` of the sized core it fell to 38.3 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 13 of 80 values under 45 degrees.
 
 Accuracy under mismatch
 -----------------------
