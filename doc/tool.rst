@@ -103,8 +103,8 @@ Bad input stops the command with a message and removes the files of an earlier s
    * - dropout
      - ss_cold, 5 mA, code 31
      - 98.2 mV
-     - 87.0 mV
-     - 0.886
+     - 87.3 mV
+     - 0.889
 
 The figures are those of the sizing with its override, 54 um. VG,min is the floor plus the shift at the floor, and the bench's gate sits 30 mV to 85 mV lower. VG,max is the lesser of the ceiling plus the shift and VIN less the drop of the pull-up in triode carrying the chain's current. pass_off is the leakage of the pass device at that gate. The dropout is the drop at which the pass device carries the full load with its gate at VG,min and VOUT 1% low at the top code. A scratch study of the dropout bench found that the gate's floor sets the edge at every corner, not the amplifier's tail, which leaves its saturation some 55 mV earlier at ss_cold and costs about 9 mV there.
 
