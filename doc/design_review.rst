@@ -48,7 +48,7 @@ First review
    * - R7
      - tt, 5 mA, with a loop gain of 400. The unity-gain frequency falls on the 5 MHz resonance of 1 uF with 1 nH.
      - The loop model holds the Cc zero, the folding pole, ESR and ESL, and sizes to 55 degrees.
-     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 69.0 against 66.9 degrees, f_u 455 kHz against 388 kHz), and phase_margin at both ESR values on the schematic (56.8 degrees at worst, at 1 mOhm, in the ``signoff run`` of the sized core). Sizing of the amplifier and Cc from the model is not written (todo:sizing_tool).
+     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare``: 68.9 against 66.8 degrees, f_u 455 kHz against 388 kHz), and phase_margin at both ESR values on the schematic (56.8 degrees at worst, at 1 mOhm, in the ``signoff run`` of the sized core). Sizing of the amplifier and Cc from the model is not written (todo:sizing_tool).
      - yes, sizing not yet
    * - R8
      - CI on two cores. A pass device of 1,090 fingers took 2.2 s per simulated us, and the wake runs alone were about 82 minutes.
@@ -63,7 +63,7 @@ First review
    * - R10 (moderate)
      - A unity-gain frequency at p2/2 and p3/3 gives exactly 45 degrees, with nothing left for extraction.
      - A computed margin of 55 degrees and p3 of at least 5 f_u.
-     - Tool test at the budget limit with a case just past it. tests/loop.test holds the margin check just inside and outside 5 degrees and the worst margin over corners; the model's least margin is 63.5 degrees (ss_hot, 5 mA) and its least p3 over f_u is 20.4 MHz / 381 kHz (ff_hot). The check that the tool sizes to 55 degrees and p3 of at least 5 f_u comes with the size subcommand.
+     - Tool test at the budget limit with a case just past it. tests/loop.test holds the margin check just inside and outside 5 degrees and the worst margin over corners; the model's least margin is 63.3 degrees (ss_hot, 5 mA) and its least p3 over f_u is 20.4 MHz / 381 kHz (ff_hot). ``tool/swelt size`` chooses Cc and Co with the model and reports a least margin under 55 degrees, and it requires p3 of at least 5 times 1 MHz from equation (3) (tests/size.test and tests/coresize.test).
      - partly
 
 Second review
@@ -283,7 +283,7 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
    * - R36
      - ss_hot, 1.8 V, 0.05 mA to 0.1 mA. Margins of 38.7 to 40 degrees between the two loads of the phase_margin row.
      - The shelf at EA splits the doublet of the amplifier pole and the Cc zero in two, and a tail that follows temperature keeps the shelf within 1.2 times over the corners. The lever that R36 names, a higher tail, widened the doublet in the runs (attempt 1 of doc/core.rst), because its spacing follows beta gm_ea r_o,ea C_EA / Cc.
-     - Project row phase_margin_mid at 0.01, 0.03, 0.1, 0.3, 1, 2 and 3 mA, both supplies, codes 0 and 31, every corner (59.3 degrees at worst on the schematic in the ``signoff run`` of the sized core). ``tool/swelt loop -compare`` of ``make check`` at ss_hot and 0.1 mA (83.8 against 82.2 degrees).
+     - Project row phase_margin_mid at 0.01, 0.03, 0.1, 0.3, 1, 2 and 3 mA, both supplies, codes 0 and 31, every corner (59.3 degrees at worst on the schematic in the ``signoff run`` of the sized core). ``tool/swelt loop -compare`` of ``make check`` at ss_hot and 0.1 mA (83.9 against 82.2 degrees).
      - schematic yes
    * - R37 (moderate)
      - Any load regulation run. Load regulation is a DC figure and sets no floor on f_u.
@@ -293,7 +293,7 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
    * - R38 (moderate)
      - 5 mA with a pair sized for matching. The pair's gate on the 54 kOhm of the divider tap makes a pole near 0.5 MHz.
      - 3.6 pF of cap_mim_m3_2 across the upper half of the divider. The loop model holds the tap with half the gate of one side of the pair.
-     - ``tool/swelt loop -compare`` of ``make check`` at tt and 5 mA (69.0 against 66.9 degrees) and tests tap-compensated, tap-pole and tap-overcompensated in tests/loop.test.
+     - ``tool/swelt loop -compare`` of ``make check`` at tt and 5 mA (68.9 against 66.8 degrees) and tests tap-compensated, tap-pole and tap-overcompensated in tests/loop.test.
      - yes
    * - B1
      - ``make`` on a clean clone. Its figures target ran ``signoff sim`` of the buffer bench at tt, where pass_off_ua is 8e-5 uA, and signoff refused the figure as one that seems to lack its unit's prefix.

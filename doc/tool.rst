@@ -437,7 +437,7 @@ Loop model
 
 The tail's source is found by bisection on its current, with the VGS of ``xtg`` from the tables at the source voltage that its resistor sets, and the tail is its pfet mirror at the tail node's VSD. The shelf is a ladder of its resistor's segments, each with half its body capacitance to VSS at either end, into the shelf capacitor. The tap is the two halves of the divider, the upper one bypassed by its capacitor and the lower one loaded by half the gate of one side of the pair, because the tail follows VFB by half. A short ngspice run at each corner measures each passive's segment resistance, its body capacitance and each capacitor. The model takes the gate of the common-gate devices as a quiet node, which the capacitor on CN makes it. p2 is the first frequency at which the impedance at EA falls 3 dB below its value at 1 Hz, as ngspice measures it. With the shelf that is the pole of r_o,ea and the shelf capacitor, which is equation (2) with that capacitor in place of C_i,buf.
 
-.. list-table:: Loop model at code 20 and 1 mOhm (run ``tool/swelt loop`` of ``make check``)
+.. list-table:: Loop model at code 20 and 1 mOhm (run ``tool/swelt loop`` of ``make check``, with the sized divider)
    :header-rows: 1
 
    * - Corner, load
@@ -449,13 +449,13 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - f_u
      - margin
    * - tt, 0 mA
-     - 1.23 Hz
-     - 323 Hz
+     - 1.32 Hz
+     - 324 Hz
      - 48.3 MHz
      - 125 kHz
      - 936 kHz
-     - 1.31 kHz
-     - 67.4 deg
+     - 1.38 kHz
+     - 68.2 deg
    * - tt, 5 mA
      - 363 Hz
      - 364 Hz
@@ -463,7 +463,7 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - 124 kHz
      - 931 kHz
      - 455 kHz
-     - 69.0 deg
+     - 68.9 deg
    * - ss_cold, 5 mA
      - 471 Hz
      - 556 Hz
@@ -479,7 +479,7 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - 124 kHz
      - 717 kHz
      - 369 kHz
-     - 63.5 deg
+     - 63.3 deg
    * - ff_hot, 5 mA
      - 302 Hz
      - 266 Hz
@@ -487,7 +487,7 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - 118 kHz
      - 723 kHz
      - 381 kHz
-     - 64.8 deg
+     - 64.6 deg
    * - ff_cold, 5 mA
      - 412 Hz
      - 406 Hz
@@ -495,13 +495,13 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - 128 kHz
      - 1.10 MHz
      - 584 kHz
-     - 69.4 deg
+     - 69.3 deg
 
-The Cc zero stays within 118 kHz to 134 kHz over the corners because the tail follows temperature. Over the loads 0, 0.01, 0.03, 0.1, 0.3, 1, 2 and 5 mA the least margin is 63.5 degrees (ss_hot, 5 mA), and at 0 mA every corner keeps 64.2 degrees or more.
+The Cc zero stays within 118 kHz to 134 kHz over the corners because the tail follows temperature. Over the loads 0, 0.01, 0.03, 0.1, 0.3, 1, 2 and 5 mA the least margin is 63.3 degrees (ss_hot, 5 mA), and at 0 mA every corner keeps 65.0 degrees or more.
 
 ``tool/swelt loop -compare`` checks the model against ngspice at tt, 5 mA, code 20 and 1 mOhm, and at ss_hot, 0.1 mA, code 20 and 1 mOhm: p2 and p3 within a factor of 1.5 and the margin within 5 degrees of the stability bench. ngspice measures p2 and p3 in a copy of the bench whose probe is replaced by 1e9 H from VOUT to VSENSE and 1 F from VSENSE to ground, so that the loop is closed at DC and open in AC, as the frequencies where the magnitudes at EA and at the pass gate fall 3 dB below their low-frequency values.
 
-.. list-table:: Comparison at code 20 and 1 mOhm (run ``tool/swelt loop -compare`` of ``make check`` in the CI of the final cells)
+.. list-table:: Comparison at code 20 and 1 mOhm (run ``tool/swelt loop -compare`` of ``make check`` in the CI of the sized core)
    :header-rows: 1
 
    * - Point, figure
@@ -517,9 +517,9 @@ The Cc zero stays within 118 kHz to 134 kHz over the corners because the tail fo
      - 32.5 MHz
      - ratio 0.956, within 1.5
    * - tt, 5 mA, phase margin
-     - 69.0 deg
-     - 66.9 deg
-     - -2.1 deg, within 5
+     - 68.9 deg
+     - 66.8 deg
+     - -2.2 deg, within 5
    * - ss_hot, 0.1 mA, p2
      - 284 Hz
      - 234 Hz
@@ -529,11 +529,11 @@ The Cc zero stays within 118 kHz to 134 kHz over the corners because the tail fo
      - 28.9 MHz
      - ratio 1.000, within 1.5
    * - ss_hot, 0.1 mA, phase margin
-     - 83.8 deg
+     - 83.9 deg
      - 82.2 deg
      - -1.6 deg, within 5
 
-Before the capacitor on CN was added, the gate of the common-gate devices followed the fold nodes above about 1 MHz, and the model, which takes that gate as quiet, was 10.6 degrees optimistic at tt and 5 mA. A wider comparison at the five corners, loads of 0, 0.1, 1 and 5 mA, codes 0 and 31 and both ESR values (``tool/swelt loop -compare -corners "tt ss_cold ss_hot ff_hot ff_cold" -loads "0 0.1 1 5" -codes "0 31" -esr "1 100"``, 80 points) kept p2 within ratios of 0.77 to 0.90 and p3 within 0.77 to 1.01 everywhere, and the margin within 1.8 degrees at 0 mA and 0.1 mA. At 1 mA at every corner and at 5 mA at ss_cold the model is 7.2 to 11.1 degrees optimistic. Its pair path lags the bench's by 8 degrees at 100 kHz and by 17 degrees at 316 kHz, a lag that a scratch run of the bench with Cc taken off VSENSE showed in the path through the mirror, not in Cc's. The case stands as the listed miss loop-model-mid-load of tests/misses.tcl and as todo:loop_model_mid_load. The margins of the bench at those points are 62.7 degrees or more.
+Before the capacitor on CN was added, the gate of the common-gate devices followed the fold nodes above about 1 MHz, and the model, which takes that gate as quiet, was 10.6 degrees optimistic at tt and 5 mA. A wider comparison of the cells with the 470 um divider at the five corners, loads of 0, 0.1, 1 and 5 mA, codes 0 and 31 and both ESR values (``tool/swelt loop -compare -corners "tt ss_cold ss_hot ff_hot ff_cold" -loads "0 0.1 1 5" -codes "0 31" -esr "1 100"``, 80 points) kept p2 within ratios of 0.77 to 0.90 and p3 within 0.77 to 1.01 everywhere, and the margin within 1.8 degrees at 0 mA and 0.1 mA. At 1 mA at every corner and at 5 mA at ss_cold the model is 7.2 to 11.1 degrees optimistic. Its pair path lags the bench's by 8 degrees at 100 kHz and by 17 degrees at 316 kHz, a lag that a scratch run of the bench with Cc taken off VSENSE showed in the path through the mirror, not in Cc's. The case stands as the listed miss loop-model-mid-load of tests/misses.tcl and as todo:loop_model_mid_load. The margins of the bench at those points are 62.7 degrees or more.
 
 .. figure:: bode_0ma.png
 
