@@ -41,7 +41,7 @@ With the loop broken at VSENSE, the loop gain is
 
 The two paths into EA are the pair (beta gm_ea, through the mirror) and Cc (through the common-gate device, whose node X2 adds the folding pole). At the frequencies that count, Z_OUT is the 1 uF capacitor and gm_p grows with the load by about 1,000 times between 0 mA and 5 mA, so the crossing sweeps from about 1 kHz to about 0.5 MHz. The phase margin at a load is 90 degrees less the lag of (beta gm_ea + s Cc) Z_EA at the crossing. That product starts at the DC gain beta A_ea, which load regulation and accuracy need high (several hundred), and ends at Cc / C_EA, which the unity-gain frequency at 5 mA must keep low. Between the two it must fall without a steep step, because every frequency in between is a crossing at some load.
 
-The amplifier pole r_o,ea C_EA and the Cc zero beta gm_ea / Cc form such a step, a doublet whose ratio is beta A_ea C_EA / Cc. With the old amplifier that ratio was about 7 at ss_hot and 1.98 V, the ratio whose lag a margin of 38.7 degrees implies, and the margin fell to 38.7 degrees near 0.1 mA. The shelf splits the step in two. Above its corner 1 / (2 pi R C), about 1 kHz, EA sees the shelf resistance R in parallel with r_o,ea, so the gain falls from beta A_ea to a shelf of beta gm_ea (R || r_o,ea), about 50 at tt and 5 mA (a scratch AC run of the amplifier's gain, not kept), near the lightest crossing, and from the shelf to Cc / C_EA near 0.1 MHz. Each step is then shallow enough. Because the tail follows temperature, the shelf holds within about 1.2 times over the corners, and the DC gain for load regulation and accuracy is untouched. The capacitor across the upper half of the divider cancels the pole of the pair's gate on the tap (about 6 pF on 54 kOhm, near 0.5 MHz, in the loop model at tt), the fault R38 of the design review.
+The amplifier pole r_o,ea C_EA and the Cc zero beta gm_ea / Cc form such a step, a doublet whose ratio is beta A_ea C_EA / Cc. With the old amplifier that ratio was about 7 at ss_hot and 1.98 V, the ratio whose lag a margin of 38.7 degrees implies, and the margin fell to 38.7 degrees near 0.1 mA. The shelf splits the step in two. Above its corner 1 / (2 pi R C), about 1 kHz, EA sees the shelf resistance R in parallel with r_o,ea, so the gain falls from beta A_ea to a shelf of beta gm_ea (R || r_o,ea), about 50 at tt and 5 mA (a scratch AC run of the amplifier's gain, not kept), near the lightest crossing, and from the shelf to Cc / C_EA near 0.1 MHz. Each step is then shallow enough. Because the tail follows temperature, the shelf holds within about 1.2 times over the corners, and the DC gain for load regulation and accuracy is untouched. The capacitor across the upper half of the divider cancels the pole of the pair's gate on the tap (about 6 pF on 50 kOhm, near 0.5 MHz, in the loop model at tt), the fault R38 of the design review.
 
 ``tool/swelt loop`` holds this model (doc/tool.rst), and its least margin over every corner and load from 0 mA to 5 mA at code 20 is 63.3 degrees (ss_hot, 5 mA). ``tool/swelt loop -compare`` holds it to the stability bench within 5 degrees at tt and 5 mA and at ss_hot and 0.1 mA.
 

@@ -291,7 +291,7 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
      - Stretch row undershoot, 6.98 mV at worst in the ``signoff run`` of ``make check``. The wake rows wait for ldo_top.
      - undershoot yes, wake not yet
    * - R38 (moderate)
-     - 5 mA with a pair sized for matching. The pair's gate on the 54 kOhm of the divider tap makes a pole near 0.5 MHz.
+     - 5 mA with a pair sized for matching. The pair's gate on the 54 kOhm of the divider tap (50 kOhm since the divider was sized) makes a pole near 0.5 MHz.
      - 3.6 pF of cap_mim_m3_2 across the upper half of the divider. The loop model holds the tap with half the gate of one side of the pair.
      - ``tool/swelt loop -compare`` of ``make check`` at tt and 5 mA (68.9 against 66.8 degrees) and tests tap-compensated, tap-pole and tap-overcompensated in tests/loop.test.
      - yes
