@@ -1,5 +1,6 @@
 package require swelt::corners
 package require swelt::equations
+package require swelt::model
 
 namespace eval headroom {
     variable usage "usage: swelt headroom ?-tables DIR? ?-limits PATH? ?-shift VOLTS?"
@@ -36,12 +37,10 @@ proc headroom::diode_vsg {corner device length width current} {
     if {$top < $current} {
         error "$device $width/$length at $corner carries less than $current A at VSG = $high V"
     }
-    for {set step 0} {$step < 50} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        set id [dict get [swelt::tables::lookup $corner $device $length $width $middle $middle 0] id]
-        if {$id < $current} {set low $middle} else {set high $middle}
-    }
-    return [expr {($low + $high) / 2}]
+    set diode [list apply {{corner device length width vsg} {
+        dict get [swelt::tables::lookup $corner $device $length $width $vsg $vsg 0] id
+    }} $corner $device $length $width]
+    return [swelt::model::bisect $diode $current $low $high 50]
 }
 
 proc headroom::number {value} {

@@ -237,3 +237,13 @@ proc swelt::model::p3 {ss passives {c_extra 0}} {
     }} $ss $passives $c_extra]
     return [corner $magnitude 10.0 1e9 "the gate impedance" "1 GHz"]
 }
+
+# where a rising function, a command prefix that takes the variable, reaches a target:
+# bisection between low and high in a fixed count of steps
+proc swelt::model::bisect {function target low high steps} {
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$function $middle] < $target} {set low $middle} else {set high $middle}
+    }
+    return [expr {($low + $high) / 2}]
+}

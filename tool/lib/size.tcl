@@ -587,17 +587,14 @@ proc swelt::size::choose {regulator key value} {
 # drop of the pull-up in triode carrying the chain's current, with its gate pulled onto the fold node
 proc swelt::size::pullup_drop {corner buffer current vsg} {
     lassign [dict get $buffer pullup] device width length
-    set low 0.0
     set high 0.5
     if {[dict get [swelt::tables::lookup $corner $device $length $width $vsg $high 0] id] < $current} {
         error "the pull-up at $corner carries less than [format %.3g $current] A at VSD = $high V"
     }
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        set id [dict get [swelt::tables::lookup $corner $device $length $width $vsg $middle 0] id]
-        if {$id < $current} {set low $middle} else {set high $middle}
-    }
-    return [expr {($low + $high) / 2}]
+    set drain [list apply {{corner device length width vsg vsd} {
+        dict get [swelt::tables::lookup $corner $device $length $width $vsg $vsd 0] id
+    }} $corner $device $length $width $vsg]
+    return [swelt::model::bisect $drain $current 0.0 $high 40]
 }
 
 # VSD at which the pass device carries the load with its gate at VG,min, VOUT 1% low at the top code
@@ -605,15 +602,10 @@ proc swelt::size::pass_dropout {corner pass spec gate} {
     set table [dict get $pass device]/[dict get $pass finger_width]
     set width [expr {[dict get $pass fingers] * [dict get $pass finger_width]}]
     set edge [expr {0.99 * [dict get $spec vout_max]}]
-    set low 0.0
-    set high 0.6
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        set vsg [expr {$edge + $middle - $gate}]
-        set id [dict get [swelt::tables::lookup $corner $table [dict get $pass length] $width $vsg $middle 0] id]
-        if {$id < [dict get $spec load]} {set low $middle} else {set high $middle}
-    }
-    return [expr {($low + $high) / 2}]
+    set drain [list apply {{corner table length width edge gate vsd} {
+        dict get [swelt::tables::lookup $corner $table $length $width [expr {$edge + $vsd - $gate}] $vsd 0] id
+    }} $corner $table [dict get $pass length] $width $edge $gate]
+    return [swelt::model::bisect $drain [dict get $spec load] 0.0 0.6 40]
 }
 
 # the whole sizing in memory: sizes, followers, devices, predictions and the report
