@@ -73,7 +73,18 @@ dict set regulator buffer {
 }
 
 # error amplifier, compensation and divider of ldo_core: budgets, then the design's choices
-# in the form of the sizing, each entry a device, width, length (um) and a count. Units
+# in the form of the sizing, each entry a device, width, length (um) and a count. The
+# core's share of VOUT sigma (%) is the architecture's (section Matching) and is judged on
+# spread_samples fixed-seed samples. spread_other is the sigma of the groups outside the
+# pair, the sinks and the mirror (cascodes, divider, buffer, bias) in the run of
+# tool/swelt mismatch -samples 40 of doc/core.rst, section Accuracy under mismatch. The
+# tool sizes the width of the input devices from what these leave, so the pair is given
+# as a device, a length and a count only. The tool takes the tail's count from
+# tail_counts and the current budget (20 uA at 125 C in the architecture, section Current
+# budget), the sinks at 3/2 of it and the mirror's count equal to it, so neither count is
+# given here. The common-gate devices are given as a device and a ratio of width to
+# length, and the tool takes their length from cascode_lengths by the gain that the
+# load_regulation row asks for. Units
 # carry one microampere and the sinks are units too. The tail is mirrored from a current
 # that rises with temperature, so that gm of the pair and the gain of the shelf stay nearly
 # constant. The capacitor on the gate of the common-gate devices keeps it still up to a few
@@ -87,23 +98,25 @@ dict set regulator buffer {
 dict set regulator core {
     current_budget 20e-6
     spread 0.2
+    spread_samples 20
+    spread_other 0.061
     gain_margin 2
     margin 55
     load_fractions {0 0.002 0.006 0.02 0.06 0.2 0.4 1}
     cc_counts {4 5 6 7 8 9 10 11 12}
     co_counts {1 2 4 8}
+    tail_counts {2 4 6 8}
+    cascode_lengths {1 2 4}
     unit_n {nfet_01v8 20 20}
     unit_p {pfet_01v8 2 2}
-    sink_units 6
     tail_source {nfet_01v8 20 2}
     tail_resistor {res_high_po_0p35 77}
-    tail_units 4
-    pair {pfet_01v8_lvt 48 20 4}
-    cascode_n {nfet_01v8_lvt 64 2}
+    pair {pfet_01v8_lvt 20 4}
+    cascode_n {nfet_01v8_lvt 32}
     cascode_n_bias {nfet_01v8_lvt 2.5 4}
     cascode_n_cap {cap_mim_m3_2 30 30 3}
-    mirror {pfet_01v8 20 20 4}
-    cascode_p {pfet_01v8 8 2}
+    mirror {pfet_01v8 20 20}
+    cascode_p {pfet_01v8 4}
     cascode_p_drop {res_high_po_0p35 250}
     cascode_p_bias {pfet_01v8 2 2}
     cc {cap_mim_m3_2 30 30}
@@ -118,6 +131,7 @@ dict set regulator core {
 
 # sizes set here over the tool's choice, each as key {value reason}
 dict set regulator overrides {
-    core.cc {8 "the loop model ranks 7 units above 8 at mid loads, where it is 7 to 11 degrees optimistic, but on the stability bench 7 units give 55.0 degrees at ff_hot and 3 mA against 59.4 degrees with 8"}
+    core.cascode {2 "the 4 um common-gate devices that meet the design's 2x goal on load regulation (2.45 mV in the loop model against 4.93 mV at 2 um) leave 40.1 degrees at ss_cold, 1.62 V, code 31 and 5 mA on the stability bench with 8 units of Cc, and 48.6 degrees at ff_hot and 5 mA with 7, where the loop model gives 57 degrees; with 2 um the phase_margin row holds 56.1 degrees and load regulation 3.03 mV, inside the row's 5 mV but not inside the goal"}
+    core.cc {8 "the loop model ranks 7 units above 8 at mid loads, where it is 7 to 11 degrees optimistic, but on the stability bench of the core with its pair of 4 x 38/20 7 units give 57.9 degrees at ff_hot, 1.62 V and 3 mA against 61.7 degrees with 8"}
     buffer.shift {54 "the 56 um that balance the two ends of the stack raise the gate lag at 200 kHz at ss_cold to 11.9 degrees in one of 20 mismatch samples, against 10.3 degrees at 54 um and a limit of 11.3 degrees, and take 14 mV of the amplifier's output headroom, while VG,max, which the pull-up holds near VIN, gains 2 mV"}
 }

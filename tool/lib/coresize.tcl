@@ -5,8 +5,19 @@ package require swelt::predict
 package require swelt::ngspice
 
 namespace eval swelt::coresize {
-    variable budgets {current_budget spread gain_margin margin load_fractions cc_counts co_counts}
-    variable keys {unit_n unit_p sink_units tail_source tail_resistor tail_units pair cascode_n
+    variable budgets {current_budget spread spread_samples spread_other gain_margin margin load_fractions cc_counts co_counts tail_counts
+        cascode_lengths}
+
+    # the widest input device the pair's search tries, in um
+    variable widest_pair 1024
+    # the design's choices of the core; the pair is a device, a length and a count, the
+    # mirror a device, a width and a length, and the tool gives the rest
+    variable keys {unit_n unit_p tail_source tail_resistor pair cascode_n cascode_n_bias cascode_n_cap
+        mirror cascode_p cascode_p_drop cascode_p_bias cc co shelf_resistor shelf_capacitor divider
+        divider_cap switch switch_long}
+
+    # the sizing's entries, in the order of the sizing file
+    variable order {unit_n unit_p sink_units tail_source tail_resistor tail_units pair cascode_n
         cascode_n_bias cascode_n_cap mirror cascode_p cascode_p_drop cascode_p_bias cc co
         shelf_resistor shelf_capacitor divider divider_cap switch switch_long}
 }
@@ -20,17 +31,42 @@ proc swelt::coresize::choices {regulator} {
     foreach key [concat $budgets $keys] {
         if {![dict exists $core $key]} {error "section core has no $key"}
     }
-    foreach key {current_budget spread gain_margin margin} {
+    foreach key {current_budget spread spread_other gain_margin margin} {
         swelt::size::positive "section core" $key [dict get $core $key]
+    }
+    if {[llength [dict get $core pair]] != 3} {
+        error "section core: pair '[dict get $core pair]' is not a device, a length and a count"
+    }
+    if {[llength [dict get $core mirror]] != 3} {
+        error "section core: mirror '[dict get $core mirror]' is not a device, a width and a length"
+    }
+    foreach key {sink_units tail_units} {
+        if {[dict exists $core $key]} {error "section core: $key is the tool's, from tail_counts and the current budget"}
+    }
+    set samples [dict get $core spread_samples]
+    if {![string is integer -strict $samples] || $samples < 2} {
+        error "section core: spread_samples '$samples' is not a count of two or more"
     }
     foreach fraction [dict get $core load_fractions] {
         if {![string is double -strict $fraction] || $fraction < 0 || $fraction > 1} {
             error "section core: load fraction '$fraction' is not between 0 and 1"
         }
     }
-    foreach key {cc_counts co_counts} {
+    foreach key {cc_counts co_counts tail_counts} {
         foreach count [dict get $core $key] {
             if {![string is integer -strict $count] || $count < 1} {error "section core: $key holds '$count', which is not a count"}
+        }
+    }
+    foreach count [dict get $core tail_counts] {
+        if {$count % 2} {error "section core: tail count $count is odd, so the sinks cannot take 3/2 of it"}
+    }
+    foreach length [dict get $core cascode_lengths] {
+        if {![string is double -strict $length] || $length <= 0} {error "section core: cascode length '$length' is not a length"}
+    }
+    foreach key {cascode_n cascode_p} {
+        if {[llength [dict get $core $key]] != 2 || ![string is double -strict [lindex [dict get $core $key] 1]]
+                || [lindex [dict get $core $key] 1] <= 0} {
+            error "section core: $key '[dict get $core $key]' is not a device and a ratio of width to length"
         }
     }
     return $core
@@ -83,33 +119,283 @@ proc swelt::coresize::divider {spec regulator core folder} {
     return [dict create length $length segments $segments device $device currents $currents]
 }
 
+# VIN current of the amplifier alone with no load: the bias diodes, the tail's generator
+# and its mirror, the common-gate biases and both branches of the fold
+proc swelt::coresize::amplifier_current {corner op core_sizes unit} {
+    dict with op {}
+    set records [swelt::loop::records $core_sizes]
+    set i_cn [dict get [swelt::model::at $corner [dict get $records unit_p] $v_pb [expr {$vin - $v_cn}] 0] id]
+    set i_cp [dict get [swelt::model::at $corner [dict get $records unit_n] $v_ibias $v_cp 0] id]
+    return [expr {2 * $unit + $i_source + $i_tail + $i_cn + $i_1 + $i_2 + $i_cp}]
+}
+
+# The counts of the amplifier from the architecture's current budget: each fold sink
+# carries three times the current of an input device, so the sinks are 3/2 of the tail's
+# units and the tail's count is even; the mirror takes one device for each unit of the
+# fold's current, sinks less half the tail, which is the tail's count again. The tail
+# takes the greatest count whose amplifier current at no load stays within the budget at
+# every corner, hot corners included.
+proc swelt::coresize::counts {spec core sizes buffer pass passives regulator} {
+    set unit [dict get $regulator buffer unit]
+    set budget [dict get $core current_budget]
+    set rows {}
+    set chosen {}
+    foreach tail [dict get $core tail_counts] {
+        set trial $sizes
+        dict set trial tail_units $tail
+        dict set trial sink_units [expr {3 * $tail / 2}]
+        dict set trial mirror [lreplace [dict get $trial mirror] 3 3 $tail]
+        set worst {}
+        dict for {name corner} [dict get $spec corners] {
+            set values [swelt::loop::passives [dict get $passives $name] $buffer $trial]
+            if {[catch {
+                set op [swelt::loop::operating_point $name [dict get $corner vdd] 0 [dict get $spec code_min] \
+                    $buffer $pass $trial $values]
+            } message]} {
+                set current Inf
+            } else {
+                set current [amplifier_current $name $op $trial $unit]
+            }
+            if {$worst eq "" || $current > [lindex $worst 0]} {set worst [list $current $name]}
+        }
+        lassign $worst current where
+        set fits [expr {$current <= $budget}]
+        lappend rows [dict create tail $tail sinks [expr {3 * $tail / 2}] mirror $tail current $current corner $where fits $fits]
+        if {$fits && ($chosen eq "" || $tail > $chosen)} {set chosen $tail}
+    }
+    if {$chosen eq ""} {
+        set least [swelt::size::pick [lmap row $rows {expr {[dict get $row current] eq "Inf" ? [continue] : $row}}] current min]
+        error [format "no tail count keeps the amplifier within its budget of %s: %d units draw %s at %s, so the current\
+            budget of the architecture binds" [swelt::size::si $budget uA 1e6] [dict get $least tail] \
+            [swelt::size::si [dict get $least current] uA 1e6] [dict get $least corner]]
+    }
+    return [dict create tail $chosen sinks [expr {3 * $chosen / 2}] mirror $chosen rows $rows]
+}
+
+# The length of the common-gate devices from the load regulation row: the DC gain must hold
+# the pass gate's swing from no load to the full load at every corner and end code within
+# the row's limit over the design's gain margin (2x in the architecture, section Loop).
+# Each cascode keeps its ratio of width to length, so that its VGS and the fold nodes stay
+# where the biases put them, and the least length of the list that meets the goal wins.
+# When none meets the goal, the least length that meets the row itself is taken and the
+# shortfall is reported; when none meets the row, the row binds.
+proc swelt::coresize::cascode_length {spec core chosen buffer pass passives esr} {
+    set limit [regulation_limit $spec]
+    set goal [expr {$limit / [dict get $core gain_margin]}]
+    set ends $core
+    dict set ends load_fractions {0 1}
+    set rows {}
+    foreach length [lsort -real [dict get $core cascode_lengths]] {
+        set trial $chosen
+        dict set trial cascode $length
+        set sizes [core_sizes $core $trial]
+        if {[catch {ops $spec $ends $sizes $buffer $pass $passives} points]} {
+            lappend rows [dict create length $length load_regulation Inf corner - code - gain 0 text $points]
+            continue
+        }
+        set worst [swelt::size::pick [regulation $spec $points $sizes $buffer $pass [dict get $chosen cc] $esr] load_regulation max]
+        lappend rows [dict merge $worst [dict create length $length text {}]]
+    }
+    foreach bound [list $goal $limit] {
+        foreach row $rows {
+            if {[dict get $row load_regulation] <= $bound} {
+                set shortfall [expr {$bound == $goal ? {} : [format "no length meets the design's goal of %s; %g um meets\
+                    the row's %s" [swelt::size::si $goal mV 1e3] [dict get $row length] [swelt::size::si $limit mV 1e3]]}]
+                return [dict create length [dict get $row length] rows $rows goal $goal limit $limit shortfall $shortfall]
+            }
+        }
+    }
+    set best [swelt::size::pick [lmap row $rows {expr {[dict get $row load_regulation] eq "Inf" ? [continue] : $row}}] \
+        load_regulation min]
+    error [format "no cascode length gives the gain for row load_regulation: %g um, the best, moves VOUT by %s at %s,\
+        against %s, so row load_regulation binds" [dict get $best length] [swelt::size::si [dict get $best load_regulation] mV 1e3] \
+        [dict get $best corner] [swelt::size::si $limit mV 1e3]]
+}
+
+# The part of the core's share of VOUT spread that the pair, the sinks and the mirror may
+# take. A sigma of n samples scatters by 1 / sqrt(2 (n - 1)) of itself, so the core's
+# spread is held at its share over 1 plus twice that scatter, and the other groups
+# (cascodes, divider, buffer and bias, measured with the kit's models) take their part of
+# it in root sum of squares. Figures in % of VOUT.
+proc swelt::coresize::matched_target {core} {
+    set samples [dict get $core spread_samples]
+    set scatter [expr {1.0 / sqrt(2.0 * ($samples - 1))}]
+    set held [expr {[dict get $core spread] / (1 + 2 * $scatter)}]
+    set other [dict get $core spread_other]
+    if {$other >= $held} {
+        error [format "the other groups' %g%% of VOUT spread take the whole %.3f%% that %d samples leave of the core's\
+            %g%%, so row core_spread binds" $other $held $samples [dict get $core spread]]
+    }
+    return [dict create scatter $scatter held $held other $other target [expr {sqrt($held ** 2 - $other ** 2)}]]
+}
+
+# sigma of VOUT of the three matched groups with the pair at a width, in % of VOUT at the
+# spread's point (tt, 1 mA, the lowest code), or {} where the amplifier has no operating point
+proc swelt::coresize::pair_spread {spec buffer pass sizes values width} {
+    dict set sizes pair [lreplace [dict get $sizes pair] 1 1 $width]
+    if {[catch {
+        set op [swelt::loop::operating_point tt [dict get $spec corners tt vdd] 1e-3 [dict get $spec code_min] \
+            $buffer $pass $sizes $values]
+    }]} {return {}}
+    set spread [spread tt $op $sizes]
+    return [expr {[dict get $spread all] / [dict get $spread vout] * 100}]
+}
+
+# The width of each input device, in whole um at the design's length and count: the least
+# that holds the three matched groups at the target, found by doubling and then bisection.
+# The sinks and the mirror reach the input by their gm over the pair's, so their part
+# shrinks too as the pair grows.
+proc swelt::coresize::pair_width {spec core sizes buffer pass passives target} {
+    variable widest_pair
+    set values [swelt::loop::passives [dict get $passives tt] $buffer $sizes]
+    set high 1
+    set trials {}
+    while 1 {
+        set figure [pair_spread $spec $buffer $pass $sizes $values $high]
+        dict set trials $high $figure
+        if {$figure ne "" && $figure <= $target} break
+        if {$high >= $widest_pair} {
+            lassign [dict get $sizes pair] device - length count
+            error [format "the pair of %d x %g/%g um of %s leaves the matched groups at %s of VOUT against %.3f%%,\
+                so row core_spread binds" $count $widest_pair $length $device \
+                [expr {$figure eq "" ? "no operating point" : [format %.3f%% $figure]}] $target]
+        }
+        set high [expr {2 * $high}]
+    }
+    set low [expr {$high / 2}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set figure [pair_spread $spec $buffer $pass $sizes $values $middle]
+        dict set trials $middle $figure
+        if {$figure ne "" && $figure <= $target} {set high $middle} else {set low $middle}
+    }
+    return [dict create width $high spread [dict get $trials $high] trials $trials]
+}
+
+# Line regulation. The mirror's gate follows VIN, and so does the amplifier's output with
+# the pass gate, so to first order the amplifier holds its balance as VIN rises. What it
+# must still find at its input is the current of two terms, over its gm and beta:
+#  - the pass gate moves by gds/gm of the pass device more than VIN, and the output's
+#    conductance g_p + g_n takes that extra swing;
+#  - the n cascode at EA draws g_n2 for each volt, while that on the mirror's side draws
+#    g_n1, which the mirror returns at gm_m2/gm_m1.
+# Each term is taken at the lowest and the highest VIN and the two ends are averaged, at
+# every corner, at no load and the full load and at both end codes.
+proc swelt::coresize::line {spec passives sizes buffer pass count esr} {
+    dict set sizes cc [lreplace [dict get $sizes cc] 3 3 $count]
+    set low [dict get $spec vin_min]
+    set high [dict get $spec vin_max]
+    if {$high <= $low} {error "the specification's VIN range of $low V to $high V has no span for line regulation"}
+    set rows {}
+    dict for {name corner} [dict get $spec corners] {
+        set values [swelt::loop::passives [dict get $passives $name] $buffer $sizes]
+        foreach load [list 0 [dict get $spec load]] {
+            foreach code [list [dict get $spec code_min] [dict get $spec code_max]] {
+                set ends {}
+                foreach vin [list $low $high] {
+                    set op [swelt::loop::operating_point $name $vin $load $code $buffer $pass $sizes $values]
+                    set ss [swelt::loop::small_signal $name $op $buffer $pass $sizes $values]
+                    lappend ends [line_terms $ss [swelt::loop::figures $ss $esr]]
+                }
+                set row [dict create corner $name load $load code $code]
+                foreach key {pass_term mirror_term line_regulation} {
+                    dict set row $key [expr {([dict get [lindex $ends 0] $key] + [dict get [lindex $ends 1] $key]) / 2}]
+                }
+                lappend rows $row
+            }
+        }
+    }
+    return $rows
+}
+
+# the two terms of line regulation at one operating point, in V of VOUT per V of VIN
+proc swelt::coresize::line_terms {ss figures} {
+    dict with ss {}
+    set g_n1 [expr {$gds_c1 * $g_x1 / ($g_x1 + $g_c1)}]
+    set g_n2 [expr {$gds_c2 * $g_x2 / ($g_x2 + $g_c2)}]
+    set gm_ea [dict get $figures gm_ea]
+    set beta $swelt::loop::beta
+    set pass_term [expr {$gds_pass / $gm_pass * ($g_n2 + $g_p) / $gm_ea / $beta}]
+    set mirror_term [expr {($g_n2 - $g_n1 * $gm_m2 / $gm_m1) / $gm_ea / $beta}]
+    return [dict create pass_term $pass_term mirror_term $mirror_term line_regulation [expr {abs($pass_term + $mirror_term)}]]
+}
+
+proc swelt::coresize::line_limit {spec} {
+    set row [swelt::limits::row [swelt::limits::read [dict get $spec path]] line_regulation]
+    if {![dict exists $row max]} {error "the line_regulation row has no max"}
+    return [expr {[dict get $row max] * 1e-3}]
+}
+
+# the worst predicted line regulation against the row, in V/V
+proc swelt::coresize::check_line {rows limit} {
+    set worst [swelt::size::pick $rows line_regulation max]
+    if {[dict get $worst line_regulation] > $limit} {
+        error [format "the amplifier at %s, %g mA and code %s moves VOUT by %.3g mV/V (%.3g mV/V from the pass device's\
+            gds, %.3g mV/V from the cascodes), against %.3g mV/V, so row line_regulation binds" [dict get $worst corner] \
+            [expr {[dict get $worst load] * 1e3}] [dict get $worst code] [expr {[dict get $worst line_regulation] * 1e3}] \
+            [expr {[dict get $worst pass_term] * 1e3}] [expr {[dict get $worst mirror_term] * 1e3}] [expr {$limit * 1e3}]]
+    }
+    return $worst
+}
+
 # the core in the form of the sizing
-proc swelt::coresize::core_sizes {core divider_length cc_count} {
+proc swelt::coresize::core_sizes {core chosen} {
     variable keys
-    set sizes {}
-    foreach key $keys {dict set sizes $key [dict get $core $key]}
+    variable order
+    foreach key {divider cc pair tail cascode} {
+        if {![dict exists $chosen $key]} {error "core_sizes: no $key among the tool's values"}
+    }
+    set given {}
+    foreach key $keys {dict set given $key [dict get $core $key]}
+    foreach key {cascode_n cascode_p} {
+        lassign [dict get $core $key] device ratio
+        set length [dict get $chosen cascode]
+        dict set given $key [list $device [expr {$ratio * $length}] $length]
+    }
+    set tail [dict get $chosen tail]
+    dict set given tail_units $tail
+    dict set given sink_units [expr {3 * $tail / 2}]
+    dict set given mirror [list {*}[dict get $core mirror] $tail]
+    lassign [dict get $core pair] device length count
+    dict set given pair [list $device [dict get $chosen pair] $length $count]
     lassign [dict get $core divider] device halves
-    dict set sizes divider [list $device $divider_length $halves]
-    dict set sizes cc [list {*}[dict get $core cc] $cc_count]
-    dict set sizes co [list {*}[dict get $core co] [lindex [lsort -integer [dict get $core co_counts]] 0]]
+    dict set given divider [list $device [dict get $chosen divider] $halves]
+    dict set given cc [list {*}[dict get $core cc] [dict get $chosen cc]]
+    set co_units [expr {[dict exists $chosen co] ? [dict get $chosen co] : [lindex [lsort -integer [dict get $core co_counts]] 0]}]
+    dict set given co [list {*}[dict get $core co] $co_units]
+    set sizes {}
+    foreach key $order {dict set sizes $key [dict get $given $key]}
     return $sizes
 }
 
 # The loop at every corner, load and both end codes, as {corner load code} -> {op values}.
 # The operating points do not depend on Cc, so one set serves every count.
 proc swelt::coresize::points {spec core core_sizes buffer pass folder} {
+    return [ops $spec $core $core_sizes $buffer $pass [passives_at $spec $buffer $core_sizes $folder]]
+}
+
+# the passives of the core and the buffer at every corner, measured in ngspice
+proc swelt::coresize::passives_at {spec buffer core_sizes folder} {
     set corners [dict get $spec corners]
     set jobs {}
     dict for {name corner} $corners {
         lappend jobs [file join $folder loop $name] loop_$name [swelt::loop::passives_deck $corner $buffer $core_sizes]
     }
     set outputs [swelt::ngspice::batch $jobs]
-    set full [dict get $spec load]
-    set result {}
+    set passives {}
     dict for {name corner} $corners {
-        set measured [swelt::predict::figures [dict get $outputs loop_$name] [swelt::loop::passive_names]]
-        set values [swelt::loop::passives $measured $buffer $core_sizes]
-        dict set result passives $name $measured
+        dict set passives $name [swelt::predict::figures [dict get $outputs loop_$name] [swelt::loop::passive_names]]
+    }
+    return $passives
+}
+
+# the operating points of the loop with passives measured before; the amplifier's devices
+# are not among the passives, so a new pair keeps them
+proc swelt::coresize::ops {spec core core_sizes buffer pass passives} {
+    set full [dict get $spec load]
+    set result [dict create passives $passives]
+    dict for {name corner} [dict get $spec corners] {
+        set values [swelt::loop::passives [dict get $passives $name] $buffer $core_sizes]
         foreach fraction [dict get $core load_fractions] {
             foreach code [list [dict get $spec code_min] [dict get $spec code_max]] {
                 set load [expr {$fraction * $full}]
@@ -202,14 +488,39 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     set divider_result [divider $spec $regulator $core $folder]
     lassign [swelt::size::choose $regulator core.divider [dict get $divider_result length]] length divider_override
     set esr [expr {[lindex [swelt::limits::at_values [swelt::limits::read [dict get $spec path]] esr_mohm] 0] * 1e-3}]
-    set sizes [core_sizes $core $length [lindex [dict get $core cc_counts] 0]]
-    set points [points $spec $core $sizes $buffer $pass $folder]
+    # the passives hold neither the pair, nor the counts, nor the common-gate devices, which
+    # are sized next; the tail's count is tried with square input devices and the longest
+    # common-gate devices
+    set chosen [dict create divider $length cc [lindex [dict get $core cc_counts] 0] pair [lindex [dict get $core pair] 1] \
+        tail [lindex [dict get $core tail_counts] 0] cascode [lindex [lsort -real [dict get $core cascode_lengths]] end]]
+    set sizes [core_sizes $core $chosen]
+    set passives [passives_at $spec $buffer $sizes $folder]
+
+    # the counts from the current budget
+    set counts_result [counts $spec $core $sizes $buffer $pass $passives $regulator]
+    lassign [swelt::size::choose $regulator core.tail [dict get $counts_result tail]] tail tail_override
+    dict set chosen tail $tail
+
+    # the common-gate devices' length from the gain
+    set cascode_result [cascode_length $spec $core $chosen $buffer $pass $passives $esr]
+    lassign [swelt::size::choose $regulator core.cascode [dict get $cascode_result length]] cascode cascode_override
+    dict set chosen cascode $cascode
+    set sizes [core_sizes $core $chosen]
+
+    # the pair from the matched groups' part of the core's share of VOUT spread
+    set matched [matched_target $core]
+    set pair_result [pair_width $spec $core $sizes $buffer $pass $passives [dict get $matched target]]
+    lassign [swelt::size::choose $regulator core.pair [dict get $pair_result width]] pair_width pair_override
+    dict set chosen pair $pair_width
+    set sizes [core_sizes $core $chosen]
+    set points [ops $spec $core $sizes $buffer $pass $passives]
     check_regulation [regulation $spec $points $sizes $buffer $pass [lindex [dict get $sizes cc] 3] $esr] \
         [regulation_limit $spec]
     set margin_row [swelt::limits::row [swelt::limits::read [dict get $spec path]] phase_margin]
     set cc_result [cc_count $points $sizes $buffer $pass $core $esr [dict get $margin_row min]]
     lassign [swelt::size::choose $regulator core.cc [dict get $cc_result count]] count cc_override
-    set sizes [core_sizes $core $length $count]
+    dict set chosen cc $count
+    set sizes [core_sizes $core $chosen]
 
     # Co by the same rule, with Cc in place
     set co_results {}
@@ -218,9 +529,10 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     }
     set co_count [best_count $co_results]
     lassign [swelt::size::choose $regulator core.co $co_count] co_units co_override
-    dict set sizes co [lreplace [dict get $sizes co] 3 3 $co_units]
+    dict set chosen co $co_units
+    set sizes [core_sizes $core $chosen]
     set overrides {}
-    foreach override [list $divider_override $cc_override $co_override] {
+    foreach override [list $divider_override $tail_override $cascode_override $pair_override $cc_override $co_override] {
         if {$override ne ""} {lappend overrides $override}
     }
 
@@ -228,6 +540,9 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     set rows [regulation $spec $points $sizes $buffer $pass $count $esr]
     set limit [regulation_limit $spec]
     check_regulation $rows $limit
+    set line_rows [line $spec [dict get $points passives] $sizes $buffer $pass $count $esr]
+    set line_limit [line_limit $spec]
+    check_line $line_rows $line_limit
 
     # the amplifier's output inside its branch: at the full load and top code it sits lowest,
     # at no load and the lowest code highest
@@ -253,13 +568,16 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
         $buffer $pass $sizes $values]
     set spread [spread tt $op $sizes]
     set share [expr {[dict get $spread all] / [dict get $spread vout] * 100}]
-    if {$share > [dict get $core spread]} {
-        error [format "the pair, sinks and mirror give a VOUT sigma of %.3f%% at tt and code %s against the core's %g%%,\
-            so row core_spread binds" $share [dict get $spec code_min] [dict get $core spread]]
+    if {$share > [dict get $matched target]} {
+        error [format "the pair, sinks and mirror give a VOUT sigma of %.3f%% at tt and code %s against their part of %.3f%%\
+            of the core's %g%%, so row core_spread binds" $share [dict get $spec code_min] [dict get $matched target] \
+            [dict get $core spread]]
     }
     return [dict create core $core sizes $sizes divider $divider_result cc $cc_result points $points \
         co [dict create count $co_count results $co_results] \
-        regulation $rows regulation_limit $limit overrides $overrides esr $esr spread $spread headroom $headroom]
+        regulation $rows regulation_limit $limit overrides $overrides esr $esr spread $spread headroom $headroom \
+        matched $matched pair $pair_result line $line_rows line_limit $line_limit counts $counts_result \
+        cascode $cascode_result]
 }
 
 proc swelt::coresize::regulation_limit {spec} {
@@ -283,16 +601,12 @@ proc swelt::coresize::check_regulation {rows limit} {
 # VIN current of the core with no load, from an operating point of the loop: the bias
 # branches, the tail, both branches of the mirror, the buffer and the divider
 proc swelt::coresize::core_current {corner op core_sizes buffer pass regulator} {
-    dict with op {}
-    set records [swelt::loop::records $core_sizes]
     set unit [dict get $regulator buffer unit]
-    set i_cn [dict get [swelt::model::at $corner [dict get $records unit_p] $v_pb [expr {$vin - $v_cn}] 0] id]
-    set i_cp [dict get [swelt::model::at $corner [dict get $records unit_n] $v_ibias $v_cp 0] id]
-    set buffer_op $buffer_op
+    set buffer_op [dict get $op buffer_op]
     dict set buffer_op i_cb [dict get [swelt::model::at $corner [dict get [swelt::model::records $buffer $pass] unit_p] \
-        [dict get $buffer_op v_pb] [expr {$vin - [dict get $buffer_op v_cg]}] 0] id]
+        [dict get $buffer_op v_pb] [expr {[dict get $op vin] - [dict get $buffer_op v_cg]}] 0] id]
     set buffer_current [swelt::size::buffer_current $buffer_op [dict get $regulator buffer]]
-    return [expr {2 * $unit + $i_source + $i_tail + $i_cn + $i_1 + $i_2 + $i_cp + $buffer_current + $i_divider}]
+    return [expr {[amplifier_current $corner $op $core_sizes $unit] + $buffer_current + [dict get $op i_divider]}]
 }
 
 # runs of the core's comparison: the stability bench at every load at the corner and code of
@@ -323,6 +637,16 @@ proc swelt::coresize::compare_runs {result root cells benches corners} {
         set corner [dict get $spec corners [dict get $worst corner]]
         lappend runs [dict create name regulation_[dict get $worst corner] kind regulation point $worst \
             deck [bench $corner regulation $cells $benches [list vdd [dict get $corner vdd] code [dict get $worst code]]]]
+        # line regulation at the worst predicted point with no load and with the full load
+        foreach load [lsort -unique -real [lmap row [dict get $core line] {dict get $row load}]] {
+            set worst [swelt::size::pick [lmap row [dict get $core line] {
+                expr {[dict get $row load] == $load ? $row : [continue]}}] line_regulation max]
+            set corner [dict get $spec corners [dict get $worst corner]]
+            set milliamperes [format %g [expr {$load * 1e3}]]
+            lappend runs [dict create name line_[dict get $worst corner]_$milliamperes kind line point $worst \
+                deck [bench $corner regulation $cells $benches [list vdd [dict get $corner vdd] \
+                    load_ma $milliamperes code [dict get $worst code]]]]
+        }
         set headroom [dict get $spec corners ss_cold]
         lappend runs [dict create name headroom_ss_cold kind headroom point [list ss_cold 1 [dict get $spec code_max]] \
             deck [bench $headroom headroom $cells $benches {}]]
@@ -418,6 +742,11 @@ proc swelt::coresize::compare_rows {result runs outputs} {
                 set measured [expr {[dict get [swelt::predict::figures $output {load_mv}] load_mv] * 1e-3}]
                 set where "[dict get $point corner], code [dict get $point code]"
                 lappend rows [ratio_row $where load_regulation [dict get $point load_regulation] $measured mV 1e3]
+            }
+            line {
+                set measured [expr {[dict get [swelt::predict::figures $output {line_mv_per_v}] line_mv_per_v] * 1e-3}]
+                set where [format "%s, %g mA, code %s" [dict get $point corner] [expr {[dict get $point load] * 1e3}] [dict get $point code]]
+                lappend rows [ratio_row $where line_regulation [dict get $point line_regulation] $measured mV/V 1e3]
             }
             headroom {
                 set op [dict get $core points ops $point]

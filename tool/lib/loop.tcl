@@ -275,7 +275,7 @@ proc swelt::loop::small_signal {corner op buffer pass core passives} {
 
     set result [dict create buffer $ss_buffer passives $passives \
         k_mirror_side $k_mirror_side k_output_side $k_output_side \
-        g_c1 $g_c1 g_c2 $g_c2 gds_c2 [dict get $cn2 gds] g_x1 $g_x1 g_x2 $g_x2 c_x1 $c_x1 c_x2 $c_x2 \
+        g_c1 $g_c1 g_c2 $g_c2 gds_c1 [dict get $cn1 gds] gds_c2 [dict get $cn2 gds] g_x1 $g_x1 g_x2 $g_x2 c_x1 $c_x1 c_x2 $c_x2 \
         gm_m1 [dict get $pm1 gm] gm_m2 [dict get $pm2 gm] c_n1 $c_n1 g_p $g_p \
         c_ibuf $c_ibuf c_ea $c_ea cc [dict get $passives cc] g_shift [dict get $shift_sink gds] \
         gm_pass [dict get $pass_point gm] gds_pass [dict get $pass_point gds] \

@@ -28,7 +28,7 @@ namespace eval swelt::size {
     variable overridable {
         pass {fingers length}
         buffer {pulldown shift}
-        core {divider cc co}
+        core {divider tail cascode pair cc co}
     }
 }
 
@@ -1040,6 +1040,52 @@ proc swelt::size::core_report {core} {
     }
     lappend lines [format "  chosen: %d um per segment, the design's resistance at tt" [dict get $divider length]]
 
+    set counts [dict get $core counts]
+    lappend lines "" [format "counts of ldo_core from the amplifier's budget of %s at no load, the worst corner of each" \
+        [si [dict get $core core current_budget] uA 1e6]]
+    lappend lines [format "  %-6s %-6s %-7s %12s %-8s %s" tail sinks mirror current corner verdict]
+    foreach row [dict get $counts rows] {
+        lappend lines [format "  %-6d %-6d %-7d %12s %-8s %s" [dict get $row tail] [dict get $row sinks] [dict get $row mirror] \
+            [expr {[dict get $row current] eq "Inf" ? "no point" : [si [dict get $row current] uA 1e6]}] [dict get $row corner] \
+            [expr {[dict get $row fits] ? "within" : "over"}]]
+    }
+    lappend lines [format "  chosen: a tail of %d units, %d sinks on each fold node and %d mirror devices a side, the most within\
+        the budget" [dict get $counts tail] [dict get $counts sinks] [dict get $counts mirror]]
+
+    set cascode [dict get $core cascode]
+    lappend lines "" [format "common-gate devices of ldo_core at their ratios of width to length, from the gain: the worst load\
+        regulation against the design's goal of %s (the row's %s over %gx)" [si [dict get $cascode goal] mV 1e3] \
+        [si [dict get $cascode limit] mV 1e3] [dict get $core core gain_margin]]
+    lappend lines [format "  %-10s %12s %-8s %-5s %8s" "length, um" "VOUT change" corner code gain]
+    foreach row [dict get $cascode rows] {
+        if {[dict get $row load_regulation] eq "Inf"} {
+            lappend lines [format "  %-10g no operating point: %s" [dict get $row length] [dict get $row text]]
+            continue
+        }
+        lappend lines [format "  %-10g %12s %-8s %-5s %8.0f" [dict get $row length] [si [dict get $row load_regulation] mV 1e3] \
+            [dict get $row corner] [dict get $row code] [dict get $row gain]]
+    }
+    set length [dict get $cascode length]
+    lassign [dict get $core core cascode_n] device ratio
+    lassign [dict get $core core cascode_p] pdevice pratio
+    set rule [expr {[dict get $cascode shortfall] eq "" ? "goal" : "row"}]
+    lappend lines [format "  chosen: %g um, the least length that meets the %s: %s %g/%g and %s %g/%g" $length $rule $device \
+        [expr {$ratio * $length}] $length $pdevice [expr {$pratio * $length}] $length]
+    if {[dict get $cascode shortfall] ne ""} {lappend lines "  missed: [dict get $cascode shortfall]"}
+
+    set matched [dict get $core matched]
+    lassign [dict get $core sizes pair] device width length count
+    lappend lines "" [format "input pair of ldo_core, %d devices of %s at L %g um a side, from the core's share of %g%% of VOUT\
+        sigma" $count $device $length [dict get $core core spread]]
+    lappend lines [format "  held at %.3f%% for the scatter of %d samples (%.1f%% of a sigma, twice), less the other groups' %g%%:\
+        %.3f%% for the pair, the sinks and the mirror" [dict get $matched held] [dict get $core core spread_samples] \
+        [expr {[dict get $matched scatter] * 100}] [dict get $matched other] [dict get $matched target]]
+    lappend lines [format "  %-10s %s" "width, um" "pair, sinks and mirror at tt, 1 mA, the lowest code"]
+    dict for {trial figure} [lsort -stride 2 -integer -index 0 [dict get $core pair trials]] {
+        lappend lines [format "  %-10s %s" $trial [expr {$figure eq "" ? "no operating point" : [format %.4f%% $figure]}]]
+    }
+    lappend lines [format "  chosen: %d x %s/%g um, the least whole width at the target" $count [dict get $core pair width] $length]
+
     set cc [dict get $core cc]
     lappend lines "" "Cc of ldo_core from the loop model at every corner, both end codes and the loads of the design, ESR\
         [si [dict get $core esr] mOhm 1e3]"
@@ -1063,6 +1109,17 @@ proc swelt::size::core_report {core} {
         [si [dict get $worst load_regulation] mV 1e3] [dict get $worst corner] [dict get $worst code] \
         [si [dict get $core regulation_limit] mV 1e3] [si $goal mV 1e3] [dict get $core core gain_margin] \
         [expr {[dict get $worst load_regulation] <= $goal ? "met" : "not met"}]]
+    lappend lines "" "line regulation from the pass device's gds and the cascodes' output conductance, mean of the lowest and highest VIN"
+    lappend lines [format "  %-8s %8s %-5s %12s %12s %12s" corner load code "pass term" "cascode term" "VOUT change"]
+    foreach row [dict get $core line] {
+        lappend lines [format "  %-8s %8s %-5s %12s %12s %12s" [dict get $row corner] [si [dict get $row load] mA 1e3] \
+            [dict get $row code] [si [dict get $row pass_term] mV/V 1e3] [si [dict get $row mirror_term] mV/V 1e3] \
+            [si [dict get $row line_regulation] mV/V 1e3]]
+    }
+    set worst [pick [dict get $core line] line_regulation max]
+    lappend lines [format "  worst %s at %s, %s, code %s, against the limit of %s" \
+        [si [dict get $worst line_regulation] mV/V 1e3] [dict get $worst corner] [si [dict get $worst load] mA 1e3] \
+        [dict get $worst code] [si [dict get $core line_limit] mV/V 1e3]]
     lappend lines "" "amplifier output against its branch's floor and ceiling (VDSsat as 2 ID / gm from the tables)"
     lappend lines [format "  %-8s %10s %12s %10s %10s %12s %10s" corner floor "EA, full" above ceiling "EA, no load" below]
     foreach row [dict get $core headroom] {
