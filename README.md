@@ -6,11 +6,11 @@ Three cells of the LDO core exist. `ldo_buffer` is a PMOS-input buffer with the 
 
 `ldo_core` closes the loop with a PMOS-input folded-cascode error amplifier, current-buffer compensation and the divider (doc/core.rst). The amplifier is sized for matching, its output carries a shelf of a resistor and a capacitor that keeps the phase margin at every load, and its tail follows temperature so that the shelf holds over the corners. Its benches measure stability, load and line regulation, dropout, PSRR, the load-step undershoot, its own supply current, its headroom at ss_cold and the spread of VOUT under mismatch. It has no layout yet, so those rows hold on the schematic.
 
-The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, sizes the pass device, the buffer and the core's divider and compensation from the specification's limits and the design's budgets in `spec/regulator.tcl`, writes the benches of the core from the specification, compares the three buffers of the paper at one bias current, writes the three cells, predicts r_o,buf and p3 of the buffer, models the regulator's loop gain, each for comparison with ngspice, and finds the share of each matched group of the core in the spread of VOUT (doc/tool.rst). The error amplifier's devices are still the design's choices in `spec/regulator.tcl`. The reference and the selector are not built yet, and signoff/pending lists every item still open.
+The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, sizes the pass device, the buffer and, in the core, the divider, the amplifier's counts, its common-gate length, the width of its input pair and the compensation from the specification's limits and the design's budgets in `spec/regulator.tcl`, writes the benches of the core from the specification, compares the three buffers of the paper at one bias current, writes the three cells, predicts r_o,buf and p3 of the buffer, models the regulator's loop gain, each for comparison with ngspice, and finds the share of each matched group of the core in the spread of VOUT (doc/tool.rst). The other sizes of the error amplifier (the widths and lengths of its sinks, mirror and bias devices, its biases, shelf and switches) are still the design's choices in `spec/regulator.tcl`. The reference and the selector are not built yet, and signoff/pending lists every item still open.
 
 ## Commands
 
-    make          # builds the tables, sizes the pass device and the buffer, writes the netlists and layouts, prints the sizing's comparison with the benches, the buffer comparison, the prediction check, the loop model and its comparison, and the bench figures at tt
+    make          # builds the tables, sizes the pass device, the buffer and the core, writes the netlists and layouts, prints the sizing's comparison with the benches, the buffer comparison, the prediction check, the loop model and its comparison, and the bench figures at tt
     make check    # runs the tests, the sizing of a second specification, the buffer comparison, the prediction check, the loop model's comparison and `signoff run signoff/ldo.toml`
 
 CI (`.ci/run`) runs both, `make` first.
@@ -39,7 +39,7 @@ Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN m
 | Folder | Contents |
 |---|---|
 | `tool/` | the sizing tool `swelt` and its Tcl packages in `tool/lib/` |
-| `spec/` | the design's choices (`regulator.tcl`), the committed copies of the sizing of ldo_pass and ldo_buffer, and the sizes of ldo_core |
+| `spec/` | the design's choices (`regulator.tcl`) and the committed copies of the sizing of ldo_pass, ldo_buffer and ldo_core |
 | `cells/` | schematics as SPICE subcircuits, written by `tool/swelt netlist` |
 | `layout/` | Magic Tcl layout scripts |
 | `benches/` | ngspice testbenches that signoff runs |
