@@ -84,7 +84,9 @@ dict set regulator buffer {
 # budget), the sinks at 3/2 of it and the mirror's count equal to it, so neither count is
 # given here. The common-gate devices are given as a device and a ratio of width to
 # length, and the tool takes their length from cascode_lengths by the gain that the
-# load_regulation row asks for. Units
+# load_regulation row asks for. The capacitor across the upper half of the divider is a
+# device and a unit's size, and the tool takes its count from ff_counts by the loop model,
+# as it takes Cc and Co. Units
 # carry one microampere and the sinks are units too. The tail is mirrored from a current
 # that rises with temperature, so that gm of the pair and the gain of the shelf stay nearly
 # constant. The capacitor on the gate of the common-gate devices keeps it still up to a few
@@ -105,6 +107,7 @@ dict set regulator core {
     load_fractions {0 0.002 0.006 0.02 0.06 0.2 0.4 1}
     cc_counts {4 5 6 7 8 9 10 11 12}
     co_counts {1 2 4 8}
+    ff_counts {1 2 3 4}
     tail_counts {2 4 6 8}
     cascode_lengths {1 2 4}
     unit_n {nfet_01v8 20 20}
@@ -124,14 +127,14 @@ dict set regulator core {
     shelf_resistor {res_high_po_0p35 250 24}
     shelf_capacitor {cap_mim_m3_2 30 30 16}
     divider {res_high_po_2p85 2}
-    divider_cap {cap_mim_m3_2 30 30 2}
+    divider_cap {cap_mim_m3_2 30 30}
     switch {1 0.15}
     switch_long {1 1}
 }
 
 # sizes set here over the tool's choice, each as key {value reason}
 dict set regulator overrides {
-    core.cascode {2 "the 4 um common-gate devices that meet the design's 2x goal on load regulation (2.45 mV in the loop model against 4.93 mV at 2 um) leave 40.1 degrees at ss_cold, 1.62 V, code 31 and 5 mA on the stability bench with 8 units of Cc, and 48.6 degrees at ff_hot and 5 mA with 7, where the loop model gives 57 degrees; with 2 um the phase_margin row holds 56.1 degrees and load regulation 3.03 mV, inside the row's 5 mV but not inside the goal"}
-    core.cc {8 "the loop model ranks 7 units above 8 at mid loads, where it is 7 to 11 degrees optimistic, but on the stability bench of the core with its pair of 4 x 38/20 7 units give 57.9 degrees at ff_hot, 1.62 V and 3 mA against 61.7 degrees with 8"}
+    core.cascode {2 "the 4 um common-gate devices that meet the design's 2x goal on load regulation (2.45 mV in the loop model against 4.93 mV at 2 um) leave 40.1 degrees at ss_cold, 1.62 V, code 31 and 5 mA on the stability bench with 8 units of Cc, and 48.6 degrees at ff_hot and 5 mA with 7, where the loop model gives 57 degrees, and still 52.0 degrees at ss_cold with four times the capacitor on their gate; with 2 um the phase_margin row holds 56.0 degrees and load regulation 3.03 mV, inside the row's 5 mV but not inside the goal"}
+    core.cc {8 "the loop model ranks 7 units above 8 at mid loads, where it is 7 to 11 degrees optimistic, but on the stability bench of the core with its pair of 4 x 38/20 and one unit across the divider 7 units give 56.6 degrees at ff_hot, 1.62 V and 3 mA against 61.2 degrees with 8"}
     buffer.shift {54 "the 56 um that balance the two ends of the stack raise the gate lag at 200 kHz at ss_cold to 11.9 degrees in one of 20 mismatch samples, against 10.3 degrees at 54 um and a limit of 11.3 degrees, and take 14 mV of the amplifier's output headroom, while VG,max, which the pull-up holds near VIN, gains 2 mV"}
 }

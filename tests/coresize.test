@@ -127,15 +127,23 @@ test choices-cascode-length {a cascode length that is not a number fails} -body 
     swelt::coresize::choices [swelt::size::regulator [variant $choices length.tcl "cascode_lengths {1 2 4}" "cascode_lengths {1 2 four}"]]
 } -returnCodes error -result {section core: cascode length 'four' is not a length}
 
+test choices-divider-cap-form {a divider capacitor given with a count fails, because the tool gives it} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices ffform.tcl "divider_cap {cap_mim_m3_2 30 30}" "divider_cap {cap_mim_m3_2 30 30 2}"]]
+} -returnCodes error -result {section core: divider_cap 'cap_mim_m3_2 30 30 2' is not a device, a width and a length}
+
+test choices-ff-counts {a count of the divider's capacitor that is not a count fails} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices ffcount.tcl "ff_counts {1 2 3 4}" "ff_counts {1 2 0}"]]
+} -returnCodes error -result {section core: ff_counts holds '0', which is not a count}
+
 test core-sizes-form {the tool's values make the sizing: sinks at 3/2 of the tail, the mirror's count, the cascodes at their ratio} -body {
     set core [swelt::coresize::choices [swelt::size::regulator $choices]]
-    set sizes [swelt::coresize::core_sizes $core {divider 438 cc 8 pair 44 tail 4 cascode 4}]
-    lmap key {sink_units tail_units mirror pair cascode_n cascode_p divider cc co} {dict get $sizes $key}
-} -result {6 4 {pfet_01v8 20 20 4} {pfet_01v8_lvt 44 20 4} {nfet_01v8_lvt 128 4} {pfet_01v8 16 4} {res_high_po_2p85 438 2} {cap_mim_m3_2 30 30 8} {cap_mim_m3_2 5 5 1}}
+    set sizes [swelt::coresize::core_sizes $core {divider 438 cc 8 pair 44 tail 4 cascode 4 divider_cap 2}]
+    lmap key {sink_units tail_units mirror pair cascode_n cascode_p divider cc co divider_cap} {dict get $sizes $key}
+} -result {6 4 {pfet_01v8 20 20 4} {pfet_01v8_lvt 44 20 4} {nfet_01v8_lvt 128 4} {pfet_01v8 16 4} {res_high_po_2p85 438 2} {cap_mim_m3_2 30 30 8} {cap_mim_m3_2 5 5 1} {cap_mim_m3_2 30 30 2}}
 
 test core-sizes-missing {a missing value of the tool fails} -body {
     set core [swelt::coresize::choices [swelt::size::regulator $choices]]
-    swelt::coresize::core_sizes $core {divider 438 cc 8 pair 44 tail 4}
+    swelt::coresize::core_sizes $core {divider 438 cc 8 pair 44 tail 4 divider_cap 2}
 } -returnCodes error -result {core_sizes: no cascode among the tool's values}
 
 # the tail's count with a stand-in for the amplifier's current: 4 uA a tail unit at ff_hot
@@ -203,7 +211,7 @@ proc cascode {lengths {margin 2}} {
     set core [swelt::coresize::choices [swelt::size::regulator $::choices]]
     dict set core cascode_lengths $lengths
     dict set core gain_margin $margin
-    set result [swelt::coresize::cascode_length $spec $core {divider 438 cc 8 pair 44 tail 4 cascode 1} {} {} {} 1e-3]
+    set result [swelt::coresize::cascode_length $spec $core {divider 438 cc 8 pair 44 tail 4 cascode 1 divider_cap 2} {} {} {} 1e-3]
     list [dict get $result length] [expr {[dict get $result shortfall] ne ""}]
 }
 

@@ -6,7 +6,7 @@ package require swelt::ngspice
 
 namespace eval swelt::coresize {
     variable budgets {current_budget spread spread_samples spread_other gain_margin margin load_fractions cc_counts co_counts tail_counts
-        cascode_lengths}
+        cascode_lengths ff_counts}
 
     # the widest input device the pair's search tries, in um
     variable widest_pair 1024
@@ -37,6 +37,9 @@ proc swelt::coresize::choices {regulator} {
     if {[llength [dict get $core pair]] != 3} {
         error "section core: pair '[dict get $core pair]' is not a device, a length and a count"
     }
+    if {[llength [dict get $core divider_cap]] != 3} {
+        error "section core: divider_cap '[dict get $core divider_cap]' is not a device, a width and a length"
+    }
     if {[llength [dict get $core mirror]] != 3} {
         error "section core: mirror '[dict get $core mirror]' is not a device, a width and a length"
     }
@@ -52,7 +55,7 @@ proc swelt::coresize::choices {regulator} {
             error "section core: load fraction '$fraction' is not between 0 and 1"
         }
     }
-    foreach key {cc_counts co_counts tail_counts} {
+    foreach key {cc_counts co_counts tail_counts ff_counts} {
         foreach count [dict get $core $key] {
             if {![string is integer -strict $count] || $count < 1} {error "section core: $key holds '$count', which is not a count"}
         }
@@ -342,7 +345,7 @@ proc swelt::coresize::check_line {rows limit} {
 proc swelt::coresize::core_sizes {core chosen} {
     variable keys
     variable order
-    foreach key {divider cc pair tail cascode} {
+    foreach key {divider cc pair tail cascode divider_cap} {
         if {![dict exists $chosen $key]} {error "core_sizes: no $key among the tool's values"}
     }
     set given {}
@@ -361,6 +364,7 @@ proc swelt::coresize::core_sizes {core chosen} {
     lassign [dict get $core divider] device halves
     dict set given divider [list $device [dict get $chosen divider] $halves]
     dict set given cc [list {*}[dict get $core cc] [dict get $chosen cc]]
+    dict set given divider_cap [list {*}[dict get $core divider_cap] [dict get $chosen divider_cap]]
     set co_units [expr {[dict exists $chosen co] ? [dict get $chosen co] : [lindex [lsort -integer [dict get $core co_counts]] 0]}]
     dict set given co [list {*}[dict get $core co] $co_units]
     set sizes {}
@@ -492,7 +496,8 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     # are sized next; the tail's count is tried with square input devices and the longest
     # common-gate devices
     set chosen [dict create divider $length cc [lindex [dict get $core cc_counts] 0] pair [lindex [dict get $core pair] 1] \
-        tail [lindex [dict get $core tail_counts] 0] cascode [lindex [lsort -real [dict get $core cascode_lengths]] end]]
+        tail [lindex [dict get $core tail_counts] 0] cascode [lindex [lsort -real [dict get $core cascode_lengths]] end] \
+        divider_cap [lindex [lsort -integer [dict get $core ff_counts]] 0]]
     set sizes [core_sizes $core $chosen]
     set passives [passives_at $spec $buffer $sizes $folder]
 
@@ -514,25 +519,47 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     dict set chosen pair $pair_width
     set sizes [core_sizes $core $chosen]
     set points [ops $spec $core $sizes $buffer $pass $passives]
+
     check_regulation [regulation $spec $points $sizes $buffer $pass [lindex [dict get $sizes cc] 3] $esr] \
         [regulation_limit $spec]
+    # Cc, then Co and the divider's capacitor by the same rule, each with the others in
+    # place; the divider's capacitor starts at the middle of its list, and when it ends
+    # elsewhere Cc and Co are chosen once more with it
     set margin_row [swelt::limits::row [swelt::limits::read [dict get $spec path]] phase_margin]
-    set cc_result [cc_count $points $sizes $buffer $pass $core $esr [dict get $margin_row min]]
-    lassign [swelt::size::choose $regulator core.cc [dict get $cc_result count]] count cc_override
-    dict set chosen cc $count
-    set sizes [core_sizes $core $chosen]
+    set ff_list [lsort -integer [dict get $core ff_counts]]
+    dict set chosen divider_cap [lindex $ff_list [expr {([llength $ff_list] - 1) / 2}]]
+    set passes 0
+    while 1 {
+        incr passes
+        set sizes [core_sizes $core $chosen]
+        set cc_result [cc_count $points $sizes $buffer $pass $core $esr [dict get $margin_row min]]
+        lassign [swelt::size::choose $regulator core.cc [dict get $cc_result count]] count cc_override
+        dict set chosen cc $count
+        set sizes [core_sizes $core $chosen]
 
-    # Co by the same rule, with Cc in place
-    set co_results {}
-    foreach units [lsort -integer [dict get $core co_counts]] {
-        dict set co_results $units [margins $points $sizes $buffer $pass $units $esr co]
+        set co_results {}
+        foreach units [lsort -integer [dict get $core co_counts]] {
+            dict set co_results $units [margins $points $sizes $buffer $pass $units $esr co]
+        }
+        set co_count [best_count $co_results]
+        lassign [swelt::size::choose $regulator core.co $co_count] co_units co_override
+        dict set chosen co $co_units
+        set sizes [core_sizes $core $chosen]
+
+        set ff_results {}
+        foreach units $ff_list {
+            dict set ff_results $units [margins $points $sizes $buffer $pass $units $esr divider_cap]
+        }
+        set ff_best [best_count $ff_results]
+        lassign [swelt::size::choose $regulator core.divider_cap $ff_best] ff_count ff_override
+        set again [expr {$ff_count != [dict get $chosen divider_cap] && $passes == 1}]
+        dict set chosen divider_cap $ff_count
+        set sizes [core_sizes $core $chosen]
+        if {!$again} break
     }
-    set co_count [best_count $co_results]
-    lassign [swelt::size::choose $regulator core.co $co_count] co_units co_override
-    dict set chosen co $co_units
-    set sizes [core_sizes $core $chosen]
     set overrides {}
-    foreach override [list $divider_override $tail_override $cascode_override $pair_override $cc_override $co_override] {
+    foreach override [list $divider_override $tail_override $cascode_override $pair_override $ff_override $cc_override \
+            $co_override] {
         if {$override ne ""} {lappend overrides $override}
     }
 
@@ -577,7 +604,7 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
         co [dict create count $co_count results $co_results] \
         regulation $rows regulation_limit $limit overrides $overrides esr $esr spread $spread headroom $headroom \
         matched $matched pair $pair_result line $line_rows line_limit $line_limit counts $counts_result \
-        cascode $cascode_result]
+        cascode $cascode_result divider_cap [dict create count $ff_best results $ff_results]]
 }
 
 proc swelt::coresize::regulation_limit {spec} {

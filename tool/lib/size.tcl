@@ -28,7 +28,7 @@ namespace eval swelt::size {
     variable overridable {
         pass {fingers length}
         buffer {pulldown shift}
-        core {divider tail cascode pair cc co}
+        core {divider tail cascode pair divider_cap cc co}
     }
 }
 
@@ -1096,6 +1096,10 @@ proc swelt::size::core_report {core} {
     lappend lines "" "Co of ldo_core by the same rule, with Cc in place"
     lappend lines {*}[margin_lines [dict get $co results]]
     lappend lines [format "  chosen: %d units" [dict get $co count]]
+    set ff [dict get $core divider_cap]
+    lappend lines "" "capacitor across the upper half of the divider by the same rule, with Cc and Co in place"
+    lappend lines {*}[margin_lines [dict get $ff results]]
+    lappend lines [format "  chosen: %d units" [dict get $ff count]]
 
     lappend lines "" "load regulation from the amplifier's gain, the pass gate's swing from no load to the full load"
     lappend lines [format "  %-8s %-5s %10s %8s %12s" corner code swing gain "VOUT change"]
