@@ -20,6 +20,6 @@ dict set core co {cap_mim_m3_2 5 5 1}
 dict set core shelf_resistor {res_high_po_0p35 250 24}
 dict set core shelf_capacitor {cap_mim_m3_2 30 30 16}
 dict set core divider {res_high_po_2p85 438 2}
-dict set core divider_cap {cap_mim_m3_2 30 30 2}
+dict set core divider_cap {cap_mim_m3_2 30 30 1}
 dict set core switch {1 0.15}
 dict set core switch_long {1 1}
