@@ -1,7 +1,7 @@
 Characterisation of the regulator core
 ======================================
 
-``make characterise`` runs the benches of ``ldo_core`` (doc/core.rst) on its schematic outside CI, as ``signoff sim`` runs of ``signoff/characterise.toml``. That configuration is the sign-off configuration with five more corners, the crossings of the requirements. ``benches/characterise.tcl`` names the jobs, writes each job's log and values to ``build/characterise/`` and collects the row lines of ``signoff sim`` in ``build/characterise/summary.txt``. The whole run of 73 jobs on the redesigned amplifier took 41 minutes on six cores (``taskset -c 2-7 make characterise``), most of it in the 640 runs of the regulation bench, whose sweeps now take ten steps. Every figure below comes from that run, which was made on the divider of 470 um and the pair of 4 x 48/20 before ``tool/swelt size`` took them to 438 um and 4 x 38/20 (doc/tool.rst). It was not run again on the sized core. The sign-off rows of the sized core are in doc/core.rst.
+``make characterise`` runs the benches of ``ldo_core`` (doc/core.rst) on its schematic outside CI, as ``signoff sim`` runs of ``signoff/characterise.toml``. That configuration is the sign-off configuration with five more corners, the crossings of the requirements. ``benches/characterise.tcl`` names the jobs, writes each job's log and values to ``build/characterise/`` and collects the row lines of ``signoff sim`` in ``build/characterise/summary.txt``. The whole run of 73 jobs on the redesigned amplifier took 41 minutes on six cores (``taskset -c 2-7 make characterise``), most of it in the 640 runs of the regulation bench, whose sweeps now take ten steps. Every figure below comes from that run, which was made on the divider of 470 um and the pair of 4 x 48/20 before ``tool/swelt size`` took them to 438 um and 4 x 39/20 (doc/tool.rst). It was not run again on the sized core. The sign-off rows of the sized core are in doc/core.rst.
 
 ``signoff sim`` judges every row of a bench at the points it is given, so a row's line in the summary may cover loads or codes outside the row's own conditions. The tables below give the figures, and the rows that gate sign-off are in doc/core.rst.
 

@@ -28,7 +28,7 @@ The bias is a set of unit mirrors of 1 uA from IBIAS. The nfet units are nfet_01
 
 The tail of the input pair is not a unit mirror. An nfet_01v8 of 20/2 (``xtg``) takes its gate from the IBIAS diode and has 77 um of res_high_po_0p35 in its source. The difference between the VGS of the diode and that of the wider device falls across the resistor, so the current rises with temperature and falls with the resistor's corner. A pfet unit takes it as a diode, and four pfet units mirror it into the tail. The tail carries 3.65 uA at tt and 1.8 V, 2.83 uA at ss_cold, 4.05 uA at ss_hot, 4.84 uA at ff_hot and 3.44 uA at ff_cold, each at its corner's supply, code 20 and 1 mA (a scratch run of the accuracy bench that printed the tail's current, not kept). The pair works near weak inversion, where gm is close to the current over n kT/q. With a fixed tail, gm times a resistor of the same kind, which sets the shelf below, would move by 1.95 times over the corners. With this tail it moves by 1.22 times (a scratch probe of the generator alone, not kept, whose ratio of current to absolute temperature was multiplied by the resistance of res_high_po_0p35 at each corner).
 
-The input pair is pfet_01v8_lvt, four devices of 38/20 on each side, with their wells on the tail. The tool sizes their width from the core's share of VOUT spread (doc/tool.rst, section Sizing of the core); they were 48/20 before. VFB drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries six unit sinks, 6 uA, about three times the current of an input device. nfet_01v8_lvt common-gate devices of 64/2 lead from X1 to the mirror input and from X2 to EA. Their gate CN comes from a diode of nfet_01v8_lvt 2.5/4 at 1 uA and is held by three 30 x 30 um sky130_fd_pr__cap_mim_m3_2 to VSS. Without that capacitor CN follows the fold nodes above about 1 MHz, and the margin at 5 mA was up to 9 degrees lower (attempt 7 below). At ss_cold, 1.62 V, code 31 and 5 mA the amplifier output sits at 0.211 V, the fold node at 0.087 V and the common-gate device keeps 0.124 V (``ea_v``, ``sink_vds_mv`` and ``cg_vds_mv`` of the headroom bench in the ``signoff run`` of ``make check``). The sinks are then a little below their knee, on purpose, because the common-gate device needs the room more (see Design attempts). At 125 C the fold nodes sit higher, where the sinks need it. The load is a cascoded mirror of four pfet_01v8 20/20 on each side with pfet_01v8 cascodes of 8/2, whose gate sits one VSG below a drop of 250 um of res_high_po_0p35 at 1 uA from VIN. Each branch of the fold carries about 4 uA.
+The input pair is pfet_01v8_lvt, four devices of 39/20 on each side, with their wells on the tail. The tool sizes their width from the core's share of VOUT spread (doc/tool.rst, section Sizing of the core); they were 48/20 before. VFB drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries six unit sinks, 6 uA, about three times the current of an input device. nfet_01v8_lvt common-gate devices of 64/2 lead from X1 to the mirror input and from X2 to EA. Their gate CN comes from a diode of nfet_01v8_lvt 2.5/4 at 1 uA and is held by three 30 x 30 um sky130_fd_pr__cap_mim_m3_2 to VSS. Without that capacitor CN follows the fold nodes above about 1 MHz, and the margin at 5 mA was up to 9 degrees lower (attempt 7 below). At ss_cold, 1.62 V, code 31 and 5 mA the amplifier output sits at 0.211 V, the fold node at 0.087 V and the common-gate device keeps 0.124 V (``ea_v``, ``sink_vds_mv`` and ``cg_vds_mv`` of the headroom bench in the ``signoff run`` of ``make check``). The sinks are then a little below their knee, on purpose, because the common-gate device needs the room more (see Design attempts). At 125 C the fold nodes sit higher, where the sinks need it. The load is a cascoded mirror of four pfet_01v8 20/20 on each side with pfet_01v8 cascodes of 8/2, whose gate sits one VSG below a drop of 250 um of res_high_po_0p35 at 1 uA from VIN. Each branch of the fold carries about 4 uA.
 
 The compensation is eight 30 x 30 um cap_mim_m3_2 (Cc, 14.5 pF) from VSENSE into X2, with no nulling resistor, and one 5 x 5 um (Co) from EA to VSS. The amplifier output also carries the shelf, 24 segments of res_high_po_0p35 of 250 um (about 6 MOhm) in series with sixteen 30 x 30 um cap_mim_m3_2 (29 pF) to VSS. The divider is res_high_po_2p85, two segments of 438 um in each half (200 kOhm at tt), switched off by an nfet at its foot when EN is low. One 30 x 30 um cap_mim_m3_2 (1.8 pF) lies across its upper half; the tool takes that count by the loop model, and two units before gave 1.5 to 1.6 degrees more at 1 mA and 2.0 to 3.6 degrees less at 5 mA (the ``signoff run`` of each). EN low also shorts IBIAS, and ``ldo_buffer`` then pulls the pass gate to VIN.
 
@@ -43,7 +43,7 @@ The two paths into EA are the pair (beta gm_ea, through the mirror) and Cc (thro
 
 The amplifier pole r_o,ea C_EA and the Cc zero beta gm_ea / Cc form such a step, a doublet whose ratio is beta A_ea C_EA / Cc. With the old amplifier that ratio was about 7 at ss_hot and 1.98 V, the ratio whose lag a margin of 38.7 degrees implies, and the margin fell to 38.7 degrees near 0.1 mA. The shelf splits the step in two. Above its corner 1 / (2 pi R C), about 1 kHz, EA sees the shelf resistance R in parallel with r_o,ea, so the gain falls from beta A_ea to a shelf of beta gm_ea (R || r_o,ea), about 50 at tt and 5 mA (a scratch AC run of the amplifier's gain, not kept), near the lightest crossing, and from the shelf to Cc / C_EA near 0.1 MHz. Each step is then shallow enough. Because the tail follows temperature, the shelf holds within about 1.2 times over the corners, and the DC gain for load regulation and accuracy is untouched. The capacitor across the upper half of the divider cancels the pole of the pair's gate on the tap (about 6 pF on 50 kOhm, near 0.5 MHz, in the loop model at tt), the fault R38 of the design review.
 
-``tool/swelt loop`` holds this model (doc/tool.rst), and its least margin over every corner and load from 0 mA to 5 mA at code 20 is 64.3 degrees (ss_hot, 0 mA, ``make loop`` on the sized core). ``tool/swelt loop -compare`` holds it to the stability bench within 5 degrees at tt and 5 mA and at ss_hot and 0.1 mA.
+``tool/swelt loop`` holds this model (doc/tool.rst), and its least margin over every corner and load from 0 mA to 5 mA at code 20 is 64.4 degrees (ss_hot, 0 mA, ``make loop`` on the sized core). ``tool/swelt loop -compare`` holds it to the stability bench within 5 degrees at tt and 5 mA and at ss_hot and 0.1 mA.
 
 Benches
 -------
@@ -85,7 +85,7 @@ The regulation bench steps its sweeps because one step of 5 mA let the solver se
 
 The locked quiescent_current row needs ``ldo_top``. Until then the project row core_quiescent holds the core's share against 42 uA, the sum of the budgets of the architecture for the amplifier (20 uA), the buffer (15 uA) and the divider (7 uA). The project row zero_load_gate requires the pass gate at 0 mA to sit at least 50 mV under VIN, below the buffer's reach of VIN - 50 mV, so that the loop and not the pass leakage holds VOUT at no load. The rows amplifier_headroom and gate_headroom hold the amplifier output above the 0.10 V floor of the headroom stack and the pass gate above the buffer's VG,min of 0.6 V at the least headroom (ss_cold, 1.62 V, code 31, 5 mA). The row phase_margin_mid holds the limit of the phase_margin row at 0.01 mA, 0.03 mA, 0.1 mA, 0.3 mA, 1 mA and 2 mA. The row core_spread holds the sigma of the VOUT error of 20 fixed-seed mismatch samples at tt, 1.8 V and 1 mA, at codes 0 and 31, against the core's share of 0.20% in the accuracy budget of the architecture.
 
-.. list-table:: Worst value of each row over the corners of the specification (``signoff run`` of the sized core with its 438 um divider, its pair of 4 x 38/20 and one unit across the divider, schematic of ldo_core)
+.. list-table:: Worst value of each row over the corners of the specification (``signoff run`` of the sized core with its 438 um divider, its pair of 4 x 39/20 and one unit across the divider, schematic of ldo_core)
    :header-rows: 1
 
    * - Row
@@ -94,23 +94,23 @@ The locked quiescent_current row needs ``ldo_top``. Until then the project row c
      - Where
    * - phase_margin
      - at least 45 deg
-     - 56.0 deg
+     - 56.1 deg
      - ff_hot, code 0, 1 mOhm, 0 mA, 1.98 V
    * - phase_margin_mid
      - at least 45 deg
-     - 61.2 deg
-     - ff_hot, code 0, 3 mA, 1.62 V
+     - 60.9 deg
+     - ff_hot, code 0, 2 mA, 1.62 V
    * - load_regulation
      - at most 5 mV
-     - 3.03 mV
+     - 3.02 mV
      - ss_cold, code 31, 1.62 V
    * - line_regulation
      - at most 10 mV/V
-     - 2.47 mV/V
+     - 2.46 mV/V
      - ss_cold, code 31, 5 mA
    * - dropout
      - at most 200 mV
-     - 90.0 mV
+     - 89.7 mV
      - ss_cold
    * - psrr (stretch)
      - at least 40 dB
@@ -138,19 +138,19 @@ The locked quiescent_current row needs ``ldo_top``. Until then the project row c
      - ss_cold
    * - core_spread
      - at most 0.2 %
-     - 0.172 %
-     - tt, code 0 (0.104 % at code 31)
+     - 0.171 %
+     - tt, code 0 (0.103 % at code 31)
 
-Load regulation at ff_hot, where the old amplifier came within 1.3 times of the limit, is now at most 1.97 mV (code 0, 1.62 V), 2.5 times inside it. At ff_hot, 1.98 V, code 0 and 0 mA, where the pass device leaks most, the pass gate sits 117 mV under VIN, so the loop and not leakage holds VOUT there. The divider of 438 um (200 kOhm at tt) draws about 7% more than the 470 um of the runs below, which raised the margin at no load by about 0.8 degrees and the core's current at ff_hot by 0.5 uA.
+Load regulation at ff_hot, where the old amplifier came within 1.3 times of the limit, is now at most 1.96 mV (code 0, 1.62 V), 2.6 times inside it. At ff_hot, 1.98 V, code 0 and 0 mA, where the pass device leaks most, the pass gate sits 117 mV under VIN, so the loop and not leakage holds VOUT there. The divider of 438 um (200 kOhm at tt) draws about 7% more than the 470 um of the runs below, which raised the margin at no load by about 0.8 degrees and the core's current at ff_hot by 0.5 uA.
 
 At the headroom point the amplifier output is 0.211 V and the pass gate 0.624 V. The knee of the amplifier's output branch at ss_cold is 0.154 V (``amp_floor`` in ``make headroom``, the output where the branch's output resistance falls to a tenth of its value at 0.6 V), so the output now sits 57 mV above the knee, against 8 mV before. The floor of 0.10 V that the headroom stack of doc/headroom.rst assumes is still not reached (todo:amp_floor).
 
-PSRR at 10 kHz is at least 35.5 dB, at ss_cold, 1.62 V and 5 mA, and 36.5 dB to 37.9 dB at 5 mA at the other corners (the ``signoff run`` of the sized core with its pair of 4 x 38/20 and one unit across the divider; 35.8 dB and up to 38.4 dB with the pair of 4 x 48/20). It was 31.6 dB at ss_cold before and 39.8 dB to 43.5 dB elsewhere. At 10 kHz the loop gain is the shelf's, not the DC gain, which costs a few dB at the corners where the old amplifier had more. The stretch row stands in signoff/pending as todo:psrr.
+PSRR at 10 kHz is at least 35.5 dB, at ss_cold, 1.62 V and 5 mA, and 36.5 dB to 37.9 dB at 5 mA at the other corners (the ``signoff run`` of the sized core with its pair of 4 x 39/20 and one unit across the divider; 35.8 dB and up to 38.4 dB with the pair of 4 x 48/20). It was 31.6 dB at ss_cold before and 39.8 dB to 43.5 dB elsewhere. At 10 kHz the loop gain is the shelf's, not the DC gain, which costs a few dB at the corners where the old amplifier had more. The stretch row stands in signoff/pending as todo:psrr.
 
 Stability
 ---------
 
-.. list-table:: Least phase margin over both supplies and codes 0 and 31 at 1 mOhm, by load in mA (``signoff run`` of the sized core with its pair of 4 x 38/20 and one unit across the divider, rows phase_margin and phase_margin_mid, 220 runs)
+.. list-table:: Least phase margin over both supplies and codes 0 and 31 at 1 mOhm, by load in mA (``signoff run`` of the sized core with its pair of 4 x 39/20 and one unit across the divider, rows phase_margin and phase_margin_mid, 220 runs)
    :header-rows: 1
 
    * - Corner
@@ -164,62 +164,62 @@ Stability
      - 5
    * - tt
      - 62.2
-     - 76.7
+     - 76.8
      - 82.6
-     - 83.8
-     - 79.2
-     - 69.5
-     - 67.7
+     - 83.7
+     - 79.0
+     - 69.2
+     - 67.5
      - 67.8
    * - ss_cold
-     - 67.2
+     - 67.3
      - 79.7
      - 84.0
-     - 84.2
-     - 78.6
-     - 70.0
-     - 67.0
+     - 84.1
+     - 78.4
+     - 69.8
+     - 66.8
      - 63.8
    * - ss_hot
      - 61.7
      - 78.2
      - 83.2
-     - 82.2
-     - 74.5
-     - 65.4
-     - 64.9
+     - 82.1
+     - 74.2
+     - 65.0
+     - 64.7
      - 64.6
    * - ff_hot
-     - 56.0
-     - 71.4
+     - 56.1
+     - 71.5
      - 79.8
-     - 82.5
-     - 77.5
-     - 65.2
-     - 61.3
+     - 82.4
+     - 77.2
+     - 64.8
+     - 60.9
      - 62.7
    * - ff_cold
-     - 60.2
-     - 72.7
-     - 80.2
-     - 83.9
-     - 80.5
-     - 69.8
-     - 67.3
+     - 60.3
+     - 72.8
+     - 80.3
+     - 83.8
+     - 80.3
+     - 69.5
+     - 67.0
      - 67.7
 
-At 5 mA and 1 mOhm f_u lies between 283 kHz and 507 kHz (the same runs). The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA to 3 mA at ff_hot, where it lies closest to the Cc zero. At every point of the phase_margin row an ESR of 100 mOhm gives a margin at least as high as 1 mOhm does (the same runs), and the row's worst value is at 1 mOhm, so the design does not rely on ESR.
+At 5 mA and 1 mOhm f_u lies between 282 kHz and 506 kHz (the same runs). The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA to 3 mA at ff_hot, where it lies closest to the Cc zero. At every point of the phase_margin row an ESR of 100 mOhm gives a margin at least as high as 1 mOhm does (the same runs), and the row's worst value is at 1 mOhm, so the design does not rely on ESR.
 
-The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. The patch shrinks M4 in the committed sizing, which ``tool/swelt netlist -sizing spec`` reads, because ``tool/swelt size`` refuses that pull-up on the p3 row (test pulldown-weak-pullup of tests/size.test). In the fault gate of the ``signoff run`` of the sized core with its pair of 4 x 38/20 and one unit across the divider it fell to 40.7 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 10 of 80 values under 45 degrees.
+The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. The patch shrinks M4 in the committed sizing, which ``tool/swelt netlist -sizing spec`` reads, because ``tool/swelt size`` refuses that pull-up on the p3 row (test pulldown-weak-pullup of tests/size.test). In the fault gate of the ``signoff run`` of the sized core with its pair of 4 x 39/20 and one unit across the divider it fell to 40.7 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 10 of 80 values under 45 degrees.
 
 Accuracy under mismatch
 -----------------------
 
 The spread of VOUT comes from the threshold mismatch of the amplifier's matched groups and the resistor mismatch of the divider, each reaching VOUT through the loop. The pair reaches the input one to one. A sink or a mirror device reaches it multiplied by its gm over the gm of one input device, so those groups run at long channels and in moderate inversion, and each sink carries three input currents rather than five. The divider's ratio reaches VOUT directly, so it is res_high_po_2p85 with 1,250 um2 in each segment (1,340 um2 in the runs of the budget below, at 470 um), where 0.35 um wide segments of 50 um alone gave 0.22%.
 
-``tool/swelt mismatch`` (``make mismatch``, doc/tool.rst) varies one group at a time with the kit's own mismatch models, 40 samples at tt, 1.8 V and 1 mA, with the same seeds in every group. The table below is its run on the cells with the pair of 4 x 48/20 and the divider of 470 um (246 s of ngspice on five workers), before the tool sized either. Each group's share is its variance over the sum of the groups' variances.
+``tool/swelt mismatch`` (``make mismatch``, doc/tool.rst) varies one group at a time with the kit's own mismatch models, 40 samples at tt, 1.8 V and 1 mA, with the same seeds in every group. The table below is its run on the core with the pair of 4 x 38/20, the divider of 438 um and one unit across it (289 s of ngspice on four workers). The groups outside the pair, the sinks and the mirror give 0.513 mV (0.064%) in root sum of squares, the figure that ``spec/regulator.tcl`` takes as spread_other, from which the tool then took the pair of 4 x 39/20; the run before, on the pair of 4 x 48/20 and the divider of 470 um, gave 0.061%. Each group's share is its variance over the sum of the groups' variances.
 
-.. list-table:: Sigma of VOUT by matched group (``tool/swelt mismatch -samples 40``)
+.. list-table:: Sigma of VOUT by matched group (``tool/swelt mismatch -samples 40`` of ``make mismatch`` on the sized core)
    :header-rows: 1
 
    * - Group
@@ -230,45 +230,45 @@ The spread of VOUT comes from the threshold mismatch of the amplifier's matched 
      - Hand calculation, mV
    * - mirror
      - xpm1a to xpm2d
-     - 0.746
-     - 0.431
-     - 0.751
-     - 0.634
+     - 0.786
+     - 0.424
+     - 0.792
+     - 0.669
    * - fold sinks
      - xns1a to xns2f
-     - 0.583
-     - 0.264
-     - 0.586
-     - 0.701
+     - 0.615
+     - 0.260
+     - 0.618
+     - 0.740
    * - input pair
      - xe1a to xe2d
-     - 0.399
-     - 0.123
-     - 0.399
-     - 0.498
+     - 0.445
+     - 0.136
+     - 0.445
+     - 0.559
    * - cascodes
      - xcn1, xcn2, xpc1, xpc2
-     - 0.392
-     - 0.119
-     - 0.397
+     - 0.414
+     - 0.117
+     - 0.418
      -
    * - divider
      - xrd1 to xrl2, xnd
-     - 0.195
-     - 0.029
-     - 0.345
+     - 0.210
+     - 0.030
+     - 0.373
      -
    * - buffer
      - every device of ldo_buffer
-     - 0.154
+     - 0.163
      - 0.018
-     - 0.157
+     - 0.165
      -
    * - bias and tail
      - xnb, xnp, xpb, xpbuf, xtg, xtr, xtp, xpt1 to xpt4, xpcn, xncn, xrcp, xpcb, xncp
-     - 0.137
+     - 0.144
      - 0.014
-     - 0.133
+     - 0.140
      -
    * - shelf, enable and sleep switches, pass device
      - xrs1 to xrs24, the switches, ldo_pass
@@ -278,22 +278,22 @@ The spread of VOUT comes from the threshold mismatch of the amplifier's matched 
      -
    * - root sum of squares
      -
-     - 1.136 (0.142%)
+     - 1.207 (0.151%)
      -
-     - 1.177 (0.083%)
+     - 1.252 (0.088%)
      -
    * - every device at once
      -
-     - 0.983 (0.123%)
+     - 1.039 (0.130%)
      -
-     - 1.031 (0.073%)
+     - 1.088 (0.077%)
      -
 
-The groups' root sum of squares lies 15% above the sigma of all devices at once, which is within the scatter of 40 samples. The cascodes matter because the sinks sit near their knee at tt, so a common-gate device's threshold moves its fold node and with it the sink current. The divider's share grows with the code, because its error is a fraction of VOUT while the amplifier's is a voltage at its input.
+The groups' root sum of squares lies 16% above the sigma of all devices at once, which is within the scatter of 40 samples. The cascodes matter because the sinks sit near their knee at tt, so a common-gate device's threshold moves its fold node and with it the sink current. The divider's share grows with the code, because its error is a fraction of VOUT while the amplifier's is a voltage at its input.
 
-The hand calculation takes gm of each device from an operating point at tt and sigma_VT = A_VT / sqrt(W L) from the kit's matching constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8, 10.89 mV um for pfet_01v8_lvt). For the largest share, the mirror, it gives 0.634 mV against the runs' 0.746 mV (a ratio of 1.18 at code 0 and 1.18 at code 31), and for the sinks and the pair ratios of 0.83 and 0.80. The test ngspice-budget of tests/mismatch.test repeats the comparison with 16 samples and requires both the root sum of squares and the hand calculation to lie within a factor of 2.
+The hand calculation takes gm of each device from an operating point at tt and sigma_VT = A_VT / sqrt(W L) from the kit's matching constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8, 10.89 mV um for pfet_01v8_lvt). For the largest share, the mirror, it gives 0.669 mV against the runs' 0.786 mV (a ratio of 1.18 at code 0 and 1.18 at code 31), and for the sinks and the pair ratios of 0.83 and 0.80. The test ngspice-budget of tests/mismatch.test repeats the comparison with 16 samples and requires both the root sum of squares and the hand calculation to lie within a factor of 2.
 
-The row core_spread takes its own 20 fixed-seed samples in ``signoff run``. With the pair of 4 x 48/20 they gave 0.161% at code 0 and 0.097% at code 31, 1.3 times above the 40 samples of the table. The sigma of 20 samples scatters by about 16% of the true figure. The tool now sizes the pair so that the pair, the sinks and the mirror stay within 0.138% by the hand calculation, which leaves twice that scatter and the 0.061% of the other groups in the table inside the core's 0.2% (doc/tool.rst, section Sizing of the core). With the tool's pair of 4 x 38/20 the row gives 0.172% at code 0 and 0.104% at code 31, 14% inside its limit on this draw. The table above was not run again on the 38/20 pair.
+The row core_spread takes its own 20 fixed-seed samples in ``signoff run``. With the pair of 4 x 48/20 they gave 0.161% at code 0 and 0.097% at code 31, 1.3 times above the 40 samples of that design's run. The sigma of 20 samples scatters by about 16% of the true figure. The tool now sizes the pair so that the pair, the sinks and the mirror stay within 0.137% by the hand calculation, which leaves twice that scatter and the 0.064% of the other groups in the table inside the core's 0.2% (doc/tool.rst, section Sizing of the core). With the tool's pair of 4 x 39/20 the row gives 0.171% at code 0 and 0.103% at code 31, 14% inside its limit on this draw (0.172% with 4 x 38/20). The draw follows the netlist's instances as well as the seeds: a scratch ``signoff run`` of the same core with 32 segments of the shelf resistor in place of 24, which no DC figure sees, gave 0.158%.
 
 
 Design attempts

@@ -28,7 +28,7 @@ First review
    * - R3
      - ss_cold, VIN 1.62 V, code 31. A pfet_01v8 input pair needs about 1.05 V of VSG, and only codes 0 to 2 can regulate.
      - The amplifier's input pair is pfet_01v8_lvt with its well tied to the tail.
-     - Tool headroom case, stability and regulation rows at ss_cold and code 31. On the schematic of ldo_core at ss_cold and code 31 the phase margin is at least 63.8 degrees, load regulation 3.03 mV, line regulation 2.47 mV/V and dropout 90.0 mV (``signoff run`` of the sized core with its pair of 4 x 38/20, doc/core.rst).
+     - Tool headroom case, stability and regulation rows at ss_cold and code 31. On the schematic of ldo_core at ss_cold and code 31 the phase margin is at least 63.8 degrees, load regulation 3.02 mV, line regulation 2.46 mV/V and dropout 89.7 mV (``signoff run`` of the sized core with its pair of 4 x 39/20, doc/core.rst).
      - stability and regulation yes (schematic), tool case not yet
    * - R4
      - Wake at any corner. An LDO enabled straight at code 0 sees a 0.8 V step and charges 1 uF with the saturated pass current, hundreds of mA.
@@ -48,7 +48,7 @@ First review
    * - R7
      - tt, 5 mA, with a loop gain of 400. The unity-gain frequency falls on the 5 MHz resonance of 1 uF with 1 nH.
      - The loop model holds the Cc zero, the folding pole, ESR and ESL, and sizes to 55 degrees.
-     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare`` of ``make loop`` on the sized core: 71.2 against 69.4 degrees, f_u 442 kHz against 379 kHz), and phase_margin at both ESR values on the schematic (56.0 degrees at worst, at 1 mOhm, in the ``signoff run`` of the sized core). ``tool/swelt size`` sizes Cc from the model and the pair's width from the spread; the sinks, the mirror, the cascodes, their biases and the tail are not sized by the tool yet (todo:sizing_tool).
+     - Predicted against simulated margin at tt, 5 mA, code 20 (``tool/swelt loop -compare`` of ``make loop`` on the sized core: 71.3 against 69.4 degrees, f_u 441 kHz against 379 kHz), and phase_margin at both ESR values on the schematic (56.1 degrees at worst, at 1 mOhm, in the ``signoff run`` of the sized core). ``tool/swelt size`` sizes Cc from the model and the pair's width from the spread; the sinks, the mirror, the cascodes, their biases and the tail are not sized by the tool yet (todo:sizing_tool).
      - yes, sizing not yet
    * - R8
      - CI on two cores. A pass device of 1,090 fingers took 2.2 s per simulated us, and the wake runs alone were about 82 minutes.
@@ -218,7 +218,7 @@ R28 and R29 were found while the device tables and the buffer comparison were bu
    * - R29 (moderate)
      - tt and ff_hot, buffer input within 0.45 V of VIN. The dual-loop buffer holds its output at the rail through M4 alone, so its r_o,buf rises to about 1 kOhm, above the super source follower, and the ordering of Fig. 4 breaks there.
      - None in the cell. The pass device is off there, so the comparison orders the buffers only where every output lies below VIN - 50 mV, and prints the points it leaves out. At 0 mA the divider's 4 uA holds the gate about 0.1 V below VIN even at ff_hot (1.05 uA at 50 mV from the leakage probe, with about 100 mV per decade), so the closed loop works inside the window.
-     - ``tool/swelt buffers`` and tests window-* in tests/buffers.test. The phase_margin row at 0 mA (56.0 degrees at worst) and the project row zero_load_gate (the gate at least 117 mV under VIN) on the schematic of ldo_core, in the ``signoff run`` of the sized core.
+     - ``tool/swelt buffers`` and tests window-* in tests/buffers.test. The phase_margin row at 0 mA (56.1 degrees at worst) and the project row zero_load_gate (the gate at least 117 mV under VIN) on the schematic of ldo_core, in the ``signoff run`` of the sized core.
      - yes, core on the schematic
 
 Regulation benches
@@ -237,13 +237,13 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
      - Exists
    * - R30
      - ff_hot, 1.62 V, code 0, 0 mA to 5 mA. Load regulation of 12.3 mV, because the fold sinks and the load mirror of the amplifier sat in triode at 125 C and the amplifier gain was about 80.
-     - The common-gate bias comes from a long nfet_01v8_lvt diode whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from 250 um of drop resistor. Load regulation was 3.96 mV at worst, and the redesign of R34 brought it to 2.92 mV (ss_cold, 1.62 V, code 31), 2.90 mV with the sized divider and 3.03 mV with the sized pair of 4 x 38/20.
+     - The common-gate bias comes from a long nfet_01v8_lvt diode whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from 250 um of drop resistor. Load regulation was 3.96 mV at worst, and the redesign of R34 brought it to 2.92 mV (ss_cold, 1.62 V, code 31), 2.90 mV with the sized divider and 3.02 mV with the sized pair of 4 x 39/20.
      - Row load_regulation on the schematic of ldo_core in the ``signoff run`` of ``make check``, and over all codes in ``make characterise``.
      - yes, schematic
    * - R31
      - ss_hot, 1.98 V, 0.1 mA. With the gain that R30 needs, the crossing passes the doublet of the amplifier pole and the Cc zero between the two loads of the phase_margin row, and the margin falls under 45 degrees there.
      - The ratio of the zero to the pole is beta A_ea C_EA / Cc. The redesign of R36 adds the shelf at EA, which splits the doublet, and a tail that follows temperature, so that the shelf varies less over the corners.
-     - Project row phase_margin_mid at 0.01 mA to 3 mA (61.2 degrees at worst on the schematic in the ``signoff run`` of the sized core), and the load sweep of ``make characterise``.
+     - Project row phase_margin_mid at 0.01 mA to 3 mA (60.9 degrees at worst on the schematic in the ``signoff run`` of the sized core), and the load sweep of ``make characterise``.
      - yes, schematic
    * - R32 (moderate)
      - tt, 5 mA, code 20. The loop model put p2 a factor of 1.9 above ngspice, outside the check (``tool/swelt loop -compare`` before the fix), because the 5 um table read the VGS of the 0.7 um bias diode 27 mV low (a scratch operating-point comparison, not kept, doc/tool.rst).
@@ -272,8 +272,8 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
      - Exists
    * - R34
      - tt, 1.8 V, code 20, 20 mismatch samples. The old amplifier's VOUT sigma was 3.6% (21.8 mV at the amplifier input), and the core's share of the accuracy budget is 0.20%.
-     - One accuracy budget, with the core's share of 0.20% of VOUT. The pair is 4 x 38/20 of pfet_01v8_lvt per side, its width sized by ``tool/swelt size`` from the core's share, each sink carries three input currents in six nfet_01v8 20/20, the mirror is four pfet_01v8 20/20 per side, and the divider is res_high_po_2p85.
-     - Project row core_spread over 20 samples at tt, codes 0 and 31 (0.172% and 0.104% on the schematic in the ``signoff run`` of the sized core), and the budget of ``tool/swelt mismatch -samples 40``, whose largest share (the mirror) agrees with the hand calculation within 18%. The extracted netlist waits for the layout.
+     - One accuracy budget, with the core's share of 0.20% of VOUT. The pair is 4 x 39/20 of pfet_01v8_lvt per side, its width sized by ``tool/swelt size`` from the core's share, each sink carries three input currents in six nfet_01v8 20/20, the mirror is four pfet_01v8 20/20 per side, and the divider is res_high_po_2p85.
+     - Project row core_spread over 20 samples at tt, codes 0 and 31 (0.171% and 0.103% on the schematic in the ``signoff run`` of the sized core), and the budget of ``tool/swelt mismatch -samples 40``, whose largest share (the mirror) agrees with the hand calculation within 18%. The extracted netlist waits for the layout.
      - schematic yes, extracted not yet
    * - R35
      - Quiescent current at 125 C. 160 uS of gm_ea with the common-gate rule needs 34 uA to 46 uA against the amplifier's 20 uA.
@@ -283,17 +283,17 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
    * - R36
      - ss_hot, 1.8 V, 0.05 mA to 0.1 mA. Margins of 38.7 to 40 degrees between the two loads of the phase_margin row.
      - The shelf at EA splits the doublet of the amplifier pole and the Cc zero in two, and a tail that follows temperature keeps the shelf within 1.2 times over the corners. The lever that R36 names, a higher tail, widened the doublet in the runs (attempt 1 of doc/core.rst), because its spacing follows beta gm_ea r_o,ea C_EA / Cc.
-     - Project row phase_margin_mid at 0.01, 0.03, 0.1, 0.3, 1, 2 and 3 mA, both supplies, codes 0 and 31, every corner (61.2 degrees at worst on the schematic in the ``signoff run`` of the sized core). ``tool/swelt loop -compare`` of ``make check`` at ss_hot and 0.1 mA (84.1 against 82.7 degrees on the sized core).
+     - Project row phase_margin_mid at 0.01, 0.03, 0.1, 0.3, 1, 2 and 3 mA, both supplies, codes 0 and 31, every corner (60.9 degrees at worst on the schematic in the ``signoff run`` of the sized core). ``tool/swelt loop -compare`` of ``make check`` at ss_hot and 0.1 mA (84.0 against 82.5 degrees on the sized core).
      - schematic yes
    * - R37 (moderate)
      - Any load regulation run. Load regulation is a DC figure and sets no floor on f_u.
-     - f_u at 5 mA and 1 mOhm lies between 283 kHz and 507 kHz (``signoff run`` of the sized core), inside the plan's 0.1 MHz to 1 MHz, bounded below by the load step and the wake ramp.
+     - f_u at 5 mA and 1 mOhm lies between 282 kHz and 506 kHz (``signoff run`` of the sized core), inside the plan's 0.1 MHz to 1 MHz, bounded below by the load step and the wake ramp.
      - Stretch row undershoot, 7.12 mV at worst in the ``signoff run`` of the sized core. The wake rows wait for ldo_top.
      - undershoot yes, wake not yet
    * - R38 (moderate)
      - 5 mA with a pair sized for matching. The pair's gate on the 54 kOhm of the divider tap (50 kOhm since the divider was sized) makes a pole near 0.5 MHz.
      - cap_mim_m3_2 across the upper half of the divider, 3.6 pF at first and now one unit of 1.8 pF, the count that ``tool/swelt size`` takes by the loop model. The loop model holds the tap with half the gate of one side of the pair.
-     - ``tool/swelt loop -compare`` of ``make check`` at tt and 5 mA (71.2 against 69.4 degrees on the sized core) and tests tap-compensated, tap-pole and tap-overcompensated in tests/loop.test.
+     - ``tool/swelt loop -compare`` of ``make check`` at tt and 5 mA (71.3 against 69.4 degrees on the sized core) and tests tap-compensated, tap-pole and tap-overcompensated in tests/loop.test.
      - yes
    * - B1
      - ``make`` on a clean clone. Its figures target ran ``signoff sim`` of the buffer bench at tt, where pass_off_ua is 8e-5 uA, and signoff refused the figure as one that seems to lack its unit's prefix.
@@ -327,6 +327,6 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
      - yes
    * - R48 (moderate)
      - ss_cold, 1.62 V, code 31, 5 mA, and ff_hot at 5 mA. The architecture asks the DC loop gain to hold the pass gate's swing with 2x margin on 5 mV of load regulation. ``tool/swelt size`` meets that goal in its loop model only with common-gate devices of 4 um (2.45 mV against 4.93 mV at 2 um) and keeps 57 degrees of margin there in the model. On the stability bench the 4 um devices left 40.1 degrees at ss_cold and 5 mA with 8 units of Cc, and 48.6 degrees at ff_hot and 5 mA with 7. The model holds the common-gate gate CN still. With four times the gate area on the same capacitor of 3 units it is not: with 12 units the margin at ss_cold and 5 mA came back to 52.0 degrees, still 9.6 degrees under the 2 um devices (a ``signoff sim`` of the stability bench at ss_cold and ff_hot, not kept).
-     - The common-gate length stays at 2 um as an override in ``spec/regulator.tcl``, which the report prints beside the tool's 4 um. The design meets the row (3.03 mV on the schematic) but not the architecture's 2x goal. The loop model needs the node CN, with its capacitor and the common-gate devices' gate capacitance, before the override can go, and the 4 um devices would need a larger capacitor on CN as well (8,100 um2 more of MIM for 12 units).
+     - The common-gate length stays at 2 um as an override in ``spec/regulator.tcl``, which the report prints beside the tool's 4 um. The design meets the row (3.02 mV on the schematic) but not the architecture's 2x goal. The loop model needs the node CN, with its capacitor and the common-gate devices' gate capacitance, before the override can go, and the 4 um devices would need a larger capacitor on CN as well (8,100 um2 more of MIM for 12 units).
      - The ``signoff run`` of the 4 um cells on the schematic and a ``signoff sim`` of their stability bench with 7 units (scratch runs, not kept), and the rows phase_margin and load_regulation of the ``signoff run`` of ``make check``.
      - override yes, model not yet

@@ -165,23 +165,25 @@ After the output stage the command sizes the divider, the counts of the error am
    * - common-gate length
      - Both common-gate devices keep their ratio of width to length (32 for nfet_01v8_lvt, 4 for pfet_01v8), so that their VGS and the fold nodes stay where the biases put them. The least length of ``cascode_lengths`` (1, 2 and 4 um) at which the model's worst load regulation over the corners and end codes meets the row's 5 mV over the design's gain margin of 2 (the architecture's DC loop gain, 2x margin on 5 mV) wins. With square input devices the model gives 12.7 mV at 1 um, 4.93 mV at 2 um and 2.45 mV at 4 um, so the tool takes 4 um. When no length meets the goal, the least that meets the row is taken and the shortfall printed, and when none meets the row, the row binds. The design keeps 2 um by an override: with 4 um a ``signoff run`` on the schematic left 40.1 degrees at ss_cold, 1.62 V, code 31 and 5 mA (8 units of Cc), and a ``signoff sim`` of the stability bench left 48.6 degrees at ff_hot and 5 mA with 7 units, where the loop model gives 57 degrees (scratch runs, not kept). The model holds the common-gate gate CN still, and with four times the gate area on the same capacitor it is not: with four times the capacitor the margin at ss_cold came back to 52.0 degrees, still under the 61.6 degrees of 2 um there (R48 of doc/design_review.rst).
    * - width of the input pair
-     - The core's share of VOUT sigma is 0.2% (architecture, section Matching) on the 20 fixed-seed samples of row core_spread. A sigma of 20 samples scatters by 1 / sqrt(38) = 16.2% of itself, so the core is held at 0.2% / (1 + 2 x 0.162) = 0.151%. The groups outside the pair, the sinks and the mirror (cascodes, divider, buffer, bias) took 0.061% in the run of ``tool/swelt mismatch`` in doc/core.rst, and the three matched groups get sqrt(0.151^2 - 0.061^2) = 0.138% (test matched-target-hand). Their sigma at tt, 1 mA and code 0 is the hand calculation below at the model's operating point, with the sinks and the mirror referred to the input by their gm over the pair's, so their part falls too as the pair grows. The least whole width at the design's length and count that meets it wins, found by doubling and bisection (tests pair-width-*): 4 x 38/20 um, 0.137%, against the 4 x 48/20 drawn before.
+     - The core's share of VOUT sigma is 0.2% (architecture, section Matching) on the 20 fixed-seed samples of row core_spread. A sigma of 20 samples scatters by 1 / sqrt(38) = 16.2% of itself, so the core is held at 0.2% / (1 + 2 x 0.162) = 0.151%. The groups outside the pair, the sinks and the mirror (cascodes, divider, buffer, bias) took 0.064% in the run of ``tool/swelt mismatch`` on the sized core in doc/core.rst, and the three matched groups get sqrt(0.151^2 - 0.064^2) = 0.137% (test matched-target-hand works the same sum with the 0.061% of the run before). Their sigma at tt, 1 mA and code 0 is the hand calculation below at the model's operating point, with the sinks and the mirror referred to the input by their gm over the pair's, so their part falls too as the pair grows. The least whole width at the design's length and count that meets it wins, found by doubling and bisection (tests pair-width-*): 4 x 39/20 um, 0.136%, against the 4 x 48/20 drawn before. With the 0.061% of the run before it was 38/20.
    * - Cc count
      - The loop model (``swelt::loop``) at every corner, both end codes and the design's loads (0 to 1 times the full load in eight steps), for each count from 4 to 12 units. The count with the greatest least margin over the loaded points wins. The margin at no load, which the shelf sets and Cc hardly moves, counts with the rest against the design's 55 degrees, and a best count under the 45 degrees of row phase_margin stops the command with that row named.
    * - Co count
-     - The same rule over 1, 2, 4 and 8 units of 5 x 5 um cap_mim_m3_2, with Cc in place. One unit wins (65.7 degrees with load, 49.5 degrees at 8 units), as drawn.
+     - The same rule over 1, 2, 4 and 8 units of 5 x 5 um cap_mim_m3_2, with Cc in place. One unit wins (65.7 degrees with load, 49.1 degrees at 8 units), as drawn.
    * - count of the divider's capacitor
      - The same rule over 1 to 4 units of 30 x 30 um cap_mim_m3_2 across the upper half of the divider, with Cc and Co in place. The count starts at the middle of the list for the choice of Cc and Co, and when it ends elsewhere Cc and Co are chosen once more with it. One unit wins (65.7 degrees with load against 62.7 degrees with the 2 units drawn before). The count that makes the divider compensated, C_ff = c_tap R_lower / R_upper, would be 3 units (c_tap of 4.99 pF at tt), and the model gave it 60.1 degrees, because a flat tap carries more loop gain to f_u. A ``signoff run`` of the core with one unit met every ldo_core row on the schematic, with 2.0 to 3.6 degrees more at 5 mA and 1.5 to 1.6 degrees less at 1 mA than two units (doc/core.rst).
    * - spread check
-     - The VOUT sigma of the three matched groups at the chosen sizes, against their 0.138%. It is 1.10 mV, 0.137%.
+     - The VOUT sigma of the three matched groups at the chosen sizes, against their 0.137%. It is 1.09 mV, 0.136%.
    * - headroom check
      - At every corner the amplifier output of the model at the full load and the top code must stay above the floor of its output branch, VDSsat (2 ID / gm from the tables) of the output-side sinks and the n cascode, and at no load and the lowest code below the ceiling, VIN less that of the mirror and the p cascode. A violation stops the command with row amplifier_headroom named. At ss_cold the floor is 0.178 V, within a factor of 1.16 of the 0.154 V knee of the probe amp_floor of ``make headroom`` (test branch-floor-probe), and the model's output lies 112 mV above it. The least room under the ceiling is 158 mV at ff_hot.
    * - load regulation check
      - The pass gate's swing between no load and the full load at each corner and end code, over beta times the amplifier's DC gain gm_ea r_o,ea from the model. A worst figure over the load_regulation row stops the command with the row named, as a specification of 0.1 mV does (test infeasible-regulation of tests/coresize.test).
    * - line regulation check
-     - The mirror's gate and, with the pass gate, the amplifier's output follow VIN, so to first order the amplifier keeps its balance as VIN rises. Two terms remain, each a current over gm_ea and beta: the pass gate moves by gds / gm of the pass device more than VIN, which the output conductance takes, and the n cascode at EA draws g_n2 a volt against g_n1 on the mirror's side, which the mirror returns at gm_m2 / gm_m1. Each is taken at the lowest and the highest VIN and averaged, at every corner, at no load and the full load and both end codes (test line-terms-hand). A worst figure over the line_regulation row stops the command. The worst is 1.30 mV/V at ss_cold, 0 mA and code 0.
+     - The mirror's gate and, with the pass gate, the amplifier's output follow VIN, so to first order the amplifier keeps its balance as VIN rises. Two terms remain, each a current over gm_ea and beta: the pass gate moves by gds / gm of the pass device more than VIN, which the output conductance takes, and the n cascode at EA draws g_n2 a volt against g_n1 on the mirror's side, which the mirror returns at gm_m2 / gm_m1. Each is taken at the lowest and the highest VIN and averaged, at every corner, at no load and the full load and both end codes (test line-terms-hand). A worst figure over the line_regulation row stops the command. The worst is 1.29 mV/V at ss_cold, 0 mA and code 0.
 
-The operating points do not depend on Cc, so one set of 80 serves every count. The whole sizing took 330 s in ``make sizing`` (Tcl on one core, with its short ngspice runs on six), most of it in the loop model's 80 operating points for nine counts of Cc, four of Co and four of the divider's capacitor, twice when that count moves, the 20 points of each common-gate length, the pair's 13 trials and the 40 points of line regulation, against 2 s to 4 s for one run of the stability bench in ngspice (the compare runs below). The tool gives the divider 438 um a segment, against the 470 um (215 kOhm at tt) drawn before it, and the core was taken to 438 um after a ``signoff run`` on the schematic met every ldo_core row with it. The divider then draws 4.0 uA at code 0 and 7.1 uA at code 31 at tt, and 8.5 uA at code 31 at ff_cold. The tool's pair of 4 x 38/20 replaced the 4 x 48/20 after a ``signoff run`` on the schematic met every ldo_core row with it (doc/core.rst); the 20 samples of core_spread rose from 0.161% to 0.171% and the least margin at mid loads from 59.3 to 61.7 degrees. The tool's Cc is 7 units, the greatest least margin with load (66.7 degrees against 65.7 degrees for 8). Cc stays at 8 units as an override, because on the stability bench of the core with the pair of 4 x 38/20 and one unit across the divider 7 units gave 56.6 degrees at ff_hot, 1.62 V and 3 mA against 61.2 degrees with 8 (a ``signoff sim`` of the stability bench at ff_hot, ss_hot and tt, not kept, against the ``signoff run``). The loop model ranks them the other way at exactly the mid loads where it is 7 to 11 degrees optimistic (todo:loop_model_mid_load). The model's load regulation is 4.07 mV at ss_cold and code 31, within the 5 mV of the row but not within the 2.5 mV that the architecture's 2x margin asks, which the override of the common-gate length costs. The bench gives 3.06 mV there.
+The operating points do not depend on Cc, so one set of 80 serves every count. The whole sizing took 438 s in ``make sizing`` on two cores, and 269 s in the ``make`` of CI on two cores before the divider's capacitor joined (its log), most of it in the loop model's 80 operating points for nine counts of Cc, four of Co and four of the divider's capacitor, twice when that count moves, the 20 points of each common-gate length, the pair's 13 trials and the 40 points of line regulation, against 2 s to 4 s for one run of the stability bench in ngspice (the compare runs below). The tool gives the divider 438 um a segment, against the 470 um (215 kOhm at tt) drawn before it, and the core was taken to 438 um after a ``signoff run`` on the schematic met every ldo_core row with it. The divider then draws 4.0 uA at code 0 and 7.1 uA at code 31 at tt, and 8.5 uA at code 31 at ff_cold. The tool's pair of 4 x 39/20 replaced the 4 x 48/20 after a ``signoff run`` on the schematic met every ldo_core row with it (doc/core.rst); the 20 samples of core_spread rose from 0.161% to 0.171% and the least margin at mid loads from 59.3 to 60.9 degrees. The pair of 4 x 38/20 that the tool took from the earlier 0.061% met every row as well. The tool's Cc is 7 units, the greatest least margin with load (66.7 degrees against 65.7 degrees for 8). Cc stays at 8 units as an override, because on the stability bench of the core with the pair of 4 x 38/20 and one unit across the divider 7 units gave 56.6 degrees at ff_hot, 1.62 V and 3 mA against 61.2 degrees with 8 (a ``signoff sim`` of the stability bench at ff_hot, ss_hot and tt, not kept, against the ``signoff run``). The loop model ranks them the other way at exactly the mid loads where it is 7 to 11 degrees optimistic (todo:loop_model_mid_load). The model's load regulation is 4.04 mV at ss_cold and code 31, within the 5 mV of the row but not within the 2.5 mV that the architecture's 2x margin asks, which the override of the common-gate length costs. The bench gives 3.04 mV there.
+
+The shelf is not sized by the loop model, because the model ranks its sizes against the bench at the mid loads where it is 7 to 11 degrees optimistic. Over 16 to 40 segments of the shelf resistor and 8 to 24 units of its capacitor the model's least margin is 64.1 degrees with 32 segments and 12 units against 60.2 degrees with the drawn 24 and 16. A ``signoff run`` of the core with the pair of 4 x 38/20 and 32 and 12 (a scratch run, not kept) gave 58.6 degrees at worst on the phase_margin row against 56.0 degrees with 24 and 16, but 54.5 degrees on phase_margin_mid at ff_hot, 2 mA and 1.98 V against 61.2 degrees, and 37.2 dB of PSRR against 35.5 dB, so it was not taken.
 
 With ``-compare`` the command writes the benches of the specification into ``build/sizing/benches`` and runs, with the sizing's netlists, the stability bench at every load of the design at the corner and code of the least loaded margin, the poles deck there at the full load, the regulation bench at the corner of the worst load regulation, the headroom bench, 20 mismatch samples of the accuracy bench with the kit's ``tt_mm`` models, and the quiescent bench at the corner of the greatest current. The rows go to ``build/sizing/core_compare.txt``. A row outside a factor of 1.5, or 5 degrees for a margin, is printed and listed (case core-predictions of tests/misses.tcl, todo:core_predictions) and does not stop the command.
 
@@ -195,23 +197,23 @@ With ``-compare`` the command writes the benches of the specification into ``bui
      - Ratio or difference
    * - pm
      - ss_hot, code 31, 0 mA to 0.3 mA
-     - 66.2 deg to 84.2 deg
-     - 66.1 deg to 82.7 deg
+     - 66.3 deg to 84.1 deg
+     - 66.2 deg to 82.6 deg
      - -4.2 deg to +0.2 deg
    * - pm
      - ss_hot, code 31, 1 mA and 2 mA
-     - 73.0 deg and 71.2 deg
-     - 64.6 deg and 61.9 deg
+     - 72.6 deg and 70.9 deg
+     - 64.2 deg and 61.6 deg
      - -8.4 deg and -9.3 deg, outside
    * - pm
      - ss_hot, code 31, 5 mA
      - 65.7 deg
-     - 63.1 deg
-     - -2.5 deg
+     - 63.2 deg
+     - -2.6 deg
    * - f_u
      - ss_hot, code 31, 0 mA to 5 mA
-     - 1.28 kHz to 357 kHz
-     - 1.41 kHz to 309 kHz
+     - 1.29 kHz to 356 kHz
+     - 1.42 kHz to 308 kHz
      - 0.87 to 1.13
    * - p2
      - ss_hot, code 31, 5 mA
@@ -225,19 +227,19 @@ With ``-compare`` the command writes the benches of the specification into ``bui
      - 0.985
    * - load_regulation
      - ss_cold, code 31
-     - 4.07 mV
-     - 3.06 mV
-     - 0.751
+     - 4.04 mV
+     - 3.04 mV
+     - 0.753
    * - line_regulation
      - ss_cold, 0 mA, code 0 (the worst predicted)
-     - 1.30 mV/V
+     - 1.29 mV/V
      - 1.18 mV/V
-     - 0.909
+     - 0.908
    * - line_regulation
      - ss_cold, 5 mA, code 31 (the worst predicted at 5 mA)
      - 1.03 mV/V
-     - 2.49 mV/V
-     - 2.41, outside
+     - 2.48 mV/V
+     - 2.42, outside
    * - amplifier_headroom
      - ss_cold, code 31, 5 mA
      - 190 mV
@@ -250,18 +252,18 @@ With ``-compare`` the command writes the benches of the specification into ``bui
      - 0.971
    * - VOUT sigma
      - tt, code 0, 1 mA, 20 samples
-     - 1.10 mV
-     - 0.856 mV
-     - 0.779
+     - 1.09 mV
+     - 0.850 mV
+     - 0.781
    * - core current
      - ff_hot, code 31, no load
      - 37.3 uA
      - 40.0 uA
      - 1.072
 
-p1 is printed (493 Hz at that point) but not measured, because no bench separates it. Line regulation runs on the regulation bench at the worst predicted point with no load and with the full load. At 5 mA and ss_cold the bench gives 2.4 times the prediction, and the cause was not measured. There the amplifier output sits 112 mV above its branch's floor at 1.62 V and the pass gate 24 mV above VG,min, where the terms change fastest with VIN, and the prediction takes them at the two ends of the VIN range only. A prediction from the model's own operating points at both ends, which takes the amplifier's output swing beside VIN, gave 0.12 mV/V there and was not kept (a scratch probe). VOUT sigma is the root sum of squares of the pair, the fold sinks and the mirror, each referred to the input by its gm from the tables and A_VT of the kit, over beta. The amplifier's headroom is the model's EA less the floor of 0.10 V. It lies 80 mV above the bench, because the buffer's model puts its input that much high at the full load, as it puts VG,min 30 mV to 85 mV high. The ldo_core part of the comparison took 29.7 s for 15 runs, six at a time.
+p1 is printed (493 Hz at that point) but not measured, because no bench separates it. Line regulation runs on the regulation bench at the worst predicted point with no load and with the full load. At 5 mA and ss_cold the bench gives 2.4 times the prediction, and the cause was not measured. There the amplifier output sits 112 mV above its branch's floor at 1.62 V and the pass gate 24 mV above VG,min, where the terms change fastest with VIN, and the prediction takes them at the two ends of the VIN range only. A prediction from the model's own operating points at both ends, which takes the amplifier's output swing beside VIN, gave 0.12 mV/V there and was not kept (a scratch probe). VOUT sigma is the root sum of squares of the pair, the fold sinks and the mirror, each referred to the input by its gm from the tables and A_VT of the kit, over beta. The amplifier's headroom is the model's EA less the floor of 0.10 V. It lies 80 mV above the bench, because the buffer's model puts its input that much high at the full load, as it puts VG,min 30 mV to 85 mV high. The ldo_core part of the comparison took 55.6 s for 15 runs, two at a time.
 
-The second specification is sized whole with ``tests/cases/sizing/wide_load.regulator.tcl``, the project's choices without the override of Cc, whose reason is a bench run at 5 mA. The override of the common-gate length stays: without it the tool takes 4 um, and its own loop model then finds no count of Cc that keeps 45 degrees (44.0 degrees at best, 5 units, at ss_hot, 10 mA and code 31, in a run of ``make sizing-wide``). The core gets the same divider, counts and pair, a pass device of 212 fingers and 4 units of Cc. Its best least model margin is 50.0 degrees at ss_hot, 10 mA and code 31, above the 45 degrees of the row and under the design's 55 degrees, and no common-gate length of the list meets the 2x goal on load regulation (2.89 mV at 4 um). ``make sizing-wide`` then runs the stability and regulation benches at the full load and code 0 at tt, ss_cold and ss_hot, beside the output stage's benches.
+The second specification is sized whole with ``tests/cases/sizing/wide_load.regulator.tcl``, the project's choices without the override of Cc, whose reason is a bench run at 5 mA. The override of the common-gate length stays: without it the tool takes 4 um, and its own loop model then finds no count of Cc that keeps 45 degrees (44.0 degrees at best, 5 units, at ss_hot, 10 mA and code 31, in a run of ``make sizing-wide``). The core gets the same divider, counts and pair, a pass device of 212 fingers, 4 units of Cc and 2 across the divider. Its best least model margin is 50.0 degrees at ss_hot, 10 mA and code 31, above the 45 degrees of the row and under the design's 55 degrees, and no common-gate length of the list meets the 2x goal on load regulation (2.89 mV at 4 um). ``make sizing-wide`` then runs the stability and regulation benches at the full load and code 0 at tt, ss_cold and ss_hot, beside the output stage's benches.
 
 .. list-table:: The second specification's core (``make sizing-wide``, schematic, 10 mA, code 0)
    :header-rows: 1
@@ -276,26 +278,26 @@ The second specification is sized whole with ``tests/cases/sizing/wide_load.regu
    * - tt
      - 58.7 deg
      - 54.0 deg
-     - 535 kHz
-     - 435 kHz
-     - 3.44 mV
-     - 2.30 mV
+     - 534 kHz
+     - 434 kHz
+     - 3.42 mV
+     - 2.29 mV
    * - ss_cold
      - 59.9 deg
-     - 47.1 deg
-     - 596 kHz
-     - 439 kHz
-     - 4.62 mV
-     - 3.37 mV
+     - 47.0 deg
+     - 595 kHz
+     - 437 kHz
+     - 4.60 mV
+     - 3.36 mV
    * - ss_hot
      - 50.2 deg
-     - 43.1 deg
-     - 423 kHz
-     - 352 kHz
-     - 3.15 mV
-     - 2.44 mV
+     - 43.0 deg
+     - 422 kHz
+     - 351 kHz
+     - 3.12 mV
+     - 2.42 mV
 
-The margin at ss_hot is under the 45 degrees of the row, and at ss_cold and ss_hot the bench lies 12.8 and 7.1 degrees under the model. These, and the model's margin under 55 degrees, stand as todo:second_specification. With the pair of 4 x 48/20 and 5 units of Cc the same benches gave 52.9 degrees at ss_cold and 49.9 degrees at ss_hot. Every other figure lies within a factor of 1.5, and load regulation meets the 5 mV of the row at these points.
+The margin at ss_hot is under the 45 degrees of the row, and at ss_cold and ss_hot the bench lies 12.9 and 7.2 degrees under the model. These, and the model's margin under 55 degrees, stand as todo:second_specification. With the pair of 4 x 48/20 and 5 units of Cc the same benches gave 52.9 degrees at ss_cold and 49.9 degrees at ss_hot. Every other figure lies within a factor of 1.5, and load regulation meets the 5 mV of the row at these points.
 
 Benches
 -------
@@ -472,7 +474,7 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - 1.32 Hz
      - 324 Hz
      - 48.3 MHz
-     - 118 kHz
+     - 119 kHz
      - 937 kHz
      - 1.32 kHz
      - 67.6 deg
@@ -480,26 +482,26 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - 363 Hz
      - 364 Hz
      - 34.0 MHz
-     - 117 kHz
-     - 932 kHz
-     - 442 kHz
-     - 71.2 deg
+     - 118 kHz
+     - 931 kHz
+     - 441 kHz
+     - 71.3 deg
    * - ss_cold, 5 mA
      - 471 Hz
      - 556 Hz
      - 35.5 MHz
-     - 128 kHz
+     - 129 kHz
      - 1.09 MHz
-     - 499 kHz
-     - 72.3 deg
+     - 498 kHz
+     - 72.4 deg
    * - ss_hot, 5 mA
      - 360 Hz
      - 306 Hz
      - 23.2 MHz
      - 117 kHz
      - 718 kHz
-     - 357 kHz
-     - 65.7 deg
+     - 356 kHz
+     - 65.8 deg
    * - ff_hot, 5 mA
      - 302 Hz
      - 266 Hz
@@ -507,17 +509,17 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - 111 kHz
      - 723 kHz
      - 369 kHz
-     - 67.0 deg
+     - 67.1 deg
    * - ff_cold, 5 mA
      - 412 Hz
      - 406 Hz
      - 41.9 MHz
-     - 121 kHz
+     - 122 kHz
      - 1.10 MHz
-     - 572 kHz
-     - 71.5 deg
+     - 571 kHz
+     - 71.6 deg
 
-The Cc zero stays within 111 kHz to 128 kHz over the corners because the tail follows temperature. Over the loads 0, 0.01, 0.03, 0.1, 0.3, 1, 2 and 5 mA the least margin is 64.3 degrees, at ss_hot and 0 mA.
+The Cc zero stays within 111 kHz to 129 kHz over the corners because the tail follows temperature. Over the loads 0, 0.01, 0.03, 0.1, 0.3, 1, 2 and 5 mA the least margin is 64.4 degrees, at ss_hot and 0 mA.
 
 ``tool/swelt loop -compare`` checks the model against ngspice at tt, 5 mA, code 20 and 1 mOhm, and at ss_hot, 0.1 mA, code 20 and 1 mOhm: p2 and p3 within a factor of 1.5 and the margin within 5 degrees of the stability bench. ngspice measures p2 and p3 in a copy of the bench whose probe is replaced by 1e9 H from VOUT to VSENSE and 1 F from VSENSE to ground, so that the loop is closed at DC and open in AC, as the frequencies where the magnitudes at EA and at the pass gate fall 3 dB below their low-frequency values.
 
@@ -537,7 +539,7 @@ The Cc zero stays within 111 kHz to 128 kHz over the corners because the tail fo
      - 32.5 MHz
      - ratio 0.956, within 1.5
    * - tt, 5 mA, phase margin
-     - 71.2 deg
+     - 71.3 deg
      - 69.4 deg
      - -1.9 deg, within 5
    * - ss_hot, 0.1 mA, p2
@@ -549,8 +551,8 @@ The Cc zero stays within 111 kHz to 128 kHz over the corners because the tail fo
      - 28.9 MHz
      - ratio 1.000, within 1.5
    * - ss_hot, 0.1 mA, phase margin
-     - 84.1 deg
-     - 82.7 deg
+     - 84.0 deg
+     - 82.5 deg
      - -1.5 deg, within 5
 
 Before the capacitor on CN was added, the gate of the common-gate devices followed the fold nodes above about 1 MHz, and the model, which takes that gate as quiet, was 10.6 degrees optimistic at tt and 5 mA. A wider comparison of the cells with the 470 um divider and the pair of 4 x 48/20 at the five corners, loads of 0, 0.1, 1 and 5 mA, codes 0 and 31 and both ESR values (``tool/swelt loop -compare -corners "tt ss_cold ss_hot ff_hot ff_cold" -loads "0 0.1 1 5" -codes "0 31" -esr "1 100"``, 80 points) kept p2 within ratios of 0.77 to 0.90 and p3 within 0.77 to 1.01 everywhere, and the margin within 1.8 degrees at 0 mA and 0.1 mA. At 1 mA at every corner and at 5 mA at ss_cold the model is 7.2 to 11.1 degrees optimistic. Its pair path lags the bench's by 8 degrees at 100 kHz and by 17 degrees at 316 kHz, a lag that a scratch run of the bench with Cc taken off VSENSE showed in the path through the mirror, not in Cc's. The case stands as the listed miss loop-model-mid-load of tests/misses.tcl and as todo:loop_model_mid_load. The margins of the bench at those points are 62.7 degrees or more.

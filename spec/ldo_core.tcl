@@ -7,7 +7,7 @@ dict set core sink_units 6
 dict set core tail_source {nfet_01v8 20 2}
 dict set core tail_resistor {res_high_po_0p35 77}
 dict set core tail_units 4
-dict set core pair {pfet_01v8_lvt 38 20 4}
+dict set core pair {pfet_01v8_lvt 39 20 4}
 dict set core cascode_n {nfet_01v8_lvt 64 2}
 dict set core cascode_n_bias {nfet_01v8_lvt 2.5 4}
 dict set core cascode_n_cap {cap_mim_m3_2 30 30 3}

@@ -51,7 +51,7 @@ test choices-samples-garbled {a count of samples that is not a number fails} -bo
 } -returnCodes error -result {section core: spread_samples '2O' is not a count of two or more}
 
 test choices-other-missing {a core section without the other groups' spread fails} -body {
-    swelt::coresize::choices [swelt::size::regulator [variant $choices other.tcl "    spread_other 0.061\n" ""]]
+    swelt::coresize::choices [swelt::size::regulator [variant $choices other.tcl "    spread_other 0.064\n" ""]]
 } -returnCodes error -result {section core has no spread_other}
 
 # the matched groups' part of the spread, by hand: 20 samples scatter by 1 / sqrt(38) =
@@ -299,6 +299,11 @@ test line-terms-hand {the two terms of line regulation by hand} -body {
     set terms [swelt::coresize::line_terms $ss {gm_ea 20e-6}]
     lmap key {pass_term mirror_term line_regulation} {format %.4g [expr {[dict get $terms $key] * 1e3}]}
 } -result {0.4 0.1 0.5}
+
+test line-limit-missing {a line_regulation row without a max fails} -body {
+    swelt::coresize::line_limit [swelt::size::specification [variant $limits nomax.toml {max = 10
+unit = "mV/V"} {unit = "mV/V"}]]
+} -returnCodes error -result {the line_regulation row has no max}
 
 test line-garbled {a row without a figure fails} -body {
     swelt::coresize::check_line [list [dict create corner tt load 0 code 0]] 10e-3

@@ -324,9 +324,7 @@ proc swelt::coresize::line_terms {ss figures} {
 }
 
 proc swelt::coresize::line_limit {spec} {
-    set row [swelt::limits::row [swelt::limits::read [dict get $spec path]] line_regulation]
-    if {![dict exists $row max]} {error "the line_regulation row has no max"}
-    return [expr {[dict get $row max] * 1e-3}]
+    return [row_limit $spec line_regulation]
 }
 
 # the worst predicted line regulation against the row, in V/V
@@ -607,10 +605,15 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
         cascode $cascode_result divider_cap [dict create count $ff_best results $ff_results]]
 }
 
-proc swelt::coresize::regulation_limit {spec} {
-    set row [swelt::limits::row [swelt::limits::read [dict get $spec path]] load_regulation]
-    if {![dict exists $row max]} {error "the load_regulation row has no max"}
+# the max of a row given in mV or mV/V, in V or V/V
+proc swelt::coresize::row_limit {spec name} {
+    set row [swelt::limits::row [swelt::limits::read [dict get $spec path]] $name]
+    if {![dict exists $row max]} {error "the $name row has no max"}
     return [expr {[dict get $row max] * 1e-3}]
+}
+
+proc swelt::coresize::regulation_limit {spec} {
+    return [row_limit $spec load_regulation]
 }
 
 # the topology cannot meet a load regulation below what its gain gives at the worst corner
