@@ -314,8 +314,8 @@ proc swelt::coresize::line {spec passives sizes buffer pass count esr} {
 # the two terms of line regulation at one operating point, in V of VOUT per V of VIN
 proc swelt::coresize::line_terms {ss figures} {
     dict with ss {}
-    set g_n1 [expr {$gds_c1 * $g_x1 / ($g_x1 + $g_c1)}]
-    set g_n2 [expr {$gds_c2 * $g_x2 / ($g_x2 + $g_c2)}]
+    set g_n1 [swelt::loop::cascode_conductance $gds_c1 $g_x1 $g_c1]
+    set g_n2 [swelt::loop::cascode_conductance $gds_c2 $g_x2 $g_c2]
     set gm_ea [dict get $figures gm_ea]
     set beta $swelt::loop::beta
     set pass_term [expr {$gds_pass / $gm_pass * ($g_n2 + $g_p) / $gm_ea / $beta}]

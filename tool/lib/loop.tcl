@@ -446,6 +446,12 @@ proc swelt::loop::worst {margins} {
 }
 
 # predicted figures at one point
+# output conductance of a common-gate device whose source node has conductance g_x to
+# ground, with g_c its gm + gmb + gds
+proc swelt::loop::cascode_conductance {gds g_x g_c} {
+    return [expr {$gds * $g_x / ($g_x + $g_c)}]
+}
+
 proc swelt::loop::figures {ss esr} {
     variable pi
     variable beta
@@ -453,7 +459,7 @@ proc swelt::loop::figures {ss esr} {
     set p2 [ea_corner $ss]
     dict with ss {}
     set r_out [swelt::equations::r_out [expr {1.0 / $gds_pass}] [expr {$r_divider / 2}] [expr {$r_divider / 2}] Inf]
-    set g_n [expr {$gds_c2 * $g_x2 / ($g_x2 + $g_c2)}]
+    set g_n [cascode_conductance $gds_c2 $g_x2 $g_c2]
     set ro_ea [expr {1.0 / ($g_n + $g_p)}]
     set gm_ea [expr {$k_mirror_side * $gm_m2 / $gm_m1 * $g_c1 / ($g_c1 + $g_x1) + $k_output_side * $g_c2 / ($g_c2 + $g_x2)}]
     set loop [margin [bode [sweep $ss $esr]]]
