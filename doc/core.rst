@@ -26,9 +26,9 @@ Circuit
 
 The bias is a set of unit mirrors of 1 uA from IBIAS. The nfet units are nfet_01v8 20/20, so that the fold sinks, which are units too, match well. The pfet units are pfet_01v8 2/2.
 
-The tail of the input pair is not a unit mirror. An nfet_01v8 of 20/2 (``xtg``) takes its gate from the IBIAS diode and has 77 um of res_high_po_0p35 in its source. The difference between the VGS of the diode and that of the wider device falls across the resistor, so the current rises with temperature and falls with the resistor's corner. A pfet unit takes it as a diode, and four pfet units mirror it into the tail. The tail carries 3.65 uA at tt and 1.8 V, 2.83 uA at ss_cold, 4.05 uA at ss_hot, 4.84 uA at ff_hot and 3.44 uA at ff_cold, each at its corner's supply, code 20 and 1 mA (a scratch run of the accuracy bench that printed the tail's current, not kept). The pair works near weak inversion, where gm is close to the current over n kT/q. With a fixed tail, gm times a resistor of the same kind, which sets the shelf below, would move by 1.95 times over the corners. With this tail it moves by 1.22 times (a scratch probe of the generator alone, not kept, whose ratio of current to absolute temperature was multiplied by the resistance of res_high_po_0p35 at each corner).
+The tail of the input pair is not a unit mirror. An nfet_01v8 of 20/2 (``xtg``) takes its gate from the IBIAS diode and has 68 um of res_high_po_0p35 in its source, the length that ``tool/swelt size`` takes for one unit at tt (doc/tool.rst, section Sizing of the core). The difference between the VGS of the diode and that of the wider device falls across the resistor, so the current rises with temperature and falls with the resistor's corner. A pfet unit takes it as a diode, and four pfet units mirror it into the tail. The tool's model gives the generator 1.00 uA at tt, 0.80 uA at ss_cold, 1.10 uA at ss_hot, 1.30 uA at ff_hot and 0.95 uA at ff_cold, and the tail four times that. With the 77 um drawn before, the tail carried 3.65 uA at tt and 1.8 V, 2.83 uA at ss_cold, 4.05 uA at ss_hot, 4.84 uA at ff_hot and 3.44 uA at ff_cold, each at its corner's supply, code 20 and 1 mA (a scratch run of the accuracy bench that printed the tail's current, not kept). The pair works near weak inversion, where gm is close to the current over n kT/q. With a fixed tail, gm times a resistor of the same kind, which sets the shelf below, would move by 1.95 times over the corners. With this tail it moved by 1.22 times with 77 um (a scratch probe of the generator alone, not kept, whose ratio of current to absolute temperature was multiplied by the resistance of res_high_po_0p35 at each corner).
 
-The input pair is pfet_01v8_lvt, four devices of 39/20 on each side, with their wells on the tail. The tool sizes their width from the core's share of VOUT spread (doc/tool.rst, section Sizing of the core); they were 48/20 before. VFB drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries six unit sinks, 6 uA, about three times the current of an input device. nfet_01v8_lvt common-gate devices of 64/2 lead from X1 to the mirror input and from X2 to EA. Their gate CN comes from a diode of nfet_01v8_lvt 2.5/4 at 1 uA and is held by three 30 x 30 um sky130_fd_pr__cap_mim_m3_2 to VSS. Without that capacitor CN follows the fold nodes above about 1 MHz, and the margin at 5 mA was up to 9 degrees lower (attempt 7 below). At ss_cold, 1.62 V, code 31 and 5 mA the amplifier output sits at 0.211 V, the fold node at 0.087 V and the common-gate device keeps 0.124 V (``ea_v``, ``sink_vds_mv`` and ``cg_vds_mv`` of the headroom bench in the ``signoff run`` of ``make check``). The sinks are then a little below their knee, on purpose, because the common-gate device needs the room more (see Design attempts). At 125 C the fold nodes sit higher, where the sinks need it. The load is a cascoded mirror of four pfet_01v8 20/20 on each side with pfet_01v8 cascodes of 8/2, whose gate sits one VSG below a drop of 250 um of res_high_po_0p35 at 1 uA from VIN. Each branch of the fold carries about 4 uA.
+The input pair is pfet_01v8_lvt, four devices of 37/20 on each side, with their wells on the tail. The tool sizes their width from the core's share of VOUT spread (doc/tool.rst, section Sizing of the core); they were 39/20 before the biases were sized, and 48/20 before the tool sized them. VFB drives the half whose drain X1 feeds the mirror side, and VREF the half whose drain X2 is the output side, so that a rise of VOUT raises the amplifier output EA, the buffer and the pass gate. Each fold node carries six unit sinks, 6 uA, about three times the current of an input device. nfet_01v8_lvt common-gate devices of 64/2 lead from X1 to the mirror input and from X2 to EA. Their gate CN comes from a diode of nfet_01v8_lvt 2/4 at 1 uA and is held by four 30 x 30 um sky130_fd_pr__cap_mim_m3_2 to VSS, four times the gate capacitance of the two common-gate devices; the tool sizes both (the diode from the sinks' knee, the capacitor from that ratio). The diode was 2.5/4 and the capacitor three units before. Without that capacitor CN follows the fold nodes above about 1 MHz, and the margin at 5 mA was up to 9 degrees lower (attempt 7 below). At ss_cold, 1.62 V, code 31 and 5 mA the amplifier output sits at 0.211 V, the fold node at 0.100 V and the common-gate device keeps 0.111 V (``ea_v``, ``sink_vds_mv`` and ``cg_vds_mv`` of the headroom bench in the ``signoff run`` of the sized core, a scratch run of the committed cell). With the 2.5/4 diode the fold node sat at 0.087 V and the common-gate device kept 0.124 V: the sinks were a little below their knee, on purpose, because the common-gate device needed the room more (see Design attempts). The tool now puts them at their knee, 2 ID / gm from the tables, at every corner, which cost the common-gate device 13 mV at ss_cold and brought load regulation from 3.02 mV to 1.86 mV. The load is a cascoded mirror of four pfet_01v8 20/20 on each side with pfet_01v8 cascodes of 8/2, whose gate sits one VSG below a drop of 215 um of res_high_po_0p35 at 1 uA from VIN, the least length that keeps the mirror at its knee at every corner (250 um before). At ss_cold and 1.62 V that drop and the diode leave the unit sink under CP in triode, so it carries less than its unit there. Each branch of the fold carries about 4 uA.
 
 The compensation is eight 30 x 30 um cap_mim_m3_2 (Cc, 14.5 pF) from VSENSE into X2, with no nulling resistor, and one 5 x 5 um (Co) from EA to VSS. The amplifier output also carries the shelf, 24 segments of res_high_po_0p35 of 250 um (about 6 MOhm) in series with sixteen 30 x 30 um cap_mim_m3_2 (29 pF) to VSS. The divider is res_high_po_2p85, two segments of 438 um in each half (200 kOhm at tt), switched off by an nfet at its foot when EN is low. One 30 x 30 um cap_mim_m3_2 (1.8 pF) lies across its upper half; the tool takes that count by the loop model, and two units before gave 1.5 to 1.6 degrees more at 1 mA and 2.0 to 3.6 degrees less at 5 mA (the ``signoff run`` of each). EN low also shorts IBIAS, and ``ldo_buffer`` then pulls the pass gate to VIN.
 
@@ -70,7 +70,7 @@ Each bench holds ``ldo_core`` with an ideal VREF of (0.80 V + code x 20 mV) / 2 
      - AC from VIN to VOUT
    * - ``transient``
      - undershoot_mv
-     - load step from 0.1 mA to 5 mA with a 1 us edge at 5 us, 70 us at a 10 ns step
+     - load step from 0.1 mA to 5 mA with a 1 us edge at 5 us, 70 us at a 10 ns step, every node tied to ground through 1 TOhm so that ngspice does not stall (B2 of doc/design_review.rst)
    * - ``core_quiescent``
      - core_iq_ua
      - operating point at no load, the bench's IBIAS fed from a separate source
@@ -85,7 +85,7 @@ The regulation bench steps its sweeps because one step of 5 mA let the solver se
 
 The locked quiescent_current row needs ``ldo_top``. Until then the project row core_quiescent holds the core's share against 42 uA, the sum of the budgets of the architecture for the amplifier (20 uA), the buffer (15 uA) and the divider (7 uA). The project row zero_load_gate requires the pass gate at 0 mA to sit at least 50 mV under VIN, below the buffer's reach of VIN - 50 mV, so that the loop and not the pass leakage holds VOUT at no load. The rows amplifier_headroom and gate_headroom hold the amplifier output above the 0.10 V floor of the headroom stack and the pass gate above the buffer's VG,min of 0.6 V at the least headroom (ss_cold, 1.62 V, code 31, 5 mA). The row phase_margin_mid holds the limit of the phase_margin row at 0.01 mA, 0.03 mA, 0.1 mA, 0.3 mA, 1 mA and 2 mA. The row core_spread holds the sigma of the VOUT error of 20 fixed-seed mismatch samples at tt, 1.8 V and 1 mA, at codes 0 and 31, against the core's share of 0.20% in the accuracy budget of the architecture.
 
-.. list-table:: Worst value of each row over the corners of the specification (``signoff run`` of the sized core with its 438 um divider, its pair of 4 x 39/20 and one unit across the divider, schematic of ldo_core)
+.. list-table:: Worst value of each row over the corners of the specification (``signoff run`` of the sized core with the tool's generator, biases, pair of 4 x 37/20, capacitor on CN and sleep switches, a scratch run of the committed cell; schematic of ldo_core)
    :header-rows: 1
 
    * - Row
@@ -94,31 +94,31 @@ The locked quiescent_current row needs ``ldo_top``. Until then the project row c
      - Where
    * - phase_margin
      - at least 45 deg
-     - 56.1 deg
+     - 55.2 deg
      - ff_hot, code 0, 1 mOhm, 0 mA, 1.98 V
    * - phase_margin_mid
      - at least 45 deg
-     - 60.9 deg
+     - 56.9 deg
      - ff_hot, code 0, 2 mA, 1.62 V
    * - load_regulation
      - at most 5 mV
-     - 3.02 mV
+     - 1.86 mV
      - ss_cold, code 31, 1.62 V
    * - line_regulation
      - at most 10 mV/V
-     - 2.46 mV/V
+     - 2.12 mV/V
      - ss_cold, code 31, 5 mA
    * - dropout
      - at most 200 mV
-     - 89.7 mV
+     - 91.5 mV
      - ss_cold
    * - psrr (stretch)
      - at least 40 dB
-     - 35.5 dB, missed
+     - 36.4 dB, missed
      - ss_cold, code 20, 5 mA, 1.62 V
    * - undershoot (stretch)
      - at most 30 mV
-     - 7.12 mV
+     - 6.77 mV
      - ff_hot, code 20, 1.62 V
    * - zero_load_gate
      - at least 50 mV
@@ -126,7 +126,7 @@ The locked quiescent_current row needs ``ldo_top``. Until then the project row c
      - ff_hot, code 0, 1.98 V
    * - core_quiescent
      - at most 42 uA
-     - 40.0 uA
+     - 40.2 uA
      - ff_hot, code 31, 1.98 V
    * - amplifier_headroom
      - at least 0 mV
@@ -138,19 +138,19 @@ The locked quiescent_current row needs ``ldo_top``. Until then the project row c
      - ss_cold
    * - core_spread
      - at most 0.2 %
-     - 0.171 %
-     - tt, code 0 (0.103 % at code 31)
+     - 0.158 %
+     - tt, code 0 (0.095 % at code 31)
 
-Load regulation at ff_hot, where the old amplifier came within 1.3 times of the limit, is now at most 1.96 mV (code 0, 1.62 V), 2.6 times inside it. At ff_hot, 1.98 V, code 0 and 0 mA, where the pass device leaks most, the pass gate sits 117 mV under VIN, so the loop and not leakage holds VOUT there. The divider of 438 um (200 kOhm at tt) draws about 7% more than the 470 um of the runs below, which raised the margin at no load by about 0.8 degrees and the core's current at ff_hot by 0.5 uA.
+Load regulation at ff_hot, where the old amplifier came within 1.3 times of the limit, is now at most 1.23 mV (code 0, 1.62 V), 4.1 times inside it, and at worst 1.86 mV at ss_cold, within the 2.5 mV that the architecture's 2x margin asks (3.02 mV with the biases drawn before). At ff_hot, 1.98 V, code 0 and 0 mA, where the pass device leaks most, the pass gate sits 117 mV under VIN, so the loop and not leakage holds VOUT there. The divider of 438 um (200 kOhm at tt) draws about 7% more than the 470 um of the runs below, which raised the margin at no load by about 0.8 degrees and the core's current at ff_hot by 0.5 uA.
 
-At the headroom point the amplifier output is 0.211 V and the pass gate 0.624 V. The knee of the amplifier's output branch at ss_cold is 0.154 V (``amp_floor`` in ``make headroom``, the output where the branch's output resistance falls to a tenth of its value at 0.6 V), so the output now sits 57 mV above the knee, against 8 mV before. The floor of 0.10 V that the headroom stack of doc/headroom.rst assumes is still not reached (todo:amp_floor).
+At the headroom point the amplifier output is 0.211 V and the pass gate 0.624 V. The knee of the amplifier's output branch at ss_cold is 0.166 V with the bias diode of 2/4 (``amp_floor`` in ``make headroom``, the output where the branch's output resistance falls to a tenth of its value at 0.6 V; 0.154 V with 2.5/4), so the output sits 45 mV above the knee, against 8 mV before the redesign. The floor of 0.10 V that the headroom stack of doc/headroom.rst assumes is still not reached (todo:amp_floor).
 
-PSRR at 10 kHz is at least 35.5 dB, at ss_cold, 1.62 V and 5 mA, and 36.5 dB to 37.9 dB at 5 mA at the other corners (the ``signoff run`` of the sized core with its pair of 4 x 39/20 and one unit across the divider; 35.8 dB and up to 38.4 dB with the pair of 4 x 48/20). It was 31.6 dB at ss_cold before and 39.8 dB to 43.5 dB elsewhere. At 10 kHz the loop gain is the shelf's, not the DC gain, which costs a few dB at the corners where the old amplifier had more. The stretch row stands in signoff/pending as todo:psrr.
+PSRR at 10 kHz is at least 36.4 dB, at ss_cold, 1.62 V and 5 mA, and 37.1 dB to 38.6 dB at 5 mA at the other corners and supplies (the ``signoff run`` of the sized core, a scratch run of the committed cell; 35.5 dB and 36.5 dB to 37.9 dB with the pair of 4 x 39/20 and the biases drawn before). It was 31.6 dB at ss_cold before and 39.8 dB to 43.5 dB elsewhere. At 10 kHz the loop gain is the shelf's, not the DC gain, which costs a few dB at the corners where the old amplifier had more. The stretch row stands in signoff/pending as todo:psrr.
 
 Stability
 ---------
 
-.. list-table:: Least phase margin over both supplies and codes 0 and 31 at 1 mOhm, by load in mA (``signoff run`` of the sized core with its pair of 4 x 39/20 and one unit across the divider, rows phase_margin and phase_margin_mid, 220 runs)
+.. list-table:: Least phase margin over both supplies and codes 0 and 31 at 1 mOhm, by load in mA (``signoff run`` of the sized core, a scratch run of the committed cell, rows phase_margin and phase_margin_mid, 220 runs)
    :header-rows: 1
 
    * - Corner
@@ -161,56 +161,64 @@ Stability
      - 0.3
      - 1
      - 2
+     - 3
      - 5
    * - tt
-     - 62.2
-     - 76.8
-     - 82.6
-     - 83.7
-     - 79.0
-     - 69.2
-     - 67.5
-     - 67.8
-   * - ss_cold
-     - 67.3
-     - 79.7
-     - 84.0
-     - 84.1
-     - 78.4
-     - 69.8
-     - 66.8
-     - 63.8
-   * - ss_hot
-     - 61.7
-     - 78.2
-     - 83.2
-     - 82.1
+     - 61.5
+     - 77.0
+     - 82.2
+     - 81.6
      - 74.2
-     - 65.0
-     - 64.7
-     - 64.6
-   * - ff_hot
-     - 56.1
-     - 71.5
-     - 79.8
+     - 63.8
+     - 63.0
+     - 65.3
+     - 67.3
+   * - ss_cold
+     - 66.8
+     - 79.7
+     - 83.2
+     - 81.1
+     - 72.3
+     - 62.4
+     - 60.8
+     - 60.8
+     - 60.7
+   * - ss_hot
+     - 61.0
+     - 78.4
      - 82.4
-     - 77.2
-     - 64.8
+     - 79.1
+     - 68.5
+     - 59.9
      - 60.9
-     - 62.7
+     - 63.1
+     - 63.4
+   * - ff_hot
+     - 55.2
+     - 71.9
+     - 79.7
+     - 80.9
+     - 73.4
+     - 60.0
+     - 56.9
+     - 58.2
+     - 62.2
    * - ff_cold
-     - 60.3
-     - 72.8
-     - 80.3
-     - 83.8
-     - 80.3
-     - 69.5
-     - 67.0
-     - 67.7
+     - 59.3
+     - 72.9
+     - 80.2
+     - 82.4
+     - 76.3
+     - 64.2
+     - 62.6
+     - 65.2
+     - 67.8
 
-At 5 mA and 1 mOhm f_u lies between 282 kHz and 506 kHz (the same runs). The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA to 3 mA at ff_hot, where it lies closest to the Cc zero. At every point of the phase_margin row an ESR of 100 mOhm gives a margin at least as high as 1 mOhm does (the same runs), and the row's worst value is at 1 mOhm, so the design does not rely on ESR.
+With the biases drawn before (the fold sinks under their knee, and the pair of 4 x 39/20), the least margins were 1.4 to 7.4 degrees higher at 0.1 mA to 2 mA, up to 3.1 degrees higher at 5 mA, and within 1 degree at 0 mA to 0.03 mA. That margin paid for the gain of the sinks at their knee, which halved the load regulation; the rows phase_margin and phase_margin_mid still hold 55.2 and 56.9 degrees, above the design's 55 degrees and the rows' 45.
 
-The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. The patch shrinks M4 in the committed sizing, which ``tool/swelt netlist -sizing spec`` reads, because ``tool/swelt size`` refuses that pull-up on the p3 row (test pulldown-weak-pullup of tests/size.test). In the fault gate of the ``signoff run`` of the sized core with its pair of 4 x 39/20 and one unit across the divider it fell to 40.7 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 10 of 80 values under 45 degrees.
+At 5 mA and 1 mOhm f_u lies between 286 kHz and 529 kHz (the same runs). The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA to 3 mA at ff_hot, where it lies closest to the Cc zero. At every point of the phase_margin row an ESR of 100 mOhm gives a margin at least as high as 1 mOhm does (the same runs), and the row's worst value is at 1 mOhm, so the design does not rely on ESR.
+
+The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. The patch shrinks M4 in the committed sizing, which ``tool/swelt netlist -sizing spec`` reads, because ``tool/swelt size`` refuses that pull-up on the p3 row (test pulldown-weak-pullup of tests/size.test). In the fault gate of the ``signoff run`` of the sized core (a scratch run of the committed cell) it fell to 39.5 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 11 of 80 values under 45 degrees (40.7 degrees and 10 values with the biases drawn before).
 
 Accuracy under mismatch
 -----------------------
@@ -293,7 +301,7 @@ The groups' root sum of squares lies 16% above the sigma of all devices at once,
 
 The hand calculation takes gm of each device from an operating point at tt and sigma_VT = A_VT / sqrt(W L) from the kit's matching constants (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8, 10.89 mV um for pfet_01v8_lvt). For the largest share, the mirror, it gives 0.669 mV against the runs' 0.786 mV (a ratio of 1.18 at code 0 and 1.18 at code 31), and for the sinks and the pair ratios of 0.83 and 0.80. The test ngspice-budget of tests/mismatch.test repeats the comparison with 16 samples and requires both the root sum of squares and the hand calculation to lie within a factor of 2.
 
-The row core_spread takes its own 20 fixed-seed samples in ``signoff run``. With the pair of 4 x 48/20 they gave 0.161% at code 0 and 0.097% at code 31, 1.3 times above the 40 samples of that design's run. The sigma of 20 samples scatters by about 16% of the true figure. The tool now sizes the pair so that the pair, the sinks and the mirror stay within 0.137% by the hand calculation, which leaves twice that scatter and the 0.064% of the other groups in the table inside the core's 0.2% (doc/tool.rst, section Sizing of the core). With the tool's pair of 4 x 39/20 the row gives 0.171% at code 0 and 0.103% at code 31, 14% inside its limit on this draw (0.172% with 4 x 38/20). The draw follows the netlist's instances as well as the seeds: a scratch ``signoff run`` of the same core with 32 segments of the shelf resistor in place of 24, which no DC figure sees, gave 0.158%.
+The row core_spread takes its own 20 fixed-seed samples in ``signoff run``. With the pair of 4 x 48/20 they gave 0.161% at code 0 and 0.097% at code 31, 1.3 times above the 40 samples of that design's run. The sigma of 20 samples scatters by about 16% of the true figure. The tool now sizes the pair so that the pair, the sinks and the mirror stay within 0.137% by the hand calculation, which leaves twice that scatter and the 0.064% of the other groups in the table inside the core's 0.2% (doc/tool.rst, section Sizing of the core). With the tool's pair of 4 x 37/20 and its biases the row gives 0.158% at code 0 and 0.095% at code 31, 21% inside its limit on this draw (the ``signoff run`` of the sized core, a scratch run of the committed cell); with 4 x 39/20 and the biases drawn before it gave 0.171% and 0.103%, and 0.172% with 4 x 38/20. The run of ``make mismatch`` in the table was not repeated on the cell with the tool's biases, so the other groups' 0.064% in the sizing is that of the cell before them. The draw follows the netlist's instances as well as the seeds: a scratch ``signoff run`` of the same core with 32 segments of the shelf resistor in place of 24, which no DC figure sees, gave 0.158%.
 
 
 Design attempts
@@ -307,9 +315,10 @@ The old amplifier had a VOUT sigma of 3.6% at code 20 (20 samples) and margins o
 4. Lower fold nodes (a wider common-gate device, 64/2, and a wider diode) to give the common-gate device room at ss_cold: the margin there rose to 55 degrees, but the lowest setting cost load regulation (4.7 mV at ff_hot), because the sinks left saturation at 125 C as well.
 5. The tail that rises with temperature: the shelf's gain now held within 1.22 times over the corners, against 1.95 times, so the fold nodes could stay high enough at 125 C and low enough at -40 C. Load regulation came back to 1.7 mV to 2.9 mV, and the least margin was 46.9 degrees, at ff_hot and 5 mA.
 6. The tap capacitor across the upper half of the divider, Cc of eight units and a 5 x 5 um Co: the least margin rose to 52.8 degrees over the whole grid, and to 50.4 degrees with 0.1 pF added at EA for the wiring to come.
-7. The capacitor on CN: the least margin rose to 56.0 degrees, and the loop model, which takes CN as a quiet node, came within 2.1 degrees of the bench at tt and 5 mA, where it had been 10.6 degrees optimistic. This is the cell above.
+7. The capacitor on CN: the least margin rose to 56.0 degrees, and the loop model, which takes CN as a quiet node, came within 2.1 degrees of the bench at tt and 5 mA, where it had been 10.6 degrees optimistic. This was the cell until ``tool/swelt size`` sized the pair, the divider and the counts, and then its biases.
+8. The tool's biases and the sizes that follow them (doc/tool.rst, section Sizing of the core): the tail's resistor of 68 um for one unit at tt, the fold sinks at their knee with a diode of 2/4, the p bias resistor of 215 um, four units on CN, the pair of 4 x 37/20 and sleep switches of 0.5 um. Load regulation fell from 3.02 mV to 1.86 mV, and the least margins to 55.2 degrees at 0 mA and 56.9 degrees at 2 mA (the ``signoff run`` of each, scratch runs). This is the cell above.
 
 Open figures
 ------------
 
-The output branch keeps its gain down to 0.154 V at ss_cold, against the floor of 0.10 V that the headroom stack of doc/headroom.rst assumes. The miss stands in signoff/pending (todo:amp_floor) and as the case amp-floor-limit of tests/misses.tcl. The PSRR stretch row stands as todo:psrr. The sizes of the amplifier were chosen by the runs above, not by the tool, and are the design's choices in ``spec/regulator.tcl``. The tool sizes the divider and Cc, and the rest of the sizing from the model is pending (todo:sizing_tool).
+The output branch keeps its gain down to 0.166 V at ss_cold, against the floor of 0.10 V that the headroom stack of doc/headroom.rst assumes. The miss stands in signoff/pending (todo:amp_floor) and as the case amp-floor-limit of tests/misses.tcl. The PSRR stretch row stands as todo:psrr. The sizes of attempts 1 to 7 were chosen by the runs above. ``tool/swelt size`` now sizes the divider, the tail's generator and counts, the biases, length and gate capacitor of the common-gate devices, the pair, the long sleep switches, Cc, Co and the divider's capacitor; the unit devices, the mirror's size, the tail's source, the common-gate ratios, the p bias diode, the shelf and the short switches are still the design's choices in ``spec/regulator.tcl`` (todo:sizing_tool).

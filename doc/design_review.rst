@@ -28,7 +28,7 @@ First review
    * - R3
      - ss_cold, VIN 1.62 V, code 31. A pfet_01v8 input pair needs about 1.05 V of VSG, and only codes 0 to 2 can regulate.
      - The amplifier's input pair is pfet_01v8_lvt with its well tied to the tail.
-     - Tool headroom case, stability and regulation rows at ss_cold and code 31. On the schematic of ldo_core at ss_cold and code 31 the phase margin is at least 63.8 degrees, load regulation 3.02 mV, line regulation 2.46 mV/V and dropout 89.7 mV (``signoff run`` of the sized core with its pair of 4 x 39/20, doc/core.rst).
+     - Tool headroom case, stability and regulation rows at ss_cold and code 31. On the schematic of ldo_core at ss_cold and code 31 the phase margin is at least 60.7 degrees, load regulation 1.86 mV, line regulation 2.12 mV/V and dropout 91.5 mV (``signoff run`` of the sized core with the tool's biases and its pair of 4 x 37/20, doc/core.rst).
      - stability and regulation yes (schematic), tool case not yet
    * - R4
      - Wake at any corner. An LDO enabled straight at code 0 sees a 0.8 V step and charges 1 uF with the saturated pass current, hundreds of mA.
@@ -237,7 +237,7 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
      - Exists
    * - R30
      - ff_hot, 1.62 V, code 0, 0 mA to 5 mA. Load regulation of 12.3 mV, because the fold sinks and the load mirror of the amplifier sat in triode at 125 C and the amplifier gain was about 80.
-     - The common-gate bias comes from a long nfet_01v8_lvt diode whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from 250 um of drop resistor. Load regulation was 3.96 mV at worst, and the redesign of R34 brought it to 2.92 mV (ss_cold, 1.62 V, code 31), 2.90 mV with the sized divider and 3.02 mV with the sized pair of 4 x 39/20.
+     - The common-gate bias comes from a long nfet_01v8_lvt diode whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from 250 um of drop resistor. Load regulation was 3.96 mV at worst, and the redesign of R34 brought it to 2.92 mV (ss_cold, 1.62 V, code 31), 2.90 mV with the sized divider and 3.02 mV with the sized pair of 4 x 39/20. ``tool/swelt size`` now takes the diode's width so that the fold sinks sit at their knee at every corner (2/4 against 2.5/4), and the resistor's length so that the mirror does (215 um against 250 um), which brought it to 1.86 mV.
      - Row load_regulation on the schematic of ldo_core in the ``signoff run`` of ``make check``, and over all codes in ``make characterise``.
      - yes, schematic
    * - R31
@@ -259,7 +259,7 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
 Review of the amplifier's matching and load range
 -------------------------------------------------
 
-R34 to R38 were found by a reviewer who read the plan's sections on matching and load range against the requirements and worked their figures by hand. They led to the redesign of the error amplifier in doc/core.rst. B1 is a fault of the build, numbered apart. R39 to R41 were found afterwards by a reviewer who had no part in the redesign, who read the changed amplifier with the requirements and the plan and simulated its schematic (transients of wake from EN at the corners, 702 stability runs over the corners and the crossings of process and passives, and the margin with added capacitance at EA). The reviewer's decks were scratch runs and are not kept. R42 and R43 were found when ``tool/swelt size`` first sized the level shift and the divider, and R48 when it first sized the common-gate devices from the gain. R44 to R47 belong to the review of the reference plan and wait for the bandgap.
+R34 to R38 were found by a reviewer who read the plan's sections on matching and load range against the requirements and worked their figures by hand. They led to the redesign of the error amplifier in doc/core.rst. B1 and B2 are faults of the build and the benches, numbered apart. R39 to R41 were found afterwards by a reviewer who had no part in the redesign, who read the changed amplifier with the requirements and the plan and simulated its schematic (transients of wake from EN at the corners, 702 stability runs over the corners and the crossings of process and passives, and the margin with added capacitance at EA). The reviewer's decks were scratch runs and are not kept. R42 and R43 were found when ``tool/swelt size`` first sized the level shift and the divider, R48 when it first sized the common-gate devices from the gain, and R49 when it first sized their biases. R44 to R47 belong to the review of the reference plan and wait for the bandgap.
 
 .. list-table::
    :header-rows: 1
@@ -272,13 +272,13 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
      - Exists
    * - R34
      - tt, 1.8 V, code 20, 20 mismatch samples. The old amplifier's VOUT sigma was 3.6% (21.8 mV at the amplifier input), and the core's share of the accuracy budget is 0.20%.
-     - One accuracy budget, with the core's share of 0.20% of VOUT. The pair is 4 x 39/20 of pfet_01v8_lvt per side, its width sized by ``tool/swelt size`` from the core's share, each sink carries three input currents in six nfet_01v8 20/20, the mirror is four pfet_01v8 20/20 per side, and the divider is res_high_po_2p85.
-     - Project row core_spread over 20 samples at tt, codes 0 and 31 (0.171% and 0.103% on the schematic in the ``signoff run`` of the sized core), and the budget of ``tool/swelt mismatch -samples 40``, whose largest share (the mirror) agrees with the hand calculation within 18%. The extracted netlist waits for the layout.
+     - One accuracy budget, with the core's share of 0.20% of VOUT. The pair is 4 x 37/20 of pfet_01v8_lvt per side, its width sized by ``tool/swelt size`` from the core's share, each sink carries three input currents in six nfet_01v8 20/20, the mirror is four pfet_01v8 20/20 per side, and the divider is res_high_po_2p85.
+     - Project row core_spread over 20 samples at tt, codes 0 and 31 (0.158% and 0.095% on the schematic in the ``signoff run`` of the sized core), and the budget of ``tool/swelt mismatch -samples 40``, whose largest share (the mirror) agrees with the hand calculation within 18%. The extracted netlist waits for the layout.
      - schematic yes, extracted not yet
    * - R35
      - Quiescent current at 125 C. 160 uS of gm_ea with the common-gate rule needs 34 uA to 46 uA against the amplifier's 20 uA.
      - gm_ea follows from the budget: a tail of 2.8 uA to 4.8 uA and 6 uA in each sink. The amplifier draws 15.5 uA to 16.7 uA with its bias at 125 C (the scratch runs of the review of R39 to R41). ``tool/swelt size`` now takes the tail's count from the budget, with the sinks at 3/2 of it: 4 units, 16.1 uA at ff_hot in its model, where 6 units would draw 21.3 uA.
-     - Project row core_quiescent, 40.0 uA at worst against 42 uA (ff_hot, 1.98 V, code 31, ``signoff run`` of the sized core), and the counts of the sizing report.
+     - Project row core_quiescent, 40.2 uA at worst against 42 uA (ff_hot, 1.98 V, code 31, ``signoff run`` of the sized core), and the counts of the sizing report.
      - schematic yes
    * - R36
      - ss_hot, 1.8 V, 0.05 mA to 0.1 mA. Margins of 38.7 to 40 degrees between the two loads of the phase_margin row.
@@ -300,6 +300,11 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
      - The buffer bench declares pass_off_ua as printed, because tens of pA is the true leakage of the pass device at tt. .ci/run runs ``make`` before ``make check``.
      - The CI log of .ci/run.
      - yes
+   * - B2
+     - ``signoff run`` of the core with the tool's biases. The transient bench at ss_hot and at ss_cold, 1.62 V and code 20 ran for more than ten minutes without ending under the ngspice settings of signoff (ngbehavior=hsa), while the same decks ended in 5 s to 15 s without those settings or with any one size moved back. The circuit sat still: a run of the first 0.6 us printed every node flat to 1e-9 V, and the run of 2 us stalled.
+     - The transient bench, written by ``tool/swelt benches``, ties every node to ground through 1 TOhm (``.option rshunt=1e12``, at most 2 pA). Both decks then ended in 6 s and 8 s with the undershoot of the Gear method within 1 uV. ``.option gmin=1e-10`` did as well, and a longer ``trtol`` or a smaller step did not.
+     - The transient items of the ``signoff run`` of ``make check``, and scratch runs of the two decks (not kept).
+     - yes
    * - R39
      - Wake from EN at ff_cold, 1.98 V, code 20 and 0 mA, with the ramp of VREF starting at EN. The IBIAS line now carries about 6,000 um2 of gate and settles 9 us to 13 us after EN, against under 1 us before. Meanwhile the buffer is enabled, the pass gate falls to 0.72 V, VIN draws up to 0.54 A and VOUT ends at 1.331 V, outside the band of 1.188 V to 1.212 V. With the bias given 30 us before the ramp, VOUT still ends at 1.215 V, because at no load the loop tracks the ramp in bursts of up to 0.14 A and only the divider brings an overshoot down. The old amplifier ended at 1.2149 V in the same case.
      - ldo_core must take the bias enable of ldo_top apart from EN, so that its bias settles in the bias phase of the wake sequence before the buffer is released, and the ramp and the VOUT discharge of R12 and R13 must bring the no-load wake into the band. The core's ports stay as they are until ldo_top and refctl are built.
@@ -307,7 +312,7 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
      - not yet
    * - R40
      - Wake after a long sleep at ff_hot, 1.98 V, code 20 and 0 mA. In sleep nothing held the tail and the fold nodes, so leakage took T, X1 and X2 to 1.96 V and EA to 1.77 V. At EN the 6 uA sinks took 27 us to discharge them, the amplifier lost the start of the ramp, VIN drew 0.87 A and VOUT ended at 1.414 V.
-     - In sleep the tail's gate and the PB line are pulled to VIN, X1 and X2 to VSS and EA to VIN (a long switch, so that its leakage in operation stays under a few nA). The same case now ends at 1.196 V with no overshoot.
+     - In sleep the tail's gate and the PB line are pulled to VIN, X1 and X2 to VSS and EA to VIN (a switch long enough that its leakage in operation stays within 1 nA; ``tool/swelt size`` takes 0.5 um, 3.1 pA at ff_hot, against 186 nA at 0.15 um). The same case now ends at 1.196 V with no overshoot.
      - The reviewer's deck of this case run again on the changed cell (a scratch run, not kept), and the wake rows on ldo_top.
      - scratch run yes, wake rows not yet
    * - R41 (moderate)
@@ -323,10 +328,15 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
    * - R43 (moderate)
      - ff_cold, 1.98 V, code 31, no load. The plan budgets the divider at 200 kOhm, 4 uA to 7 uA, but res_high_po_2p85 spans 166 kOhm at ff_cold to 241 kOhm at ss_hot for one length, so no length holds 4 uA at code 0 and 7 uA at code 31 at every corner. ``tool/swelt size`` takes 200 kOhm at tt, which draws 8.5 uA at code 31 at ff_cold and 3.3 uA at code 0 at ss_hot. The drawn 470 um drew 8.0 uA and 3.1 uA.
      - None in the divider. The current budget holds as a whole in row core_quiescent, and the pass device's leakage is checked against half the divider current at code 0 with 200 kOhm, where it leaks most at ff_hot with 4.4 uA of divider current.
-     - Row core_quiescent (40.0 uA at ff_hot, code 31, against 42 uA, on the schematic in the ``signoff run`` of the sized core) and the divider table of the sizing report.
+     - Row core_quiescent (40.2 uA at ff_hot, code 31, against 42 uA, on the schematic in the ``signoff run`` of the sized core) and the divider table of the sizing report.
      - yes
    * - R48 (moderate)
      - ss_cold, 1.62 V, code 31, 5 mA, and ff_hot at 5 mA. The architecture asks the DC loop gain to hold the pass gate's swing with 2x margin on 5 mV of load regulation. ``tool/swelt size`` meets that goal in its loop model only with common-gate devices of 4 um (2.45 mV against 4.93 mV at 2 um) and keeps 57 degrees of margin there in the model. On the stability bench the 4 um devices left 40.1 degrees at ss_cold and 5 mA with 8 units of Cc, and 48.6 degrees at ff_hot and 5 mA with 7. The model holds the common-gate gate CN still. With four times the gate area on the same capacitor of 3 units it is not: with 12 units the margin at ss_cold and 5 mA came back to 52.0 degrees, still 9.6 degrees under the 2 um devices (a ``signoff sim`` of the stability bench at ss_cold and ff_hot, not kept).
-     - The common-gate length stays at 2 um as an override in ``spec/regulator.tcl``, which the report prints beside the tool's 4 um. The design meets the row (3.02 mV on the schematic) but not the architecture's 2x goal. The loop model needs the node CN, with its capacitor and the common-gate devices' gate capacitance, before the override can go, and the 4 um devices would need a larger capacitor on CN as well (8,100 um2 more of MIM for 12 units).
-     - The ``signoff run`` of the 4 um cells on the schematic and a ``signoff sim`` of their stability bench with 7 units (scratch runs, not kept), and the rows phase_margin and load_regulation of the ``signoff run`` of ``make check``.
-     - override yes, model not yet
+     - The common-gate length was kept at 2 um by an override in ``spec/regulator.tcl`` until the tool sized the biases of the common-gate devices and its model took each corner's resistors and capacitors (R49). Since then the model gives 4.48 mV at 2 um and 2.56 mV at 4 um, no length meets the goal, and the tool takes 2 um, the least that meets the row, itself; the override is gone. With the fold sinks at their knee the regulation bench gives 1.87 mV at ss_cold and code 31, within the goal. The cause is not mended: the model still holds CN still, so a specification whose goal 4 um meets in the model would get devices that fail on the bench. The loop model needs the node CN, with its capacitor and the common-gate devices' gate capacitance, and the 4 um devices would need a larger capacitor on CN as well.
+     - The ``signoff run`` of the 4 um cells on the schematic and a ``signoff sim`` of their stability bench with 7 units (scratch runs, not kept), the cascode table of the sizing report, and the rows phase_margin and load_regulation of the ``signoff run`` of ``make check``.
+     - 2 um by the tool yes, model not yet
+   * - R49
+     - Every corner, found by reasoning when the tool's new rule for the p bias resistor measured res_high_po_0p35 with each corner's models and disagreed with the loop model's passives by 12% at ss_cold. The loop model measured its resistors and capacitors, and its stability and poles decks ran, with the kit's process section alone, whose resistors and capacitors are the typical ones, while the specification's corners and ``signoff run`` take res high and cap high at ss and res low and cap low at ff. At ss_cold the model took 250 um of the p bias resistor as 235 kOhm against 267 kOhm, the line regulation at ss_cold, 5 mA and code 31 was predicted at 1.03 mV/V against 2.48 mV/V on the bench, and the amplifier's headroom at 190 mV against 111 mV. With the corner's resistors, the model's p bias failed at ss_cold and 1.62 V, where the drop and the pfet diode leave the unit sink under CP in triode.
+     - The model's passives and its decks take the corner's model files, as the sizing's resistor lines and ``signoff run`` do. The p bias is solved by bisection on CP, with the sink's current at its VDS, so that a sink in triode carries less than its unit as in ngspice.
+     - Test stability-deck of tests/loop.test and bench-deck of tests/predict.test (the corner's model files in the decks), test p-bias-second-simulation of tests/coresize.test (CP at ss_cold against ngspice within 20 mV), and the comparison of ``tool/swelt size -compare`` (line regulation 2.02 against 2.13 mV/V, headroom 143 against 111 mV).
+     - yes

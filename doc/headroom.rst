@@ -274,4 +274,4 @@ The wake condition sets the width everywhere, by a factor of 3.4 to 3.7 over the
 
 The 33,600 um are 168 fingers of 200 um. A finger has 909 squares of poly at 48.2 Ohm per square (the kit's Magic extraction value), so its gate resistance seen from contacts at both ends is 43.8 kOhm / 12 = 3.65 kOhm. The model's oxide of 4.23 nm (toxe of the pfet_01v8 bin of L = 0.22 um) gives 8.16 fF/um2 and 0.36 pF of gate per finger, which puts the pole of a finger near 120 MHz. That is 24 times the highest p3 of 5 MHz that the loop can ask for, and longer fingers were not used for that reason. Each finger carries 33 uA at 5.5 mA. The kit's models take at most 1000 um on one instance, so the schematic holds 42 instances of four fingers, written by ``tool/swelt netlist`` from the sizing. The layout reads the finger count from ``spec/ldo_pass.tcl`` and places four devices of 42 fingers side by side, so that no p-diffusion lies more than 15 um from an n-tap.
 
-At 5 mA the buffer bench holds the pass gate at 0.631 V at ss_cold and 1.62 V, with the buffer input at 0.209 V, and at 1.001 V at tt and 1.8 V, with the input at 0.586 V (``vg_load_v`` and ``vin_load_v`` in the ``signoff run`` of ``make check``). The amplifier's output therefore sits about 0.1 V above the stack's floor of 0.10 V at full load, and in ``ldo_core`` about 57 mV above the knee of its own output branch, 0.154 V at ss_cold (doc/core.rst).
+At 5 mA the buffer bench holds the pass gate at 0.631 V at ss_cold and 1.62 V, with the buffer input at 0.209 V, and at 1.001 V at tt and 1.8 V, with the input at 0.586 V (``vg_load_v`` and ``vin_load_v`` in the ``signoff run`` of ``make check``). The amplifier's output therefore sits about 0.1 V above the stack's floor of 0.10 V at full load, and in ``ldo_core`` about 45 mV above the knee of its own output branch, 0.166 V at ss_cold with the bias diode of 2/4 (doc/core.rst; 57 mV above 0.154 V with the 2.5/4 diode before).

@@ -108,7 +108,7 @@ Bad input stops the command with a message and removes the files of an earlier s
 
 The figures are those of the sizing with its override, 54 um. VG,min is the floor plus the shift at the floor, and the bench's gate sits 30 mV to 85 mV lower. VG,max is the lesser of the ceiling plus the shift and VIN less the drop of the pull-up in triode carrying the chain's current. pass_off is the leakage of the pass device at that gate. The dropout is the drop at which the pass device carries the full load with its gate at VG,min and VOUT 1% low at the top code. A scratch study of the dropout bench found that the gate's floor sets the edge at every corner, not the amplifier's tail, which leaves its saturation some 55 mV earlier at ss_cold and costs about 9 mV there.
 
-The second specification, ``tests/cases/sizing/wide_load.limits.toml``, is the project's limits file with a load of 0 mA to 10 mA in every row that names one, and with the dropout and wake rows at 10 mA. ``make sizing-wide`` sizes it into ``build/sizing_wide`` and runs its benches at tt and ss_cold on the schematic, with ldo_core as it is. It does not gate CI.
+The second specification, ``tests/cases/sizing/wide_load.limits.toml``, is the project's limits file with a load of 0 mA to 10 mA in every row that names one, and with the dropout and wake rows at 10 mA. ``make sizing-wide`` sizes it into ``build/sizing_wide`` and runs its benches at tt and ss_cold on the schematic, with ldo_core as it is. It does not gate CI. The table below is from its run before the core's biases were sized; since then the tool stops at the core's Cc for this specification (below, and todo:second_specification), and ``make sizing-wide`` writes no files.
 
 .. list-table:: The second specification (``make sizing-wide``, schematic)
    :header-rows: 1
@@ -151,7 +151,7 @@ The sizing of the output stage takes 24 s, of which the table loads and the five
 Sizing of the core
 ~~~~~~~~~~~~~~~~~~
 
-After the output stage the command sizes the divider, the counts of the error amplifier, the length of its common-gate devices, the width of its input pair, Cc, Co and the divider's capacitor of ``ldo_core``, and writes ``build/sizing/ldo_core.tcl``, whose committed copy is ``spec/ldo_core.tcl``. The other sizes of the core (the widths and lengths of the sinks, the mirror and the bias units, the tail's generator, the ratios, biases and gate capacitor of the common-gate devices, the shelf and the switches) are the design's choices in the section core of ``spec/regulator.tcl``, beside the core's budgets (todo:sizing_tool).
+After the output stage the command sizes the divider, the resistor of the tail's generator, the counts of the error amplifier, the biases of its common-gate devices, their length, the width of its input pair, the capacitor on their gate, the length of the long sleep switches, Cc, Co and the divider's capacitor of ``ldo_core``, and writes ``build/sizing/ldo_core.tcl``, whose committed copy is ``spec/ldo_core.tcl``. The other sizes of the core are the design's choices in the section core of ``spec/regulator.tcl``, beside the core's budgets: the widths and lengths of the unit devices (the sinks and the bias mirrors) and of the mirror, the tail's source device, the ratios of width to length of the common-gate devices, the p bias diode, the shelf and the short switches (todo:sizing_tool). No size of the core is an override.
 
 .. list-table:: What the tool chooses in the core, in the order it chooses
    :header-rows: 1
@@ -160,30 +160,38 @@ After the output stage the command sizes the divider, the counts of the error am
      - Rule
    * - divider segment length
      - The whole divider takes the design's 200 kOhm at tt, from the segment resistance that short ngspice runs measure at two lengths with each corner's resistor models. The report gives the divider current at codes 0 and 31 at every corner.
+   * - resistor of the tail's generator
+     - The generator's source, an nfet whose gate is the IBIAS diode, carries the current that the resistor in its source leaves, and each unit of the tail mirrors it. The whole length of res_high_po_0p35 that brings that current nearest one unit (1 uA) at tt wins, from a bisection on the length with the resistor's segment line of each corner (test tail-resistor-nearest, and test generator-second-simulation against a deck of the generator in ngspice). It is 68 um, with 1.002 uA at tt, 0.80 uA at ss_cold, 1.10 uA at ss_hot, 1.30 uA at ff_hot and 0.95 uA at ff_cold. The 77 um drawn before gave 0.92 uA at tt.
    * - counts of the tail, the sinks and the mirror
      - The architecture (section Current budget) gives the amplifier 20 uA at 125 C, with each fold sink at about three times the current of an input device. So the sinks are 3/2 of the tail's unit count, the tail's count is even, and the mirror has one device a side for each unit of the fold's current, which is the tail's count again. The greatest count of ``tail_counts`` whose amplifier current at no load (the bias diodes, the tail's generator and mirror, the common-gate biases and both branches of the fold, from the model's operating point) stays within the budget at every corner wins: 4 units, 16.1 uA at ff_hot, where 6 units draw 21.3 uA. These are the drawn counts.
+   * - biases of the common-gate devices
+     - Each bias puts the device under its common-gate device at its knee, 2 ID / gm from the tables: the fold sinks' VDS and the mirror's VSD must reach it at every corner at the full load and the top code. The n bias is a diode of nfet_01v8_lvt at L = 4 um that takes one unit, and the widest on a grid of 0.05 um wins, so that the fold nodes sit no higher than the sinks need and the output keeps its floor. The p bias is a resistor of res_high_po_0p35 from VIN above the pfet diode at CP, and the least whole length wins, so that the output keeps its ceiling. The two meet through the sinks, whose current at their knee sets the mirror's, so the tool finds them in turn until neither moves (tests biases-edges and biases-unsettled). The diode comes out at 2/4, with the sinks 0.8 mV above their knee at ss_cold and 0.5 mV under it one step wider, and the resistor at 215 um, with the mirror 0.6 mV above its knee at ff_hot and 0.5 mV under it one um shorter. The 2.5/4 diode drawn before kept the fold nodes 19 mV to 30 mV under the sinks' knee, and 250 um left the mirror 11 mV above its knee at ff_hot (scratch probes of the model, not kept). Where the diode and the resistor leave the unit sink under CP too little room, as at ss_cold and 1.62 V, that sink carries less than its unit, and the model finds CP by bisection on the branch (test p-bias-second-simulation, against ngspice within 20 mV at ss_cold with 250 um).
    * - common-gate length
-     - Both common-gate devices keep their ratio of width to length (32 for nfet_01v8_lvt, 4 for pfet_01v8), so that their VGS and the fold nodes stay where the biases put them. The least length of ``cascode_lengths`` (1, 2 and 4 um) at which the model's worst load regulation over the corners and end codes meets the row's 5 mV over the design's gain margin of 2 (the architecture's DC loop gain, 2x margin on 5 mV) wins. With square input devices the model gives 12.7 mV at 1 um, 4.93 mV at 2 um and 2.45 mV at 4 um, so the tool takes 4 um. When no length meets the goal, the least that meets the row is taken and the shortfall printed, and when none meets the row, the row binds. The design keeps 2 um by an override: with 4 um a ``signoff run`` on the schematic left 40.1 degrees at ss_cold, 1.62 V, code 31 and 5 mA (8 units of Cc), and a ``signoff sim`` of the stability bench left 48.6 degrees at ff_hot and 5 mA with 7 units, where the loop model gives 57 degrees (scratch runs, not kept). The model holds the common-gate gate CN still, and with four times the gate area on the same capacitor it is not: with four times the capacitor the margin at ss_cold came back to 52.0 degrees, still under the 61.6 degrees of 2 um there (R48 of doc/design_review.rst).
+     - Both common-gate devices keep their ratio of width to length (32 for nfet_01v8_lvt, 4 for pfet_01v8), so that their VGS and the fold nodes stay where the biases put them. The least length of ``cascode_lengths`` (1, 2 and 4 um) at which the model's worst load regulation over the corners and end codes meets the row's 5 mV over the design's gain margin of 2 (the architecture's DC loop gain, 2x margin on 5 mV) wins. When no length meets the goal, the least that meets the row is taken and the shortfall printed, and when none meets the row, the row binds. The model gives 11.0 mV at 1 um, 4.48 mV at 2 um and 2.56 mV at 4 um, so no length meets the 2.5 mV goal and the tool takes 2 um, the least that meets the row, as drawn. The regulation bench gives 1.87 mV at 2 um (the comparison below), so the goal is met on the bench and the model is pessimistic by a factor of 2 there. Before the biases were sized the model gave 2.45 mV at 4 um, the tool took 4 um, and 2 um stood as an override, because on the stability bench the 4 um devices left 40.1 degrees at ss_cold, 1.62 V, code 31 and 5 mA (R48 of doc/design_review.rst). The model still holds the gate CN still, so a specification whose goal 4 um meets in the model would get devices that fail on the bench.
    * - width of the input pair
-     - The core's share of VOUT sigma is 0.2% (architecture, section Matching) on the 20 fixed-seed samples of row core_spread. A sigma of 20 samples scatters by 1 / sqrt(38) = 16.2% of itself, so the core is held at 0.2% / (1 + 2 x 0.162) = 0.151%. The groups outside the pair, the sinks and the mirror (cascodes, divider, buffer, bias) took 0.064% in the run of ``tool/swelt mismatch`` on the sized core in doc/core.rst, and the three matched groups get sqrt(0.151^2 - 0.064^2) = 0.137% (test matched-target-hand works the same sum with the 0.061% of the run before). Their sigma at tt, 1 mA and code 0 is the hand calculation below at the model's operating point, with the sinks and the mirror referred to the input by their gm over the pair's, so their part falls too as the pair grows. The least whole width at the design's length and count that meets it wins, found by doubling and bisection (tests pair-width-*): 4 x 39/20 um, 0.136%, against the 4 x 48/20 drawn before. With the 0.061% of the run before it was 38/20.
+     - The core's share of VOUT sigma is 0.2% (architecture, section Matching) on the 20 fixed-seed samples of row core_spread. A sigma of 20 samples scatters by 1 / sqrt(38) = 16.2% of itself, so the core is held at 0.2% / (1 + 2 x 0.162) = 0.151%. The groups outside the pair, the sinks and the mirror (cascodes, divider, buffer, bias) took 0.064% in the run of ``tool/swelt mismatch`` on the sized core in doc/core.rst, and the three matched groups get sqrt(0.151^2 - 0.064^2) = 0.137% (test matched-target-hand works the same sum with the 0.061% of the run before). Their sigma at tt, 1 mA and code 0 is the hand calculation below at the model's operating point, with the sinks and the mirror referred to the input by their gm over the pair's, so their part falls too as the pair grows. The least whole width at the design's length and count that meets it wins, found by doubling and bisection (tests pair-width-*): 4 x 37/20 um, 0.136%. Before the biases were sized and the model took each corner's resistors and capacitors it was 39/20, the 4 x 48/20 before that was drawn by hand, and with the 0.061% of the run before it was 38/20.
+   * - capacitor on CN
+     - The gate capacitance of the two n common-gate devices couples the fold nodes onto CN, and above the corner of the bias diode only the capacitor holds CN still. It takes ``cn_cap_ratio`` (4) times that gate capacitance, cgg from the tables, greatest over the corners at the full load and the top code, in whole units of 30 x 30 um cap_mim_m3_2 rounded up, so that the fold nodes move CN by a fifth of their swing at most (test cn-units-hand). The gate is 1.22 pF at ff_cold, where a unit is 1.61 pF with the kit's low capacitor corner, so 4.9 pF take 4 units, one more than the 3 drawn before.
+   * - length of the long sleep switches
+     - The pfet_01v8 switches of 1 um that hold EA, the tail's gate and PB at VIN in sleep are open while the amplifier runs, and each nA into EA is about 0.04 mV of offset at the amplifier's input. The least length of ``switch_lengths`` (0.15, 0.5, 1 and 2 um) whose off current, gate, source and well at the highest VIN and drain at the window's floor of 0.10 V, stays within ``leakage`` (1 nA) at every corner wins, from short ngspice runs (tests switch-least-within, and leakage-second-simulation against the current at VIN). 0.15 um leaks 186 nA at ff_hot and 0.5 um 3.1 pA, so 0.5 um wins, against the 1 um drawn before.
    * - Cc count
-     - The loop model (``swelt::loop``) at every corner, both end codes and the design's loads (0 to 1 times the full load in eight steps), for each count from 4 to 12 units. The count with the greatest least margin over the loaded points wins. The margin at no load, which the shelf sets and Cc hardly moves, counts with the rest against the design's 55 degrees, and a best count under the 45 degrees of row phase_margin stops the command with that row named.
+     - The loop model (``swelt::loop``) at every corner, both end codes and the design's loads (0 to 1 times the full load in eight steps), for each count from 4 to 12 units. The count with the greatest least margin over the loaded points wins. The margin at no load, which the shelf sets and Cc hardly moves, counts with the rest against the design's 55 degrees, and a best count under the 45 degrees of row phase_margin stops the command with that row named. Eight units win (62.9 degrees with load at ff_hot, 1 mA and code 31, against 61.8 degrees with 7), as drawn.
    * - Co count
-     - The same rule over 1, 2, 4 and 8 units of 5 x 5 um cap_mim_m3_2, with Cc in place. One unit wins (65.7 degrees with load, 49.1 degrees at 8 units), as drawn.
+     - The same rule over 1, 2, 4 and 8 units of 5 x 5 um cap_mim_m3_2, with Cc in place. One unit wins (62.9 degrees with load, 44.4 degrees at 8 units), as drawn.
    * - count of the divider's capacitor
-     - The same rule over 1 to 4 units of 30 x 30 um cap_mim_m3_2 across the upper half of the divider, with Cc and Co in place. The count starts at the middle of the list for the choice of Cc and Co, and when it ends elsewhere Cc and Co are chosen once more with it. One unit wins (65.7 degrees with load against 62.7 degrees with the 2 units drawn before). The count that makes the divider compensated, C_ff = c_tap R_lower / R_upper, would be 3 units (c_tap of 4.99 pF at tt), and the model gave it 60.1 degrees, because a flat tap carries more loop gain to f_u. A ``signoff run`` of the core with one unit met every ldo_core row on the schematic, with 2.0 to 3.6 degrees more at 5 mA and 1.5 to 1.6 degrees less at 1 mA than two units (doc/core.rst).
+     - The same rule over 1 to 4 units of 30 x 30 um cap_mim_m3_2 across the upper half of the divider, with Cc and Co in place. The count starts at the middle of the list for the choice of Cc and Co, and when it ends elsewhere Cc and Co are chosen once more with it. One unit wins (62.9 degrees with load against 59.8 degrees with 2 units). The count that makes the divider compensated, C_ff = c_tap R_lower / R_upper, would be 3 units (c_tap of 4.99 pF at tt), and the model gave it 60.1 degrees, because a flat tap carries more loop gain to f_u. A ``signoff run`` of the core with one unit met every ldo_core row on the schematic, with 2.0 to 3.6 degrees more at 5 mA and 1.5 to 1.6 degrees less at 1 mA than two units (doc/core.rst).
    * - spread check
-     - The VOUT sigma of the three matched groups at the chosen sizes, against their 0.137%. It is 1.09 mV, 0.136%.
+     - The VOUT sigma of the three matched groups at the chosen sizes, against their 0.137%. It is 1.09 mV, 0.136%, with the pair of 4 x 37/20.
    * - headroom check
-     - At every corner the amplifier output of the model at the full load and the top code must stay above the floor of its output branch, VDSsat (2 ID / gm from the tables) of the output-side sinks and the n cascode, and at no load and the lowest code below the ceiling, VIN less that of the mirror and the p cascode. A violation stops the command with row amplifier_headroom named. At ss_cold the floor is 0.178 V, within a factor of 1.16 of the 0.154 V knee of the probe amp_floor of ``make headroom`` (test branch-floor-probe), and the model's output lies 112 mV above it. The least room under the ceiling is 158 mV at ff_hot.
+     - At every corner the amplifier output of the model at the full load and the top code must stay above the floor of its output branch, VDSsat (2 ID / gm from the tables) of the output-side sinks and the n cascode, and at no load and the lowest code below the ceiling, VIN less that of the mirror and the p cascode. A violation stops the command with row amplifier_headroom named. At ss_cold the floor is 0.176 V, within a factor of 1.06 of the 0.166 V knee of the probe amp_floor of ``make headroom`` with the 2/4 bias diode (test branch-floor-probe), and the model's output lies 67 mV above it. The least room under the ceiling is 101 mV at ff_hot.
    * - load regulation check
      - The pass gate's swing between no load and the full load at each corner and end code, over beta times the amplifier's DC gain gm_ea r_o,ea from the model. A worst figure over the load_regulation row stops the command with the row named, as a specification of 0.1 mV does (test infeasible-regulation of tests/coresize.test).
    * - line regulation check
-     - The mirror's gate and, with the pass gate, the amplifier's output follow VIN, so to first order the amplifier keeps its balance as VIN rises. Two terms remain, each a current over gm_ea and beta: the pass gate moves by gds / gm of the pass device more than VIN, which the output conductance takes, and the n cascode at EA draws g_n2 a volt against g_n1 on the mirror's side, which the mirror returns at gm_m2 / gm_m1. Each is taken at the lowest and the highest VIN and averaged, at every corner, at no load and the full load and both end codes (test line-terms-hand). A worst figure over the line_regulation row stops the command. The worst is 1.29 mV/V at ss_cold, 0 mA and code 0.
+     - The mirror's gate and, with the pass gate, the amplifier's output follow VIN, so to first order the amplifier keeps its balance as VIN rises. Two terms remain, each a current over gm_ea and beta: the pass gate moves by gds / gm of the pass device more than VIN, which the output conductance takes, and the n cascode at EA draws g_n2 a volt against g_n1 on the mirror's side, which the mirror returns at gm_m2 / gm_m1. Each is taken at the lowest and the highest VIN and averaged, at every corner, at no load and the full load and both end codes (test line-terms-hand). A worst figure over the line_regulation row stops the command. The worst is 2.02 mV/V at ss_cold, 5 mA and code 31.
 
-The operating points do not depend on Cc, so one set of 80 serves every count. The whole sizing took 438 s in ``make sizing`` on two cores, and 269 s in the ``make`` of CI on two cores before the divider's capacitor joined (its log), most of it in the loop model's 80 operating points for nine counts of Cc, four of Co and four of the divider's capacitor, twice when that count moves, the 20 points of each common-gate length, the pair's 13 trials and the 40 points of line regulation, against 2 s to 4 s for one run of the stability bench in ngspice (the compare runs below). The tool gives the divider 438 um a segment, against the 470 um (215 kOhm at tt) drawn before it, and the core was taken to 438 um after a ``signoff run`` on the schematic met every ldo_core row with it. The divider then draws 4.0 uA at code 0 and 7.1 uA at code 31 at tt, and 8.5 uA at code 31 at ff_cold. The tool's pair of 4 x 39/20 replaced the 4 x 48/20 after a ``signoff run`` on the schematic met every ldo_core row with it (doc/core.rst); the 20 samples of core_spread rose from 0.161% to 0.171% and the least margin at mid loads from 59.3 to 60.9 degrees. The pair of 4 x 38/20 that the tool took from the earlier 0.061% met every row as well. The tool's Cc is 7 units, the greatest least margin with load (66.7 degrees against 65.7 degrees for 8). Cc stays at 8 units as an override, because on the stability bench of the core with the pair of 4 x 38/20 and one unit across the divider 7 units gave 56.6 degrees at ff_hot, 1.62 V and 3 mA against 61.2 degrees with 8 (a ``signoff sim`` of the stability bench at ff_hot, ss_hot and tt, not kept, against the ``signoff run``). The loop model ranks them the other way at exactly the mid loads where it is 7 to 11 degrees optimistic (todo:loop_model_mid_load). The model's load regulation is 4.04 mV at ss_cold and code 31, within the 5 mV of the row but not within the 2.5 mV that the architecture's 2x margin asks, which the override of the common-gate length costs. The bench gives 3.04 mV there.
+The operating points do not depend on Cc, so one set of 80 serves every count. The whole sizing took 443 s in ``make sizing`` on two cores with no other simulation running, output stage included (609 s with ``make sizing-wide`` on two other cores), most of it in the loop model's 80 operating points for nine counts of Cc, four of Co and four of the divider's capacitor, the 5 operating points of each of about 50 trials of the biases, the 20 points of each common-gate length, the pair's trials and the 40 points of line regulation, against 4.0 s for one run of the stability bench in ngspice at tt, 5 mA and code 20 on one core. The tool gives the divider 438 um a segment, against the 470 um (215 kOhm at tt) drawn before it, and the divider then draws 4.0 uA at code 0 and 7.1 uA at code 31 at tt, and 8.5 uA at code 31 at ff_cold. Every size of the core that the tool chooses is the committed one, with no override: a ``signoff run`` of the core with the tool's generator, biases, pair, capacitor on CN and switches met every ldo_core row on the schematic (doc/core.rst), and its load regulation fell from 3.02 mV to 1.87 mV, because the fold sinks now sit at their knee. The tool's Cc of 8 units and common-gate length of 2 um, which were overrides before, are its own choices since its model takes each corner's resistor and capacitor models (R49 of doc/design_review.rst): the model's load regulation is 3.73 mV at ss_cold and code 31, and the bench gives 1.87 mV there.
 
-The shelf is not sized by the loop model, because the model ranks its sizes against the bench at the mid loads where it is 7 to 11 degrees optimistic. Over 16 to 40 segments of the shelf resistor and 8 to 24 units of its capacitor the model's least margin is 64.1 degrees with 32 segments and 12 units against 60.2 degrees with the drawn 24 and 16. A ``signoff run`` of the core with the pair of 4 x 38/20 and 32 and 12 (a scratch run, not kept) gave 58.6 degrees at worst on the phase_margin row against 56.0 degrees with 24 and 16, but 54.5 degrees on phase_margin_mid at ff_hot, 2 mA and 1.98 V against 61.2 degrees, and 37.2 dB of PSRR against 35.5 dB, so it was not taken.
+The shelf is not sized by the loop model, because the model ranks its sizes against the bench at the mid loads, where it is 7 to 8 degrees optimistic at ff_hot (the comparison below). Before the model took each corner's resistors and capacitors, and before the biases were sized, over 16 to 40 segments of the shelf resistor and 8 to 24 units of its capacitor the model's least margin is 64.1 degrees with 32 segments and 12 units against 60.2 degrees with the drawn 24 and 16. A ``signoff run`` of the core with the pair of 4 x 38/20 and 32 and 12 (a scratch run, not kept) gave 58.6 degrees at worst on the phase_margin row against 56.0 degrees with 24 and 16, but 54.5 degrees on phase_margin_mid at ff_hot, 2 mA and 1.98 V against 61.2 degrees, and 37.2 dB of PSRR against 35.5 dB, so it was not taken.
 
 With ``-compare`` the command writes the benches of the specification into ``build/sizing/benches`` and runs, with the sizing's netlists, the stability bench at every load of the design at the corner and code of the least loaded margin, the poles deck there at the full load, the regulation bench at the corner of the worst load regulation, the headroom bench, 20 mismatch samples of the accuracy bench with the kit's ``tt_mm`` models, and the quiescent bench at the corner of the greatest current. The rows go to ``build/sizing/core_compare.txt``. A row outside a factor of 1.5, or 5 degrees for a margin, is printed and listed (case core-predictions of tests/misses.tcl, todo:core_predictions) and does not stop the command.
 
@@ -196,76 +204,76 @@ With ``-compare`` the command writes the benches of the specification into ``bui
      - ngspice
      - Ratio or difference
    * - pm
-     - ss_hot, code 31, 0 mA to 0.3 mA
-     - 66.3 deg to 84.1 deg
-     - 66.2 deg to 82.6 deg
-     - -4.2 deg to +0.2 deg
+     - ff_hot, code 31, 0 mA to 0.3 mA
+     - 63.2 deg to 82.1 deg
+     - 63.3 deg to 81.0 deg
+     - -3.5 deg to +0.1 deg
    * - pm
-     - ss_hot, code 31, 1 mA and 2 mA
-     - 72.6 deg and 70.9 deg
-     - 64.2 deg and 61.6 deg
-     - -8.4 deg and -9.3 deg, outside
+     - ff_hot, code 31, 1 mA and 2 mA
+     - 67.5 deg and 65.6 deg
+     - 60.2 deg and 57.6 deg
+     - -7.3 deg and -8.0 deg, outside
    * - pm
-     - ss_hot, code 31, 5 mA
-     - 65.7 deg
-     - 63.2 deg
-     - -2.6 deg
+     - ff_hot, code 31, 5 mA
+     - 62.9 deg
+     - 63.9 deg
+     - +1.0 deg
    * - f_u
-     - ss_hot, code 31, 0 mA to 5 mA
-     - 1.29 kHz to 356 kHz
-     - 1.42 kHz to 308 kHz
-     - 0.87 to 1.13
+     - ff_hot, code 31, 0 mA to 5 mA
+     - 1.71 kHz to 364 kHz
+     - 1.79 kHz to 307 kHz
+     - 0.84 to 1.07
    * - p2
-     - ss_hot, code 31, 5 mA
-     - 308 Hz
-     - 258 Hz
-     - 0.836
+     - ff_hot, code 31, 5 mA
+     - 199 Hz
+     - 166 Hz
+     - 0.837
    * - p3
-     - ss_hot, code 31, 5 mA
-     - 22.9 MHz
-     - 22.5 MHz
-     - 0.985
+     - ff_hot, code 31, 5 mA
+     - 20.3 MHz
+     - 18.9 MHz
+     - 0.932
    * - load_regulation
      - ss_cold, code 31
-     - 4.04 mV
-     - 3.04 mV
-     - 0.753
+     - 3.73 mV
+     - 1.87 mV
+     - 0.500, outside
    * - line_regulation
-     - ss_cold, 0 mA, code 0 (the worst predicted)
-     - 1.29 mV/V
-     - 1.18 mV/V
-     - 0.908
+     - ff_cold, 0 mA, code 0 (the worst predicted at no load)
+     - 0.872 mV/V
+     - 0.671 mV/V
+     - 0.770
    * - line_regulation
-     - ss_cold, 5 mA, code 31 (the worst predicted at 5 mA)
-     - 1.03 mV/V
-     - 2.48 mV/V
-     - 2.42, outside
+     - ss_cold, 5 mA, code 31 (the worst predicted)
+     - 2.02 mV/V
+     - 2.13 mV/V
+     - 1.06
    * - amplifier_headroom
      - ss_cold, code 31, 5 mA
-     - 190 mV
+     - 143 mV
      - 111 mV
-     - 0.584, outside
+     - 0.774
    * - gate_headroom
      - ss_cold, code 31, 5 mA
      - 25.1 mV
      - 24.4 mV
-     - 0.971
+     - 0.970
    * - VOUT sigma
      - tt, code 0, 1 mA, 20 samples
      - 1.09 mV
-     - 0.850 mV
-     - 0.781
+     - 1.16 mV
+     - 1.06
    * - core current
      - ff_hot, code 31, no load
-     - 37.3 uA
-     - 40.0 uA
-     - 1.072
+     - 39.0 uA
+     - 40.3 uA
+     - 1.03
 
-p1 is printed (493 Hz at that point) but not measured, because no bench separates it. Line regulation runs on the regulation bench at the worst predicted point with no load and with the full load. At 5 mA and ss_cold the bench gives 2.4 times the prediction, and the cause was not measured. There the amplifier output sits 112 mV above its branch's floor at 1.62 V and the pass gate 24 mV above VG,min, where the terms change fastest with VIN, and the prediction takes them at the two ends of the VIN range only. A prediction from the model's own operating points at both ends, which takes the amplifier's output swing beside VIN, gave 0.12 mV/V there and was not kept (a scratch probe). VOUT sigma is the root sum of squares of the pair, the fold sinks and the mirror, each referred to the input by its gm from the tables and A_VT of the kit, over beta. The amplifier's headroom is the model's EA less the floor of 0.10 V. It lies 80 mV above the bench, because the buffer's model puts its input that much high at the full load, as it puts VG,min 30 mV to 85 mV high. The ldo_core part of the comparison took 55.6 s for 15 runs, two at a time.
+p1 is printed (333 Hz at that point) but not measured, because no bench separates it. The stability runs go to the corner and code of the least loaded margin, which is now ff_hot and code 31. Line regulation runs on the regulation bench at the worst predicted point with no load and with the full load. Before the model took each corner's resistors and capacitors, the line regulation at ss_cold, 5 mA and code 31 was predicted at 1.03 mV/V against 2.48 mV/V and the amplifier's headroom at 190 mV against 111 mV; both now lie within the factor. Load regulation is now the one figure outside it besides the margins at 1 mA and 2 mA: the model gives half the gain that the bench shows at ss_cold, where the fold sinks sit at their knee and gds changes fastest, and the cause was not measured further. VOUT sigma is the root sum of squares of the pair, the fold sinks and the mirror, each referred to the input by its gm from the tables and A_VT of the kit, over beta. The amplifier's headroom is the model's EA less the floor of 0.10 V; the buffer's model puts its input 32 mV high at the full load. The ldo_core part of the comparison took 31.1 s for 15 runs, two at a time.
 
-The second specification is sized whole with ``tests/cases/sizing/wide_load.regulator.tcl``, the project's choices without the override of Cc, whose reason is a bench run at 5 mA. The override of the common-gate length stays: without it the tool takes 4 um, and its own loop model then finds no count of Cc that keeps 45 degrees (44.0 degrees at best, 5 units, at ss_hot, 10 mA and code 31, in a run of ``make sizing-wide``). The core gets the same divider, counts and pair, a pass device of 212 fingers, 4 units of Cc and 2 across the divider. Its best least model margin is 50.0 degrees at ss_hot, 10 mA and code 31, above the 45 degrees of the row and under the design's 55 degrees, and no common-gate length of the list meets the 2x goal on load regulation (2.89 mV at 4 um). ``make sizing-wide`` then runs the stability and regulation benches at the full load and code 0 at tt, ss_cold and ss_hot, beside the output stage's benches.
+The second specification is sized with ``tests/cases/sizing/wide_load.regulator.tcl``, the project's choices with the one override of the level shift. With the biases sized and the model on each corner's resistors and capacitors, the tool no longer sizes it whole: it sizes the core's divider, generator, counts, biases, common-gate length, pair, capacitor on CN and switches, and then no count of Cc keeps the loop model's least margin with load at the 45 degrees of row phase_margin (42.2 degrees at best, with 5 units, at ff_hot, 10 mA and code 31), so the command names that row and stops, and ``make sizing-wide`` writes no netlists or benches and runs none (todo:second_specification). Before, the model's best margin was 50.0 degrees with 4 units of Cc, and the benches of that sizing gave the figures below; with the model's optimism of 7 to 15 degrees at mid loads and at 5 mA at ss_cold (todo:loop_model_mid_load), the bench's 43.0 degrees at ss_hot is in line with the model's finding that this core does not hold 10 mA.
 
-.. list-table:: The second specification's core (``make sizing-wide``, schematic, 10 mA, code 0)
+.. list-table:: The second specification's core before the biases were sized (a run of ``make sizing-wide`` of the earlier tool, schematic, 10 mA, code 0)
    :header-rows: 1
 
    * - Corner
@@ -297,7 +305,7 @@ The second specification is sized whole with ``tests/cases/sizing/wide_load.regu
      - 3.12 mV
      - 2.42 mV
 
-The margin at ss_hot is under the 45 degrees of the row, and at ss_cold and ss_hot the bench lies 12.9 and 7.2 degrees under the model. These, and the model's margin under 55 degrees, stand as todo:second_specification. With the pair of 4 x 48/20 and 5 units of Cc the same benches gave 52.9 degrees at ss_cold and 49.9 degrees at ss_hot. Every other figure lies within a factor of 1.5, and load regulation meets the 5 mV of the row at these points.
+The margin at ss_hot was under the 45 degrees of the row, and at ss_cold and ss_hot the bench lay 12.9 and 7.2 degrees under the model.
 
 Benches
 -------
@@ -457,9 +465,9 @@ Loop model
 
 ``tool/swelt loop`` holds the loop gain of ``ldo_core`` (doc/core.rst) with the loop broken at VSENSE: the pair's path through the divider tap and the mirror, with the poles of X1 and of the mirror, the Cc path through the folding pole at X2, the admittance of the amplifier output with Co, the buffer's input and the shelf, the buffer and the gate node from ``swelt::model`` with the gain of the level shift, and the pass device with the divider, the load and the capacitor's ESR and ESL. The small-signal figures come from the tables at the operating point of the bias plan. Between table rows gds is interpolated geometrically, because the fold nodes sit at the knee of the sinks, where a straight line overstated gds by 40%.
 
-The tail's source is found by bisection on its current, with the VGS of ``xtg`` from the tables at the source voltage that its resistor sets, and the tail is its pfet mirror at the tail node's VSD. The shelf is a ladder of its resistor's segments, each with half its body capacitance to VSS at either end, into the shelf capacitor. The tap is the two halves of the divider, the upper one bypassed by its capacitor and the lower one loaded by half the gate of one side of the pair, because the tail follows VFB by half. A short ngspice run at each corner measures each passive's segment resistance, its body capacitance and each capacitor. The model takes the gate of the common-gate devices as a quiet node, which the capacitor on CN makes it. p2 is the first frequency at which the impedance at EA falls 3 dB below its value at 1 Hz, as ngspice measures it. With the shelf that is the pole of r_o,ea and the shelf capacitor, which is equation (2) with that capacitor in place of C_i,buf.
+The tail's source is found by bisection on its current, with the VGS of ``xtg`` from the tables at the source voltage that its resistor sets, and the tail is its pfet mirror at the tail node's VSD. CP is found by bisection on the balance of the p bias branch, because at ss_cold and 1.62 V its unit sink leaves saturation and carries less than its unit (R49 of doc/design_review.rst; test p-bias-second-simulation). The fold nodes are found with the rest by steps of fixed point; where those fail, as when the common-gate device nears its knee and a step swings across it, the steps are taken again with each fold node found by bisection on its balance. The shelf is a ladder of its resistor's segments, each with half its body capacitance to VSS at either end, into the shelf capacitor. The tap is the two halves of the divider, the upper one bypassed by its capacitor and the lower one loaded by half the gate of one side of the pair, because the tail follows VFB by half. A short ngspice run at each corner measures each passive's segment resistance, its body capacitance and each capacitor. The model takes the gate of the common-gate devices as a quiet node, which the capacitor on CN makes it. p2 is the first frequency at which the impedance at EA falls 3 dB below its value at 1 Hz, as ngspice measures it. With the shelf that is the pole of r_o,ea and the shelf capacitor, which is equation (2) with that capacitor in place of C_i,buf.
 
-.. list-table:: Loop model at code 20 and 1 mOhm (run ``tool/swelt loop`` of ``make loop``, with the sized divider, pair and divider's capacitor)
+.. list-table:: Loop model at code 20 and 1 mOhm (run ``tool/swelt loop`` of ``make loop``, with the sized core and each corner's resistor and capacitor models)
    :header-rows: 1
 
    * - Corner, load
@@ -472,54 +480,54 @@ The tail's source is found by bisection on its current, with the VGS of ``xtg`` 
      - margin
    * - tt, 0 mA
      - 1.32 Hz
-     - 324 Hz
+     - 244 Hz
      - 48.3 MHz
-     - 119 kHz
-     - 937 kHz
-     - 1.32 kHz
-     - 67.6 deg
+     - 129 kHz
+     - 946 kHz
+     - 1.54 kHz
+     - 67.5 deg
    * - tt, 5 mA
      - 363 Hz
-     - 364 Hz
+     - 277 Hz
      - 34.0 MHz
-     - 118 kHz
-     - 931 kHz
-     - 441 kHz
-     - 71.3 deg
+     - 129 kHz
+     - 949 kHz
+     - 456 kHz
+     - 68.8 deg
    * - ss_cold, 5 mA
      - 471 Hz
-     - 556 Hz
-     - 35.5 MHz
-     - 129 kHz
-     - 1.09 MHz
-     - 498 kHz
-     - 72.4 deg
+     - 443 Hz
+     - 35.8 MHz
+     - 117 kHz
+     - 1.03 MHz
+     - 474 kHz
+     - 69.9 deg
    * - ss_hot, 5 mA
      - 360 Hz
-     - 306 Hz
+     - 203 Hz
      - 23.2 MHz
-     - 117 kHz
-     - 718 kHz
-     - 356 kHz
-     - 65.8 deg
+     - 107 kHz
+     - 670 kHz
+     - 381 kHz
+     - 63.0 deg
    * - ff_hot, 5 mA
      - 302 Hz
-     - 266 Hz
+     - 198 Hz
      - 20.4 MHz
-     - 111 kHz
-     - 723 kHz
-     - 369 kHz
-     - 67.1 deg
+     - 148 kHz
+     - 731 kHz
+     - 363 kHz
+     - 63.0 deg
    * - ff_cold, 5 mA
-     - 412 Hz
-     - 406 Hz
-     - 41.9 MHz
-     - 122 kHz
-     - 1.10 MHz
-     - 571 kHz
-     - 71.6 deg
+     - 413 Hz
+     - 335 Hz
+     - 41.8 MHz
+     - 162 kHz
+     - 1.17 MHz
+     - 564 kHz
+     - 69.2 deg
 
-The Cc zero stays within 111 kHz to 129 kHz over the corners because the tail follows temperature. Over the loads 0, 0.01, 0.03, 0.1, 0.3, 1, 2 and 5 mA the least margin is 64.4 degrees, at ss_hot and 0 mA.
+The Cc zero stays within 107 kHz to 162 kHz over the corners because the tail follows temperature. Over the loads 0, 0.01, 0.03, 0.1, 0.3, 1, 2 and 5 mA the least margin is 60.8 degrees, at ff_hot and 0 mA.
 
 ``tool/swelt loop -compare`` checks the model against ngspice at tt, 5 mA, code 20 and 1 mOhm, and at ss_hot, 0.1 mA, code 20 and 1 mOhm: p2 and p3 within a factor of 1.5 and the margin within 5 degrees of the stability bench. ngspice measures p2 and p3 in a copy of the bench whose probe is replaced by 1e9 H from VOUT to VSENSE and 1 F from VSENSE to ground, so that the loop is closed at DC and open in AC, as the frequencies where the magnitudes at EA and at the pass gate fall 3 dB below their low-frequency values.
 
@@ -531,31 +539,31 @@ The Cc zero stays within 111 kHz to 129 kHz over the corners because the tail fo
      - ngspice
      - Check
    * - tt, 5 mA, p2
-     - 364 Hz
-     - 303 Hz
-     - ratio 0.833, within 1.5
+     - 277 Hz
+     - 206 Hz
+     - ratio 0.745, within 1.5
    * - tt, 5 mA, p3
      - 34.0 MHz
      - 32.5 MHz
      - ratio 0.956, within 1.5
    * - tt, 5 mA, phase margin
-     - 71.3 deg
-     - 69.4 deg
-     - -1.9 deg, within 5
+     - 68.8 deg
+     - 68.9 deg
+     - +0.1 deg, within 5
    * - ss_hot, 0.1 mA, p2
-     - 284 Hz
-     - 234 Hz
-     - ratio 0.822, within 1.5
+     - 186 Hz
+     - 143 Hz
+     - ratio 0.770, within 1.5
    * - ss_hot, 0.1 mA, p3
      - 28.9 MHz
-     - 28.9 MHz
-     - ratio 1.000, within 1.5
+     - 28.7 MHz
+     - ratio 0.992, within 1.5
    * - ss_hot, 0.1 mA, phase margin
-     - 84.0 deg
-     - 82.5 deg
-     - -1.5 deg, within 5
+     - 82.0 deg
+     - 79.6 deg
+     - -2.4 deg, within 5
 
-Before the capacitor on CN was added, the gate of the common-gate devices followed the fold nodes above about 1 MHz, and the model, which takes that gate as quiet, was 10.6 degrees optimistic at tt and 5 mA. A wider comparison of the cells with the 470 um divider and the pair of 4 x 48/20 at the five corners, loads of 0, 0.1, 1 and 5 mA, codes 0 and 31 and both ESR values (``tool/swelt loop -compare -corners "tt ss_cold ss_hot ff_hot ff_cold" -loads "0 0.1 1 5" -codes "0 31" -esr "1 100"``, 80 points) kept p2 within ratios of 0.77 to 0.90 and p3 within 0.77 to 1.01 everywhere, and the margin within 1.8 degrees at 0 mA and 0.1 mA. At 1 mA at every corner and at 5 mA at ss_cold the model is 7.2 to 11.1 degrees optimistic. Its pair path lags the bench's by 8 degrees at 100 kHz and by 17 degrees at 316 kHz, a lag that a scratch run of the bench with Cc taken off VSENSE showed in the path through the mirror, not in Cc's. The case stands as the listed miss loop-model-mid-load of tests/misses.tcl and as todo:loop_model_mid_load. The margins of the bench at those points are 62.7 degrees or more.
+Before the capacitor on CN was added, the gate of the common-gate devices followed the fold nodes above about 1 MHz, and the model, which takes that gate as quiet, was 10.6 degrees optimistic at tt and 5 mA. The model and its benches take each corner's resistor and capacitor models, as the specification's corners and ``signoff run`` do; before R49 of doc/design_review.rst they took the typical ones at every corner. A wider comparison of the sized core at the five corners, loads of 0, 0.1, 1 and 5 mA, codes 0 and 31 and both ESR values (``tool/swelt loop -compare -corners "tt ss_cold ss_hot ff_hot ff_cold" -loads "0 0.1 1 5" -codes "0 31" -esr "1 100"``, 80 points, run for this section) kept p2 within ratios of 0.73 to 1.06 and p3 within 0.74 to 1.01 everywhere, and the margin within 2.5 degrees at 0 mA and 0.1 mA. At 1 mA at every corner the model is 7.3 to 11.8 degrees optimistic, and at 5 mA at ss_cold 7.7 to 15.3 degrees, the most with 100 mOhm of ESR. In the earlier comparison of the cells with the 470 um divider and the pair of 4 x 48/20, the model's pair path lagged the bench's by 8 degrees at 100 kHz and by 17 degrees at 316 kHz, a lag that a scratch run of the bench with Cc taken off VSENSE showed in the path through the mirror, not in Cc's. The case stands as the listed miss loop-model-mid-load of tests/misses.tcl and as todo:loop_model_mid_load. The margins of the bench at those points are 60.0 degrees or more.
 
 .. figure:: bode_0ma.png
 

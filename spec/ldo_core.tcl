@@ -5,15 +5,15 @@ dict set core unit_n {nfet_01v8 20 20}
 dict set core unit_p {pfet_01v8 2 2}
 dict set core sink_units 6
 dict set core tail_source {nfet_01v8 20 2}
-dict set core tail_resistor {res_high_po_0p35 77}
+dict set core tail_resistor {res_high_po_0p35 68}
 dict set core tail_units 4
-dict set core pair {pfet_01v8_lvt 39 20 4}
+dict set core pair {pfet_01v8_lvt 37 20 4}
 dict set core cascode_n {nfet_01v8_lvt 64 2}
-dict set core cascode_n_bias {nfet_01v8_lvt 2.5 4}
-dict set core cascode_n_cap {cap_mim_m3_2 30 30 3}
+dict set core cascode_n_bias {nfet_01v8_lvt 2 4}
+dict set core cascode_n_cap {cap_mim_m3_2 30 30 4}
 dict set core mirror {pfet_01v8 20 20 4}
 dict set core cascode_p {pfet_01v8 8 2}
-dict set core cascode_p_drop {res_high_po_0p35 250}
+dict set core cascode_p_drop {res_high_po_0p35 215}
 dict set core cascode_p_bias {pfet_01v8 2 2}
 dict set core cc {cap_mim_m3_2 30 30 8}
 dict set core co {cap_mim_m3_2 5 5 1}
@@ -22,4 +22,4 @@ dict set core shelf_capacitor {cap_mim_m3_2 30 30 16}
 dict set core divider {res_high_po_2p85 438 2}
 dict set core divider_cap {cap_mim_m3_2 30 30 1}
 dict set core switch {1 0.15}
-dict set core switch_long {1 1}
+dict set core switch_long {1 0.5}

@@ -113,14 +113,15 @@ dict set regulator core {
     unit_n {nfet_01v8 20 20}
     unit_p {pfet_01v8 2 2}
     tail_source {nfet_01v8 20 2}
-    tail_resistor {res_high_po_0p35 77}
+    tail_resistor {res_high_po_0p35}
     pair {pfet_01v8_lvt 20 4}
     cascode_n {nfet_01v8_lvt 32}
-    cascode_n_bias {nfet_01v8_lvt 2.5 4}
-    cascode_n_cap {cap_mim_m3_2 30 30 3}
+    cascode_n_bias {nfet_01v8_lvt 4}
+    cascode_n_cap {cap_mim_m3_2 30 30}
+    cn_cap_ratio 4
     mirror {pfet_01v8 20 20}
     cascode_p {pfet_01v8 4}
-    cascode_p_drop {res_high_po_0p35 250}
+    cascode_p_drop {res_high_po_0p35}
     cascode_p_bias {pfet_01v8 2 2}
     cc {cap_mim_m3_2 30 30}
     co {cap_mim_m3_2 5 5}
@@ -129,12 +130,12 @@ dict set regulator core {
     divider {res_high_po_2p85 2}
     divider_cap {cap_mim_m3_2 30 30}
     switch {1 0.15}
-    switch_long {1 1}
+    switch_long 1
+    switch_lengths {0.15 0.5 1 2}
+    leakage 1e-9
 }
 
 # sizes set here over the tool's choice, each as key {value reason}
 dict set regulator overrides {
-    core.cascode {2 "the 4 um common-gate devices that meet the design's 2x goal on load regulation (2.45 mV in the loop model against 4.93 mV at 2 um) leave 40.1 degrees at ss_cold, 1.62 V, code 31 and 5 mA on the stability bench with 8 units of Cc, and 48.6 degrees at ff_hot and 5 mA with 7, where the loop model gives 57 degrees, and still 52.0 degrees at ss_cold with four times the capacitor on their gate; with 2 um the phase_margin row holds 56.1 degrees and load regulation 3.02 mV, inside the row's 5 mV but not inside the goal"}
-    core.cc {8 "the loop model ranks 7 units above 8 at mid loads, where it is 7 to 11 degrees optimistic, but on the stability bench of the core with its pair of 4 x 38/20 and one unit across the divider 7 units give 56.6 degrees at ff_hot, 1.62 V and 3 mA against 61.2 degrees with 8"}
     buffer.shift {54 "the 56 um that balance the two ends of the stack raise the gate lag at 200 kHz at ss_cold to 11.9 degrees in one of 20 mismatch samples, against 10.3 degrees at 54 um and a limit of 11.3 degrees, and take 14 mV of the amplifier's output headroom, while VG,max, which the pull-up holds near VIN, gains 2 mV"}
 }

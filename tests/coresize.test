@@ -34,9 +34,15 @@ test choices-fraction {a load fraction above one fails} -body {
     swelt::coresize::choices [swelt::size::regulator [variant $choices fraction.tcl "0.4 1\}" "0.4 1.5\}"]]
 } -returnCodes error -result {section core: load fraction '1.5' is not between 0 and 1}
 
-test choices-override-cc {the override of Cc replaces the tool's count} -body {
-    lrange [lindex [swelt::size::choose [swelt::size::regulator $choices] core.cc 7] 1] 0 2
+test choices-override-cc {an override of Cc replaces the tool's count} -body {
+    set path [variant $choices override.tcl "dict set regulator overrides \{\n" "dict set regulator overrides \{\n    core.cc {8 \"a test of the override\"}\n"]
+    lrange [lindex [swelt::size::choose [swelt::size::regulator $path] core.cc 7] 1] 0 2
 } -result {core.cc 7 8}
+
+test choices-override-bias {an override of the n bias diode's width replaces the tool's} -body {
+    set path [variant $choices override.tcl "dict set regulator overrides \{\n" "dict set regulator overrides \{\n    core.cascode_n_bias {2.5 \"a test of the override\"}\n"]
+    lrange [lindex [swelt::size::choose [swelt::size::regulator $path] core.cascode_n_bias 2] 1] 0 2
+} -result {core.cascode_n_bias 2 2.5}
 
 test choices-pair-form {a pair given with a width fails, because the tool sizes it} -body {
     swelt::coresize::choices [swelt::size::regulator [variant $choices pairwidth.tcl "pair {pfet_01v8_lvt 20 4}" "pair {pfet_01v8_lvt 48 20 4}"]]
@@ -137,7 +143,8 @@ test choices-ff-counts {a count of the divider's capacitor that is not a count f
 
 test core-sizes-form {the tool's values make the sizing: sinks at 3/2 of the tail, the mirror's count, the cascodes at their ratio} -body {
     set core [swelt::coresize::choices [swelt::size::regulator $choices]]
-    set sizes [swelt::coresize::core_sizes $core {divider 438 cc 8 pair 44 tail 4 cascode 4 divider_cap 2}]
+    set sizes [swelt::coresize::core_sizes $core {divider 438 cc 8 pair 44 tail 4 cascode 4 divider_cap 2 tail_resistor 71
+        bias_width 1.55 drop 215 cn_cap 3 switch_long 0.5}]
     lmap key {sink_units tail_units mirror pair cascode_n cascode_p divider cc co divider_cap} {dict get $sizes $key}
 } -result {6 4 {pfet_01v8 20 20 4} {pfet_01v8_lvt 44 20 4} {nfet_01v8_lvt 128 4} {pfet_01v8 16 4} {res_high_po_2p85 438 2} {cap_mim_m3_2 30 30 8} {cap_mim_m3_2 5 5 1} {cap_mim_m3_2 30 30 2}}
 
@@ -145,6 +152,249 @@ test core-sizes-missing {a missing value of the tool fails} -body {
     set core [swelt::coresize::choices [swelt::size::regulator $choices]]
     swelt::coresize::core_sizes $core {divider 438 cc 8 pair 44 tail 4 divider_cap 2}
 } -returnCodes error -result {core_sizes: no cascode among the tool's values}
+
+test core-sizes-biases {the tool's values of the generator, the biases, the capacitor on CN and the long switches make the sizing} -body {
+    set core [swelt::coresize::choices [swelt::size::regulator $choices]]
+    set sizes [swelt::coresize::core_sizes $core {divider 438 cc 8 pair 44 tail 4 cascode 4 divider_cap 2 tail_resistor 71
+        bias_width 1.55 drop 215 cn_cap 3 switch_long 0.5}]
+    lmap key {tail_resistor cascode_n_bias cascode_p_drop cascode_n_cap switch_long} {dict get $sizes $key}
+} -result {{res_high_po_0p35 71} {nfet_01v8_lvt 1.55 4} {res_high_po_0p35 215} {cap_mim_m3_2 30 30 3} {1 0.5}}
+
+test choices-tail-resistor-form {a tail resistor given with a length fails, because the tool gives it} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices tailform.tcl "tail_resistor {res_high_po_0p35}" "tail_resistor {res_high_po_0p35 77}"]]
+} -returnCodes error -result {section core: tail_resistor 'res_high_po_0p35 77' is not a device alone, because the tool gives its length}
+
+test choices-drop-form {a p bias resistor given with a length fails} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices dropform.tcl "cascode_p_drop {res_high_po_0p35}" "cascode_p_drop {res_high_po_0p35 250}"]]
+} -returnCodes error -result {section core: cascode_p_drop 'res_high_po_0p35 250' is not a device alone, because the tool gives its length}
+
+test choices-bias-form {an n bias diode given with a width fails} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices biasform.tcl "cascode_n_bias {nfet_01v8_lvt 4}" "cascode_n_bias {nfet_01v8_lvt 2.5 4}"]]
+} -returnCodes error -result {section core: cascode_n_bias 'nfet_01v8_lvt 2.5 4' is not a device and a length, because the tool gives its width}
+
+test choices-bias-garbled {an n bias diode with a length that is not a number fails} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices biaslength.tcl "cascode_n_bias {nfet_01v8_lvt 4}" "cascode_n_bias {nfet_01v8_lvt four}"]]
+} -returnCodes error -result {section core: cascode_n_bias 'nfet_01v8_lvt four' is not a device and a length, because the tool gives its width}
+
+test choices-cn-cap-form {a capacitor on CN given with a count fails} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices cnform.tcl "cascode_n_cap {cap_mim_m3_2 30 30}" "cascode_n_cap {cap_mim_m3_2 30 30 3}"]]
+} -returnCodes error -result {section core: cascode_n_cap 'cap_mim_m3_2 30 30 3' is not a device, a width and a length}
+
+test choices-switch-form {a long switch given with a length fails} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices switchform.tcl "switch_long 1\n" "switch_long {1 1}\n"]]
+} -returnCodes error -result {section core: switch_long '1 1' is not a width alone, because the tool gives its length}
+
+test choices-switch-lengths {a switch length that is not a number fails} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices switchlengths.tcl "switch_lengths {0.15 0.5 1 2}" "switch_lengths {0.15 0.5 one 2}"]]
+} -returnCodes error -result {section core: switch length 'one' is not a length}
+
+test choices-leakage-missing {a core section without the leakage fails} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices noleak.tcl "    leakage 1e-9\n" ""]]
+} -returnCodes error -result {section core has no leakage}
+
+test choices-leakage-negative {a negative leakage fails} -body {
+    swelt::coresize::choices [swelt::size::regulator [variant $choices negleak.tcl "    leakage 1e-9\n" "    leakage -1e-9\n"]]
+} -returnCodes error -match glob -result {*leakage*}
+
+# the two searches with stand-ins that hold up to 37 or from 213 on
+proc upto {limit value} {expr {$value <= $limit}}
+proc from {limit value} {expr {$value >= $limit}}
+test greatest-holding-edge {the greatest number that holds is found, and one past it is not} -body {
+    list [swelt::coresize::greatest_holding 1 400 {upto 37}] [swelt::coresize::greatest_holding 1 400 {upto 38}] \
+        [swelt::coresize::greatest_holding 10 400 {upto 400}] [swelt::coresize::greatest_holding 10 400 {upto 9}]
+} -result {37 38 400 {}}
+
+test least-holding-edge {the least number that holds is found, and one before it is not} -body {
+    list [swelt::coresize::least_holding 4000 {from 213}] [swelt::coresize::least_holding 4000 {from 214}] \
+        [swelt::coresize::least_holding 4000 {from 1}] [swelt::coresize::least_holding 4000 {from 4001}]
+} -result {213 214 1 {}}
+
+# the tail's resistor with a stand-in generator of 80.4 uA um or 80.6 uA um over the length:
+# at 80 um 1.005 uA against 0.9926 uA at 81 um, and 1.0075 uA against 0.9951 uA
+proc with_generator {charge body} {
+    rename swelt::coresize::generator_current saved_generator_current
+    rename swelt::loop::records saved_records
+    rename swelt::model::diode saved_diode
+    proc swelt::loop::records {sizes} {return {unit_n {}}}
+    proc swelt::model::diode {args} {return 0.5}
+    proc swelt::coresize::generator_current [list corner records v_ibias vin line length] "expr {$charge / \$length}"
+    set code [catch {uplevel 1 $body} result options]
+    foreach name {swelt::coresize::generator_current swelt::loop::records swelt::model::diode} {
+        rename $name {}
+        rename saved_[namespace tail $name] $name
+    }
+    return -options $options $result
+}
+set generator_spec {corners {tt {vdd 1.8} ss_cold {vdd 1.62}}}
+set generator_lines {tt {1000 1000} ss_cold {1100 1000}}
+test tail-resistor-nearest {the whole length nearest one unit wins, on either side of it} -body {
+    list [with_generator 80.4e-6 {dict get [swelt::coresize::tail_resistor $generator_spec {} {buffer {unit 1e-6}} $generator_lines] length}] \
+        [with_generator 80.6e-6 {dict get [swelt::coresize::tail_resistor $generator_spec {} {buffer {unit 1e-6}} $generator_lines] length}]
+} -result {80 81}
+
+test tail-resistor-weak {a generator under one unit at the shortest resistor fails} -body {
+    with_generator 0.5e-6 {swelt::coresize::tail_resistor $generator_spec {} {buffer {unit 1e-6}} $generator_lines}
+} -returnCodes error -result {the tail's generator gives 0.5 uA at tt with 1 um of resistor, under the unit of 1 uA}
+
+test tail-resistor-strong {a generator over one unit at the longest resistor fails} -body {
+    with_generator 8.0 {swelt::coresize::tail_resistor $generator_spec {} {buffer {unit 1e-6}} $generator_lines}
+} -returnCodes error -result {the tail's generator gives 2000 uA at tt with 4000 um of resistor, over the unit of 1 uA}
+
+test tail-resistor-no-tt {a specification without tt fails} -body {
+    with_generator 80e-6 {swelt::coresize::tail_resistor {corners {ss_cold {vdd 1.62}}} {} {buffer {unit 1e-6}} {ss_cold {1 1}}}
+} -returnCodes error -result {the specification has no corner tt for the tail's unit current}
+
+# the biases with a stand-in for the room: the sinks keep (1.55 um - width) x 0.1 and the
+# mirror (length - 215 um) x 1 mV, each at its worst corner
+proc with_room {body} {
+    rename swelt::coresize::bias_room saved_bias_room
+    proc swelt::coresize::bias_room {spec sizes buffer pass passives lines group width length} {
+        if {$group eq "sinks"} {return [list [expr {(1.55 - $width) * 0.1}] ss_hot]}
+        return [list [expr {($length - 215) * 1e-3}] ff_hot]
+    }
+    set code [catch {uplevel 1 $body} result options]
+    rename swelt::coresize::bias_room {}
+    rename saved_bias_room swelt::coresize::bias_room
+    return -options $options $result
+}
+test biases-edges {the widest diode and the least resistor at their knees, and one step past each short of it} -body {
+    with_room {
+        set result [swelt::coresize::biases {} {} {} {} {} {}]
+        list [dict get $result width] [dict get $result length] \
+            [lmap row [dict get $result rows] {expr {[dict get $row room] >= -1e-12}}]
+    }
+} -result {1.55 215 {1 1 0 0}}
+
+test biases-unsettled {biases that move each other in turn for four passes fail} -body {
+    rename swelt::coresize::bias_room saved_bias_room
+    proc swelt::coresize::bias_room {spec sizes buffer pass passives lines group width length} {
+        if {$group eq "sinks"} {return [list [expr {($length > 250 ? 0.5 : 2) - $width}] ss_cold]}
+        return [list [expr {$length - ($width > 1 ? 300 : 200)}] ff_hot]
+    }
+    set code [catch {swelt::coresize::biases {} {} {} {} {} {}} result]
+    rename swelt::coresize::bias_room {}
+    rename saved_bias_room swelt::coresize::bias_room
+    list $code $result
+} -result {1 {the biases of the common-gate devices do not settle in four passes: the last gave a diode of 0.5 um and a resistor of 300 um}}
+
+test biases-no-point {an amplifier without an operating point at any bias names row amplifier_headroom} -body {
+    rename swelt::coresize::bias_room saved_bias_room
+    proc swelt::coresize::bias_room {args} {return [list -Inf ss_cold "ss_cold: a fold node sits at 0.008 V, too low for the sinks"]}
+    set code [catch {swelt::coresize::biases {load 0.01 code_max 31} {} {} {} {} {}} result]
+    rename swelt::coresize::bias_room {}
+    rename saved_bias_room swelt::coresize::bias_room
+    list $code $result
+} -result {1 {with the p bias resistor at 200 um the amplifier has no operating point at ss_cold, 10 mA and code 31 (ss_cold: a fold node sits at 0.008 V, too low for the sinks), so row amplifier_headroom binds}}
+
+# the least of each group over the corners, with a stand-in for the operating point and the
+# room: ff_hot leaves 10 mV to the sinks and 30 mV to the mirror, tt the other way round
+proc with_corner_rooms {body} {
+    rename swelt::loop::operating_point saved_operating_point
+    rename swelt::coresize::knee_room saved_knee_room
+    rename swelt::loop::passives saved_passives
+    proc swelt::loop::passives {args} {return {}}
+    proc swelt::loop::operating_point {corner args} {return $corner}
+    proc swelt::coresize::knee_room {corner op sizes} {
+        expr {$corner eq "ff_hot" ? {sinks 0.01 mirror 0.03} : {sinks 0.03 mirror 0.01}}
+    }
+    set code [catch {uplevel 1 $body} result options]
+    foreach name {swelt::loop::operating_point swelt::coresize::knee_room swelt::loop::passives} {
+        rename $name {}
+        rename saved_[namespace tail $name] $name
+    }
+    return -options $options $result
+}
+test bias-room-orders {the least room of each group is found at its corner, in either order of the corners} -body {
+    with_corner_rooms {
+        set sizes {cascode_n_bias {nfet_01v8_lvt 2 4} cascode_p_drop {res_high_po_0p35 200}}
+        set lines {tt {1000 0} ff_hot {900 0}}
+        set passives {tt {} ff_hot {}}
+        lmap corners {{tt {vdd 1.8} ff_hot {vdd 1.98}} {ff_hot {vdd 1.98} tt {vdd 1.8}}} {
+            set spec [dict create corners $corners load 5e-3 code_max 31]
+            list [swelt::coresize::bias_room $spec $sizes {} {} $passives $lines sinks 2 200] \
+                [swelt::coresize::bias_room $spec $sizes {} {} $passives $lines mirror 2 200]
+        }
+    }
+} -result {{{0.01 ff_hot} {0.01 tt}} {{0.01 ff_hot} {0.01 tt}}}
+
+# the capacitor on CN by hand: 4 x 1.2 pF over 1.6 pF is 3 units, and a hair more is 4
+test cn-units-hand {four times 1.2 pF of gate takes 3 units of 1.6 pF, and 1.2001 pF takes 4} -body {
+    list [swelt::coresize::cn_units 4 1.2e-12 1.6e-12] [swelt::coresize::cn_units 4 1.2001e-12 1.6e-12] \
+        [swelt::coresize::cn_units 4 1e-15 1.6e-12]
+} -result {3 4 1}
+
+test cn-units-garbled {a unit capacitance that is not a number fails} -body {
+    swelt::coresize::cn_units 4 1.2e-12 nan
+} -returnCodes error -result {the capacitor on CN: unit capacitance 'nan' is not positive}
+
+# the long switches' length from rows of leakage
+set leak_rows [list [dict create length 0.15 leakage 74e-9 corner ff_hot] [dict create length 0.5 leakage 1.7e-12 corner ff_hot] \
+    [dict create length 1 leakage 1.4e-12 corner ff_hot]]
+test switch-least-within {the least length within the leakage wins, in either order of the rows} -body {
+    list [swelt::coresize::least_within $leak_rows 1e-9] [swelt::coresize::least_within [lreverse $leak_rows] 1e-9] \
+        [swelt::coresize::least_within $leak_rows 74e-9] [swelt::coresize::least_within $leak_rows 73.9e-9]
+} -result {0.5 0.5 0.15 0.5}
+
+test switch-none-within {no length within the leakage names the best} -body {
+    swelt::coresize::least_within $leak_rows 1e-12
+} -returnCodes error -result {no switch length keeps its off current within 0.001 nA: 1 um, the best, leaks 0.0014 nA at ff_hot}
+
+test switch-garbled {a leakage that is not a number fails} -body {
+    swelt::coresize::least_within [list [dict create length 0.5 leakage nan corner tt]] 1e-9
+} -returnCodes error -result {switch of 0.5 um: leakage 'nan' is not a number}
+
+# Second simulations of the generator, the p bias and the switch's leakage, each a small
+# deck in ngspice against the tables' figure. Their devices are those of the sizing.
+set spec [swelt::size::specification $limits]
+set core_sizes [swelt::model::sizes $top ldo_core core]
+set core_records [swelt::loop::records $core_sizes]
+proc device_line {name d g s b entry} {
+    lassign $entry device width length
+    return "$name $d $g $s $b sky130_fd_pr__$device w=$width l=$length"
+}
+
+test generator-second-simulation {the tail's generator at tt with 77 um of resistor: tables and ngspice within 5%} -body {
+    set corner [dict get $spec corners tt]
+    set lines [swelt::coresize::resistor_lines $spec res_high_po_0p35 [file join $scratch segments]]
+    set v_ibias [swelt::model::diode tt [dict get $core_records unit_n] 1e-6]
+    set predicted [swelt::coresize::generator_current tt $core_records $v_ibias 1.8 [dict get $lines tt] 77]
+    set deck [join [list "* the tail's generator" [swelt::ngspice::corner_models $corner] "vin vin 0 1.8" "ib vin ibias 1u" \
+        [device_line xnb ibias ibias 0 0 [dict get $core_sizes unit_n]] [device_line xtg tg ibias ts 0 [dict get $core_sizes tail_source]] \
+        "xtr ts 0 0 sky130_fd_pr__res_high_po_0p35 l=77" "vm vin vtop 0" [device_line xtp tg tg vtop vtop [dict get $core_sizes unit_p]] \
+        .control "set num_threads=1" op "let i_source = abs(i(vm))" "echo \"i_source = \$&i_source\"" .endc .end] \n]
+    set measured [dict get [swelt::predict::figures [swelt::ngspice::run [file join $scratch generator] generator $deck] i_source] i_source]
+    set ratio [expr {$predicted / $measured}]
+    expr {$ratio > 0.95 && $ratio < 1.05 ? "within" : "ratio $ratio ($predicted against $measured)"}
+} -result within
+
+test p-bias-second-simulation {CP at ss_cold and 1.62 V with 250 um of p bias resistor: tables and ngspice within 20 mV} -body {
+    set corner [dict get $spec corners ss_cold]
+    set lines [swelt::coresize::resistor_lines $spec res_high_po_0p35 [file join $scratch segments]]
+    set v_ibias [swelt::model::diode ss_cold [dict get $core_records unit_n] 1e-6]
+    lassign [swelt::loop::p_bias ss_cold $core_records $v_ibias 1.62 [swelt::coresize::resistance [dict get $lines ss_cold] 250]] v_cp
+    set deck [join [list "* the p bias" [swelt::ngspice::corner_models $corner] "vin vin 0 1.62" "ib vin ibias 1u" \
+        [device_line xnb ibias ibias 0 0 [dict get $core_sizes unit_n]] "xrcp vin q 0 sky130_fd_pr__res_high_po_0p35 l=250" \
+        [device_line xpcb cp cp q vin [dict get $core_sizes cascode_p_bias]] [device_line xncp cp ibias 0 0 [dict get $core_sizes unit_n]] \
+        .control "set num_threads=1" op "let v_cp = v(cp)" "echo \"v_cp = \$&v_cp\"" .endc .end] \n]
+    set measured [dict get [swelt::predict::figures [swelt::ngspice::run [file join $scratch pbias] pbias $deck] v_cp] v_cp]
+    expr {abs($v_cp - $measured) < 0.02 ? "within" : "$v_cp V against $measured V"}
+} -result within
+
+test leakage-second-simulation {the switch's off current at ff_hot, read at the drain by the tool and at VIN here, within 10%} -body {
+    set corner [dict get $spec corners ff_hot]
+    set regulator [swelt::size::regulator $choices]
+    set core [swelt::coresize::choices $regulator]
+    dict set core switch_lengths {0.15 1}
+    set result [swelt::coresize::switch_length [dict create corners [dict create ff_hot $corner] vin_max 1.98] $core $regulator \
+        [file join $scratch leakage]]
+    set deck [join [list "* one switch" [swelt::ngspice::corner_models $corner] "vsupply vs 0 1.98" "vd d 0 0.1" \
+        "xs d vs vs vs sky130_fd_pr__pfet_01v8 w=1 l=0.15" .control "set num_threads=1" op "let i_off = abs(i(vsupply))" \
+        "echo \"i_off = \$&i_off\"" .endc .end] \n]
+    set measured [dict get [swelt::predict::figures [swelt::ngspice::run [file join $scratch leak] leak $deck] i_off] i_off]
+    set predicted [dict get [lindex [dict get $result rows] 0] leakage]
+    set ratio [expr {$predicted / $measured}]
+    expr {$ratio > 0.9 && $ratio < 1.1 ? "within" : "ratio $ratio ($predicted against $measured)"}
+} -result within
 
 # the tail's count with a stand-in for the amplifier's current: 4 uA a tail unit at ff_hot
 # and 3 uA at tt
@@ -211,7 +461,8 @@ proc cascode {lengths {margin 2}} {
     set core [swelt::coresize::choices [swelt::size::regulator $::choices]]
     dict set core cascode_lengths $lengths
     dict set core gain_margin $margin
-    set result [swelt::coresize::cascode_length $spec $core {divider 438 cc 8 pair 44 tail 4 cascode 1 divider_cap 2} {} {} {} 1e-3]
+    set result [swelt::coresize::cascode_length $spec $core {divider 438 cc 8 pair 44 tail 4 cascode 1 divider_cap 2
+        tail_resistor 68 bias_width 2 drop 224 cn_cap 4 switch_long 0.5} {} {} {} 1e-3]
     list [dict get $result length] [expr {[dict get $result shortfall] ne ""}]
 }
 
@@ -253,6 +504,14 @@ test best-count-garbled {a margin that is not a number fails} -body {
 test best-count-empty {no counts fail} -body {
     swelt::coresize::best_count {}
 } -returnCodes error -result {no Cc counts to choose from}
+
+test point-text-load {a point of the loop model names its load in mA, the fraction times the full load} -body {
+    list [swelt::coresize::point_text {ff_hot 1 31} 0.01] [swelt::coresize::point_text {tt 0.4 0} 0.005]
+} -result {{ff_hot, 10 mA, code 31} {tt, 2 mA, code 0}}
+
+test point-text-garbled {a point without a load fraction fails} -body {
+    swelt::coresize::point_text {ff_hot full 31} 0.01
+} -returnCodes error -result {point {ff_hot full 31} has no load fraction of a full load of 0.01}
 
 # load regulation
 proc rows {args} {
@@ -357,6 +616,21 @@ test spread-pair-hand {the pair's share of the VOUT sigma is sqrt(2) A_VT / sqrt
     list [format %.4g [expr {[dict get $spread pair] / $hand}]] \
         [expr {[dict get $spread all] > [dict get $spread sinks] && [dict get $spread all] > [dict get $spread mirror]}]
 } -result {1 1}
+
+# the fold node by bisection against the steps of fixed point of the operating point, at tt
+test fold-node-bisection {the bisection on a fold node's balance finds the operating point's fold node within 0.1 mV} -body {
+    set spec [swelt::size::specification $limits]
+    set sizes [swelt::model::sizes $top ldo_core core]
+    set buffer [swelt::model::sizes $top ldo_buffer buffer]
+    set pass [swelt::model::sizes $top ldo_pass pass]
+    set measured [swelt::ngspice::run [file join $scratch fold] passives \
+        [swelt::loop::passives_deck [dict get $spec corners tt] $buffer $sizes]]
+    set values [swelt::loop::passives [swelt::predict::figures $measured [swelt::loop::passive_names]] $buffer $sizes]
+    set op [swelt::loop::operating_point tt 1.8 5e-3 31 $buffer $pass $sizes $values]
+    lassign [swelt::loop::fold_node tt [swelt::loop::records $sizes] [dict get $op v_ibias] [dict get $op v_cn] [dict get $op v_ea] \
+        [dict get $op i_half]] v_x
+    expr {abs($v_x - [dict get $op v_x2]) < 1e-4 ? "within" : "$v_x V against [dict get $op v_x2] V"}
+} -result within
 
 # second simulation of the branch's floor: the amp_floor probe of make headroom at ss_cold
 test branch-floor-probe {the floor of the output branch from the tables lies within a factor of 1.5 of the probe's knee at ss_cold} -body {

@@ -213,7 +213,7 @@ set corner {name ss_cold process ss vdd 1.62 temp -40}
 
 test stability-deck {the bench gets the corner's models, temperature and point, and writes its loop gain} -body {
     set text [swelt::loop::stability_deck $top $corner 0 31 100]
-    list [regexp {\.lib \S+sky130.lib.spice ss\n\.temp -40\n} $text] \
+    list [regexp {\.include \S+/parameters_fet_ss.spice\n.*\.include \S+/parameters_res_[a-z]+.spice\n.*\n\.temp -40\n} $text] \
         [regexp -line {^\.param vdd=1.62 load_ma=0 code=31 esr_mohm=100 } $text] \
         [regexp -line "^\\.include [file join $top cells ldo_core.spice]$" $text] \
         [regexp {wrdata loop.txt loop_db loop_deg\n\.endc} $text]

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 set tests [file dirname [file normalize [info script]]]
 set top [file dirname $tests]
 
-# todo:amp_floor, 0.211 V at ss_cold in make headroom
+# todo:amp_floor, 0.166 V at ss_cold in make headroom
 test amp-floor-limit {the output branch of the amplifier keeps its gain down to 0.10 V at ss_cold} -body {
     set output [exec tclsh [file join $top sweeps headroom run.tcl] \
         [file join $top sweeps headroom amp_floor.sp]]

@@ -72,7 +72,7 @@ test figures-twice {a figure printed twice fails} -body {
 # the bench as the check runs it
 test bench-deck {the bench gets the corner's models, temperature, supply and load} -body {
     set text [swelt::predict::bench_deck $top {process ss temp -40 vdd 1.62} 1]
-    list [regexp {\.lib \S+sky130.lib.spice ss\n\.temp -40\n} $text] \
+    list [regexp {\.include \S+/parameters_fet_ss.spice\n.*\.include \S+/parameters_res_nom.spice\n.*\n\.temp -40\n} $text] \
         [regexp {\.param vdd=1.62 load_ma=1 } $text] \
         [regexp -line "^\\.include [file join $top cells ldo_buffer.spice]$" $text]
 } -result {1 1 1}

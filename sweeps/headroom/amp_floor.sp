@@ -9,7 +9,7 @@ vsupply vin 0 {supply}
 ibias1 vin gsink {unit}
 xdiode1 gsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20
 ibias2 vin gcascode {unit}
-xdiode2 gcascode gcascode 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4
+xdiode2 gcascode gcascode 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 
 * output branch: six unit sinks of which the pair's share is replaced by a source
 xsink1 fold gsink 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20

@@ -6,7 +6,13 @@ package require swelt::ngspice
 
 namespace eval swelt::coresize {
     variable budgets {current_budget spread spread_samples spread_other gain_margin margin load_fractions cc_counts co_counts tail_counts
-        cascode_lengths ff_counts}
+        cascode_lengths ff_counts cn_cap_ratio switch_lengths leakage}
+
+    # the grid and span of the width of the n bias diode, in um
+    variable bias_grid 0.05
+    variable bias_span {0.5 20}
+    # the span of the lengths of the resistors of the tail's generator and of the p bias, in whole um
+    variable resistor_span {1 4000}
 
     # the widest input device the pair's search tries, in um
     variable widest_pair 1024
@@ -72,12 +78,34 @@ proc swelt::coresize::choices {regulator} {
             error "section core: $key '[dict get $core $key]' is not a device and a ratio of width to length"
         }
     }
+    foreach key {tail_resistor cascode_p_drop} {
+        if {[llength [dict get $core $key]] != 1} {
+            error "section core: $key '[dict get $core $key]' is not a device alone, because the tool gives its length"
+        }
+    }
+    set bias [dict get $core cascode_n_bias]
+    if {[llength $bias] != 2 || ![string is double -strict [lindex $bias 1]] || [lindex $bias 1] <= 0} {
+        error "section core: cascode_n_bias '$bias' is not a device and a length, because the tool gives its width"
+    }
+    if {[llength [dict get $core cascode_n_cap]] != 3} {
+        error "section core: cascode_n_cap '[dict get $core cascode_n_cap]' is not a device, a width and a length"
+    }
+    set width [dict get $core switch_long]
+    if {[llength $width] != 1 || ![string is double -strict $width] || $width <= 0} {
+        error "section core: switch_long '$width' is not a width alone, because the tool gives its length"
+    }
+    foreach length [dict get $core switch_lengths] {
+        if {![string is double -strict $length] || $length <= 0} {error "section core: switch length '$length' is not a length"}
+    }
+    foreach key {cn_cap_ratio leakage} {
+        swelt::size::positive "section core" $key [dict get $core $key]
+    }
     return $core
 }
 
-# resistance of a divider segment at two lengths, at one corner
+# resistance of a segment of a resistor device at two lengths, at one corner
 proc swelt::coresize::divider_deck {corner device} {
-    set lines [list "* divider segments at [dict get $corner name], written by tool/swelt size" \
+    set lines [list "* segments of $device at [dict get $corner name], written by tool/swelt size" \
         [swelt::ngspice::corner_models $corner]]
     foreach {name length} {short 200 long 400} {
         lappend lines "x$name n$name 0 0 sky130_fd_pr__$device l=$length" "v$name n$name 0 0.05"
@@ -96,19 +124,9 @@ proc swelt::coresize::divider {spec regulator core folder} {
     lassign [dict get $core divider] device halves
     set corners [dict get $spec corners]
     if {![dict exists $corners tt]} {error "the specification has no corner tt for the divider's resistance"}
-    set jobs {}
-    dict for {name corner} $corners {
-        lappend jobs [file join $folder divider $name] divider_$name [divider_deck $corner $device]
-    }
-    set outputs [swelt::ngspice::batch $jobs]
     set segments [expr {2 * $halves}]
     set target [expr {[dict get $regulator divider resistance] / $segments}]
-    set lines {}
-    dict for {name corner} $corners {
-        set values [swelt::predict::figures [dict get $outputs divider_$name] {r_short r_long}]
-        set slope [expr {([dict get $values r_long] - [dict get $values r_short]) / 200.0}]
-        dict set lines $name [list $slope [expr {[dict get $values r_short] - 200 * $slope}]]
-    }
+    set lines [resistor_lines $spec $device [file join $folder divider]]
     lassign [dict get $lines tt] slope offset
     set length [expr {round(($target - $offset) / $slope)}]
     if {$length < 1} {error "a divider of [dict get $regulator divider resistance] Ohm needs no length of $device"}
@@ -120,6 +138,310 @@ proc swelt::coresize::divider {spec regulator core folder} {
             [expr {[dict get $spec vout_max] / $resistance}]]
     }
     return [dict create length $length segments $segments device $device currents $currents]
+}
+
+# A segment of a resistor device as a straight line in its length at every corner, as
+# corner -> {Ohm per um, Ohm at no length}, from segments of 200 um and 400 um in ngspice
+proc swelt::coresize::resistor_lines {spec device folder} {
+    set corners [dict get $spec corners]
+    set jobs {}
+    dict for {name corner} $corners {
+        lappend jobs [file join $folder $name] segments_$name [divider_deck $corner $device]
+    }
+    set outputs [swelt::ngspice::batch $jobs]
+    set lines {}
+    dict for {name corner} $corners {
+        set values [swelt::predict::figures [dict get $outputs segments_$name] {r_short r_long}]
+        set slope [expr {([dict get $values r_long] - [dict get $values r_short]) / 200.0}]
+        dict set lines $name [list $slope [expr {[dict get $values r_short] - 200 * $slope}]]
+    }
+    return $lines
+}
+
+proc swelt::coresize::resistance {line length} {
+    lassign $line slope offset
+    return [expr {$offset + $slope * $length}]
+}
+
+# the greatest whole number in low..high for which the command prefix holds, where it holds
+# up to some number and fails above it; {} when it fails at low
+proc swelt::coresize::greatest_holding {low high command} {
+    if {![{*}$command $low]} {return {}}
+    if {[{*}$command $high]} {return $high}
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$command $middle]} {set low $middle} else {set high $middle}
+    }
+    return $low
+}
+
+# The resistor of the tail's generator. The generator's source, its gate on the IBIAS
+# diode, carries the current that its resistor leaves, and each unit of the tail mirrors
+# it; the length in whole um that brings the source's current nearest one unit at tt wins.
+# A longer resistor gives less current. The current at each corner follows.
+proc swelt::coresize::tail_resistor {spec sizes regulator lines} {
+    variable resistor_span
+    set unit [dict get $regulator buffer unit]
+    set records [swelt::loop::records $sizes]
+    set currents {}
+    dict for {name corner} [dict get $spec corners] {
+        dict set currents $name [list $name $records [swelt::model::diode $name [dict get $records unit_n] $unit] \
+            [dict get $corner vdd] [dict get $lines $name]]
+    }
+    if {![dict exists $currents tt]} {error "the specification has no corner tt for the tail's unit current"}
+    lassign $resistor_span shortest longest
+    set length [greatest_holding $shortest $longest [list swelt::coresize::generator_above [dict get $currents tt] $unit]]
+    if {$length eq ""} {
+        error [format "the tail's generator gives %s at tt with %d um of resistor, under the unit of %s" \
+            [swelt::size::si [generator_current {*}[dict get $currents tt] $shortest] uA 1e6] $shortest [swelt::size::si $unit uA 1e6]]
+    }
+    if {$length == $longest} {
+        error [format "the tail's generator gives %s at tt with %d um of resistor, over the unit of %s" \
+            [swelt::size::si [generator_current {*}[dict get $currents tt] $longest] uA 1e6] $longest [swelt::size::si $unit uA 1e6]]
+    }
+    # the nearer of the last length above the unit and the first below it
+    set above [generator_current {*}[dict get $currents tt] $length]
+    set below [generator_current {*}[dict get $currents tt] [expr {$length + 1}]]
+    if {$unit - $below < $above - $unit} {incr length}
+    set rows {}
+    dict for {name point} $currents {
+        lappend rows [dict create corner $name current [generator_current {*}$point $length] \
+            resistance [resistance [dict get $lines $name] $length]]
+    }
+    return [dict create length $length rows $rows unit $unit]
+}
+
+proc swelt::coresize::generator_current {corner records v_ibias vin line length} {
+    return [lindex [swelt::loop::generator $corner $records $v_ibias [resistance $line $length] $vin] 0]
+}
+
+proc swelt::coresize::generator_above {point unit length} {
+    return [expr {[generator_current {*}$point $length] >= $unit}]
+}
+
+# room of the fold sinks and of the mirror above their knee, 2 ID / gm from the tables, at
+# one operating point, the lesser side of each, in V
+proc swelt::coresize::knee_room {corner op sizes} {
+    set records [swelt::loop::records $sizes]
+    dict with op {}
+    set sinks {}
+    foreach v_x [list $v_x1 $v_x2] {
+        set point [swelt::model::at $corner [dict get $records sinks] $v_ibias $v_x 0]
+        lappend sinks [expr {$v_x - 2 * [dict get $point id] / [dict get $point gm]}]
+    }
+    set mirror {}
+    foreach v_p [list $v_p1 $v_p2] {
+        set point [swelt::model::at $corner [dict get $records mirror] [expr {$vin - $v_n1}] [expr {$vin - $v_p}] 0]
+        lappend mirror [expr {$vin - $v_p - 2 * [dict get $point id] / [dict get $point gm]}]
+    }
+    return [dict create sinks [tcl::mathfunc::min {*}$sinks] mirror [tcl::mathfunc::min {*}$mirror]]
+}
+
+# the least room of one group over the corners at the full load and the top code, with the
+# n bias diode's width and the p bias resistor's length given, as {room corner}, or
+# {-Inf corner text} where the amplifier has no operating point
+proc swelt::coresize::bias_room {spec sizes buffer pass passives lines group width length} {
+    dict set sizes cascode_n_bias [lreplace [dict get $sizes cascode_n_bias] 1 1 $width]
+    dict set sizes cascode_p_drop [lreplace [dict get $sizes cascode_p_drop] 1 1 $length]
+    set least {}
+    dict for {name corner} [dict get $spec corners] {
+        set values [swelt::loop::passives [dict get $passives $name] $buffer $sizes]
+        dict set values r_drop [resistance [dict get $lines $name] $length]
+        if {[catch {
+            set op [swelt::loop::operating_point $name [dict get $corner vdd] [dict get $spec load] [dict get $spec code_max] \
+                $buffer $pass $sizes $values]
+        } message]} {return [list -Inf $name $message]}
+        set room [dict get [knee_room $name $op $sizes] $group]
+        if {$least eq "" || $room < [lindex $least 0]} {set least [list $room $name]}
+    }
+    return $least
+}
+
+proc swelt::coresize::sinks_hold {spec sizes buffer pass passives lines length step} {
+    variable bias_grid
+    return [expr {[lindex [bias_room $spec $sizes $buffer $pass $passives $lines sinks [expr {$step * $bias_grid}] $length] 0] >= 0}]
+}
+
+proc swelt::coresize::mirror_holds {spec sizes buffer pass passives lines width length} {
+    return [expr {[lindex [bias_room $spec $sizes $buffer $pass $passives $lines mirror $width $length] 0] >= 0}]
+}
+
+# the least whole number from one up for which the command prefix holds, by doubling and
+# then bisection, where it fails below some number and holds from there up to the most;
+# {} when it fails up to the most
+proc swelt::coresize::least_holding {most command} {
+    set high 1
+    while {![{*}$command $high]} {
+        if {$high >= $most} {return {}}
+        set high [expr {min(2 * $high, $most)}]
+    }
+    if {$high == 1} {return 1}
+    set low [expr {$high / 2}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$command $middle]} {set high $middle} else {set low $middle}
+    }
+    return $high
+}
+
+# The biases of the common-gate devices. Each puts the device under its common-gate device
+# at its knee, 2 ID / gm from the tables: the fold sinks' VDS and the mirror's VSD stay at
+# it or above at every corner, at the full load and the top code. The p bias is a resistor
+# from VIN above its diode: the least length in whole um wins, so that the output keeps its
+# ceiling. The n bias is a diode of the design's device and length that takes one unit, and
+# its width sets CN: the widest on the grid wins, so that the fold nodes sit no higher than
+# the sinks need and the output keeps its floor. The two meet through the sinks, whose
+# current at their knee sets that of the mirror's side, so the resistor is found first with
+# the narrowest diode, which keeps the fold nodes off VSS, then the diode with that
+# resistor, and so on in turn until neither moves, four passes at most. Where the
+# amplifier has no operating point, the bias counts as short.
+proc swelt::coresize::biases {spec sizes buffer pass passives lines} {
+    variable bias_grid
+    variable bias_span
+    variable resistor_span
+    lassign $resistor_span - longest
+    set middle [expr {$longest / 20}]
+    lassign $bias_span narrowest widest
+    set low [expr {round($narrowest / $bias_grid)}]
+    set high [expr {round($widest / $bias_grid)}]
+    set width $narrowest
+    set found {}
+    set settled 0
+    for {set passes 1} {$passes <= 4 && !$settled} {incr passes} {
+        set length [least_holding $longest [list swelt::coresize::mirror_holds $spec $sizes $buffer $pass $passives $lines $width]]
+        if {$length eq ""} {
+            # at a middle length, where the resistor itself leaves the tables' range nowhere
+            lassign [bias_room $spec $sizes $buffer $pass $passives $lines mirror $width $middle] room where text
+            if {$room eq "-Inf"} {
+                error [format "with the p bias resistor at %d um the amplifier has no operating point at %s, %g mA and code %s\
+                    (%s), so row amplifier_headroom binds" $middle $where [expr {[dict get $spec load] * 1e3}] [dict get $spec code_max] $text]
+            }
+            error [format "no p bias resistor up to %d um puts the mirror at its knee at every corner: at %d um it lies %.0f mV\
+                under it at %s" $longest $middle [expr {-$room * 1e3}] $where]
+        }
+        set step [greatest_holding $low $high [list swelt::coresize::sinks_hold $spec $sizes $buffer $pass $passives $lines $length]]
+        if {$step eq ""} {
+            lassign [bias_room $spec $sizes $buffer $pass $passives $lines sinks $narrowest $length] room where text
+            error [format "the n bias diode of %g um leaves the fold sinks %s at %s, so no width of the grid biases them" $narrowest \
+                [expr {$room eq "-Inf" ? "without an operating point ($text)" : [format "%.0f mV under their knee" [expr {-$room * 1e3}]]}] $where]
+        }
+        set width [format %g [expr {round($step * $bias_grid * 100) / 100.0}]]
+        set settled [expr {[list $width $length] eq $found}]
+        set found [list $width $length]
+    }
+    if {!$settled} {
+        error "the biases of the common-gate devices do not settle in four passes: the last gave a diode of $width um and a\
+            resistor of $length um"
+    }
+    set rows {}
+    foreach {group w l role} [list sinks $width $length chosen mirror $width $length chosen \
+            sinks [format %g [expr {$width + $bias_grid}]] $length "one step wider" mirror $width [expr {$length - 1}] "one um shorter"] {
+        lassign [bias_room $spec $sizes $buffer $pass $passives $lines $group $w $l] room where
+        lappend rows [dict create group $group width $w length $l room $room corner $where role $role]
+    }
+    return [dict create width $width length $length rows $rows]
+}
+
+# The capacitor on CN: the two common-gate devices' gate capacitance couples the fold nodes
+# onto CN, and above the corner of the bias diode only the capacitor holds CN still, so it
+# takes the design's ratio of that gate capacitance, greatest over the corners at the full
+# load and the top code, in whole units rounded up.
+proc swelt::coresize::cn_capacitor {spec core sizes buffer pass passives} {
+    set records [swelt::loop::records $sizes]
+    set ratio [dict get $core cn_cap_ratio]
+    set worst {}
+    dict for {name corner} [dict get $spec corners] {
+        set values [swelt::loop::passives [dict get $passives $name] $buffer $sizes]
+        set op [swelt::loop::operating_point $name [dict get $corner vdd] [dict get $spec load] [dict get $spec code_max] \
+            $buffer $pass $sizes $values]
+        dict with op {}
+        set gate 0.0
+        foreach v_x [list $v_x1 $v_x2] v_d [list $v_n1 $v_ea] {
+            set point [swelt::model::at $name [dict get $records cascode_n] [expr {$v_cn - $v_x}] [expr {$v_d - $v_x}] $v_x]
+            set gate [expr {$gate + [dict get $point cgg]}]
+        }
+        set count [cn_units $ratio $gate [dict get $values c_cn_each]]
+        if {$worst eq "" || $count > [dict get $worst count]} {
+            set worst [dict create count $count corner $name gate $gate each [dict get $values c_cn_each]]
+        }
+    }
+    return $worst
+}
+
+# whole units of each capacitance that hold the ratio of the gate capacitance, at least one
+proc swelt::coresize::cn_units {ratio gate each} {
+    foreach {name value} [list ratio $ratio "gate capacitance" $gate "unit capacitance" $each] {
+        if {![string is double -strict $value] || !($value > 0)} {error "the capacitor on CN: $name '$value' is not positive"}
+    }
+    return [expr {max(1, int(ceil($ratio * $gate / $each - 1e-9)))}]
+}
+
+# off current of the long switch at each of its lengths at one corner: gate, source and well
+# at the highest VIN and the drain at the window's floor, the most that a switch on EA sees
+proc swelt::coresize::leakage_deck {corner device width lengths vin drain} {
+    set lines [list "* off current of the sleep switches at [dict get $corner name], written by tool/swelt size" \
+        [swelt::ngspice::corner_models $corner] ".temp [dict get $corner temp]" "vin vin 0 $vin" "vd d 0 $drain"]
+    set index 0
+    foreach length $lengths {
+        incr index
+        lappend lines "x$index d$index vin vin vin sky130_fd_pr__$device w=$width l=$length" "v$index d$index d 0"
+    }
+    lappend lines .control "set num_threads=1" op
+    for {set i 1} {$i <= $index} {incr i} {
+        lappend lines "let i_$i = abs(i(v$i))" "echo \"i_$i = \$&i_$i\""
+    }
+    lappend lines .endc .end
+    return [join $lines \n]\n
+}
+
+# The length of the long switches, which hold EA, the tail's gate and PB at VIN in sleep and
+# are open when the amplifier runs: the least length of the list whose off current stays
+# within the design's leakage at every corner wins.
+proc swelt::coresize::switch_length {spec core regulator folder} {
+    set lengths [lsort -real [dict get $core switch_lengths]]
+    set width [dict get $core switch_long]
+    set drain [dict get $regulator window floor]
+    set jobs {}
+    dict for {name corner} [dict get $spec corners] {
+        lappend jobs [file join $folder switches $name] leakage_$name \
+            [leakage_deck $corner pfet_01v8 $width $lengths [dict get $spec vin_max] $drain]
+    }
+    set outputs [swelt::ngspice::batch $jobs]
+    set names {}
+    for {set i 1} {$i <= [llength $lengths]} {incr i} {lappend names i_$i}
+    set rows {}
+    foreach length $lengths {lappend rows [dict create length $length leakage {} corner {}]}
+    dict for {name corner} [dict get $spec corners] {
+        set values [swelt::predict::figures [dict get $outputs leakage_$name] $names]
+        set index 0
+        foreach row $rows {
+            set current [dict get $values i_[expr {$index + 1}]]
+            if {[dict get $row leakage] eq "" || $current > [dict get $row leakage]} {
+                lset rows $index [dict create length [dict get $row length] leakage $current corner $name]
+            }
+            incr index
+        }
+    }
+    return [dict create length [least_within $rows [dict get $core leakage]] rows $rows width $width limit [dict get $core leakage]]
+}
+
+# of rows {length leakage corner}, the least length whose leakage is within the limit
+proc swelt::coresize::least_within {rows limit} {
+    set chosen {}
+    foreach row $rows {
+        set leakage [dict get $row leakage]
+        if {![string is double -strict $leakage] || $leakage != $leakage} {
+            error "switch of [dict get $row length] um: leakage '$leakage' is not a number"
+        }
+        if {$leakage <= $limit && ($chosen eq "" || [dict get $row length] < $chosen)} {set chosen [dict get $row length]}
+    }
+    if {$chosen eq ""} {
+        set least [swelt::size::pick $rows leakage min]
+        error [format "no switch length keeps its off current within %s: %g um, the best, leaks %s at %s" \
+            [swelt::size::si $limit nA 1e9] [dict get $least length] [swelt::size::si [dict get $least leakage] nA 1e9] \
+            [dict get $least corner]]
+    }
+    return $chosen
 }
 
 # VIN current of the amplifier alone with no load: the bias diodes, the tail's generator
@@ -343,11 +665,17 @@ proc swelt::coresize::check_line {rows limit} {
 proc swelt::coresize::core_sizes {core chosen} {
     variable keys
     variable order
-    foreach key {divider cc pair tail cascode divider_cap} {
+    foreach key {divider cc pair tail cascode divider_cap tail_resistor bias_width drop cn_cap switch_long} {
         if {![dict exists $chosen $key]} {error "core_sizes: no $key among the tool's values"}
     }
     set given {}
     foreach key $keys {dict set given $key [dict get $core $key]}
+    dict set given tail_resistor [list [dict get $core tail_resistor] [dict get $chosen tail_resistor]]
+    dict set given cascode_p_drop [list [dict get $core cascode_p_drop] [dict get $chosen drop]]
+    lassign [dict get $core cascode_n_bias] device length
+    dict set given cascode_n_bias [list $device [dict get $chosen bias_width] $length]
+    dict set given cascode_n_cap [list {*}[dict get $core cascode_n_cap] [dict get $chosen cn_cap]]
+    dict set given switch_long [list [dict get $core switch_long] [dict get $chosen switch_long]]
     foreach key {cascode_n cascode_p} {
         lassign [dict get $core $key] device ratio
         set length [dict get $chosen cascode]
@@ -395,7 +723,7 @@ proc swelt::coresize::passives_at {spec buffer core_sizes folder} {
 # are not among the passives, so a new pair keeps them
 proc swelt::coresize::ops {spec core core_sizes buffer pass passives} {
     set full [dict get $spec load]
-    set result [dict create passives $passives]
+    set result [dict create passives $passives full $full]
     dict for {name corner} [dict get $spec corners] {
         set values [swelt::loop::passives [dict get $passives $name] $buffer $core_sizes]
         foreach fraction [dict get $core load_fractions] {
@@ -441,14 +769,23 @@ proc swelt::coresize::cc_count {points core_sizes buffer pass core esr limit} {
     lassign [dict get $results $best least] least where
     if {$least < $limit} {
         error [format "no Cc count keeps the loop model's margin at the %g degrees of row phase_margin: %d, the best,\
-            gives %.1f degrees at %s, so row phase_margin binds" $limit $best $least $where]
+            gives %.1f degrees at %s, so row phase_margin binds" $limit $best $least [point_text $where [dict get $points full]]]
     }
     set shortfall {}
     if {$least < [dict get $core margin]} {
         set shortfall [format "the loop model's margin of %.1f degrees at %s with %d units is under the design's %g degrees" \
-            $least [join $where { }] $best [dict get $core margin]]
+            $least [point_text $where [dict get $points full]] $best [dict get $core margin]]
     }
-    return [dict create count $best results $results shortfall $shortfall]
+    return [dict create count $best results $results shortfall $shortfall full [dict get $points full]]
+}
+
+# a point of the loop model {corner fraction code} as the corner, the load in mA and the code
+proc swelt::coresize::point_text {point full} {
+    lassign $point corner fraction code
+    if {![string is double -strict $fraction] || ![string is double -strict $full]} {
+        error "point {$point} has no load fraction of a full load of $full"
+    }
+    return [format "%s, %g mA, code %s" $corner [expr {$fraction * $full * 1e3}] $code]
 }
 
 # of {count -> {loaded {margin point}}}, the count of the greatest loaded margin; a tie goes to the smaller count
@@ -493,9 +830,26 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     # the passives hold neither the pair, nor the counts, nor the common-gate devices, which
     # are sized next; the tail's count is tried with square input devices and the longest
     # common-gate devices
+    # common-gate devices, and the biases and switches are held at lengths that the steps
+    # below replace
+    variable bias_span
     set chosen [dict create divider $length cc [lindex [dict get $core cc_counts] 0] pair [lindex [dict get $core pair] 1] \
         tail [lindex [dict get $core tail_counts] 0] cascode [lindex [lsort -real [dict get $core cascode_lengths]] end] \
-        divider_cap [lindex [lsort -integer [dict get $core ff_counts]] 0]]
+        divider_cap [lindex [lsort -integer [dict get $core ff_counts]] 0] tail_resistor 100 drop 100 \
+        bias_width [lindex $bias_span 0] cn_cap 1 switch_long [lindex [lsort -real [dict get $core switch_lengths]] end]]
+    set sizes [core_sizes $core $chosen]
+
+    # the tail's generator: one unit at tt
+    set lines [dict create]
+    foreach key {tail_resistor cascode_p_drop} {
+        set device [dict get $core $key]
+        if {![dict exists $lines $device]} {
+            dict set lines $device [resistor_lines $spec $device [file join $folder segments $device]]
+        }
+    }
+    set generator_result [tail_resistor $spec $sizes $regulator [dict get $lines [dict get $core tail_resistor]]]
+    lassign [swelt::size::choose $regulator core.tail_resistor [dict get $generator_result length]] tail_length generator_override
+    dict set chosen tail_resistor $tail_length
     set sizes [core_sizes $core $chosen]
     set passives [passives_at $spec $buffer $sizes $folder]
 
@@ -503,6 +857,16 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     set counts_result [counts $spec $core $sizes $buffer $pass $passives $regulator]
     lassign [swelt::size::choose $regulator core.tail [dict get $counts_result tail]] tail tail_override
     dict set chosen tail $tail
+    set sizes [core_sizes $core $chosen]
+
+    # the biases of the common-gate devices at their knees
+    set bias_result [biases $spec $sizes $buffer $pass $passives [dict get $lines [dict get $core cascode_p_drop]]]
+    lassign [swelt::size::choose $regulator core.cascode_p_drop [dict get $bias_result length]] drop drop_override
+    lassign [swelt::size::choose $regulator core.cascode_n_bias [dict get $bias_result width]] bias_width bias_override
+    dict set chosen drop $drop
+    dict set chosen bias_width $bias_width
+    set sizes [core_sizes $core $chosen]
+    set passives [passives_at $spec $buffer $sizes $folder]
 
     # the common-gate devices' length from the gain
     set cascode_result [cascode_length $spec $core $chosen $buffer $pass $passives $esr]
@@ -515,6 +879,15 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
     set pair_result [pair_width $spec $core $sizes $buffer $pass $passives [dict get $matched target]]
     lassign [swelt::size::choose $regulator core.pair [dict get $pair_result width]] pair_width pair_override
     dict set chosen pair $pair_width
+    set sizes [core_sizes $core $chosen]
+
+    # the capacitor on CN from the common-gate devices' gate, and the sleep switches' length
+    set cn_result [cn_capacitor $spec $core $sizes $buffer $pass $passives]
+    lassign [swelt::size::choose $regulator core.cascode_n_cap [dict get $cn_result count]] cn_count cn_override
+    dict set chosen cn_cap $cn_count
+    set switch_result [switch_length $spec $core $regulator $folder]
+    lassign [swelt::size::choose $regulator core.switch_long [dict get $switch_result length]] switch_length switch_override
+    dict set chosen switch_long $switch_length
     set sizes [core_sizes $core $chosen]
     set points [ops $spec $core $sizes $buffer $pass $passives]
 
@@ -556,8 +929,8 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
         if {!$again} break
     }
     set overrides {}
-    foreach override [list $divider_override $tail_override $cascode_override $pair_override $ff_override $cc_override \
-            $co_override] {
+    foreach override [list $divider_override $generator_override $tail_override $drop_override $bias_override $cascode_override \
+            $pair_override $cn_override $switch_override $ff_override $cc_override $co_override] {
         if {$override ne ""} {lappend overrides $override}
     }
 
@@ -602,7 +975,8 @@ proc swelt::coresize::run {spec regulator buffer pass folder} {
         co [dict create count $co_count results $co_results] \
         regulation $rows regulation_limit $limit overrides $overrides esr $esr spread $spread headroom $headroom \
         matched $matched pair $pair_result line $line_rows line_limit $line_limit counts $counts_result \
-        cascode $cascode_result divider_cap [dict create count $ff_best results $ff_results]]
+        cascode $cascode_result divider_cap [dict create count $ff_best results $ff_results] \
+        generator $generator_result biases $bias_result cn $cn_result switches $switch_result]
 }
 
 # the max of a row given in mV or mV/V, in V or V/V

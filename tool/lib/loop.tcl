@@ -53,7 +53,7 @@ proc swelt::loop::resistors {buffer core} {
 proc swelt::loop::capacitors {buffer core} {
     return [list zero [dict get $buffer zero_cap] shift [dict get $buffer shift_cap] \
         cc [dict get $core cc] co [dict get $core co] shelf [dict get $core shelf_capacitor] \
-        divider [dict get $core divider_cap]]
+        divider [dict get $core divider_cap] cn [dict get $core cascode_n_cap]]
 }
 
 # passives of ldo_buffer and ldo_core at one corner, one instance or segment each:
@@ -89,7 +89,7 @@ proc swelt::loop::passives_deck {corner buffer core} {
 proc swelt::loop::passive_names {} {
     set names {}
     foreach name {shift zero divider drop shelf tail} {lappend names r_segment_$name c_body_$name}
-    foreach name {zero shift cc co shelf divider} {lappend names c_each_$name}
+    foreach name {zero shift cc co shelf divider cn} {lappend names c_each_$name}
     return $names
 }
 
@@ -113,7 +113,8 @@ proc swelt::loop::passives {measured buffer core} {
         shelf_segments $shelf_segments \
         c_shelf [expr {$c_each_shelf * [lindex [dict get $core shelf_capacitor] 3]}] \
         cc [expr {$c_each_cc * [lindex [dict get $core cc] 3]}] \
-        co [expr {$c_each_co * [lindex [dict get $core co] 3]}]]
+        co [expr {$c_each_co * [lindex [dict get $core co] 3]}] \
+        c_cn_each $c_each_cn]
 }
 
 # table point with gds taken geometrically between the two vds rows around it.
@@ -152,6 +153,65 @@ proc swelt::loop::tail_source {corner record v_ibias r_tail v_drain} {
     return [expr {sqrt($low * $high)}]
 }
 
+# the tail's generator: the current of its source and the gate of the pfet diode that
+# takes it, as {i_source v_tg}
+proc swelt::loop::generator {corner records v_ibias r_tail vin} {
+    set v_tg [expr {$vin - 1.0}]
+    for {set i 0} {$i < 4} {incr i} {
+        set i_source [tail_source $corner [dict get $records tail_source] $v_ibias $r_tail $v_tg]
+        set v_tg [expr {$vin - [swelt::model::vgs $corner [dict get $records unit_p] $i_source [expr {$vin - $v_tg}] 0]}]
+    }
+    return [list $i_source $v_tg]
+}
+
+# The bias of the p common-gate devices: from VIN a resistor, then the pfet diode whose
+# gate and drain are CP, then a unit sink from CP to VSS. Where the diode and the drop
+# leave the sink less than its knee, as at ss_cold and the lowest VIN, the sink carries
+# less than its unit, so CP is found by bisection on the balance of the branch, as {v_cp v_q}.
+proc swelt::loop::p_bias {corner records v_ibias vin r_drop} {
+    set low 0.001
+    set high [expr {$vin - 0.001}]
+    for {set i 0} {$i < 32} {incr i} {
+        set v_cp [expr {($low + $high) / 2}]
+        set i_cp [dict get [swelt::model::at $corner [dict get $records unit_n] $v_ibias $v_cp 0] id]
+        set v_q [expr {$vin - $i_cp * $r_drop}]
+        if {$v_q <= $v_cp} {
+            set high $v_cp
+            continue
+        }
+        set vsg [swelt::model::vgs $corner [dict get $records cascode_p_bias] $i_cp [expr {$v_q - $v_cp}] [expr {$vin - $v_q}]]
+        if {$v_q - $vsg > $v_cp} {set low $v_cp} else {set high $v_cp}
+    }
+    return [list $v_cp $v_q]
+}
+
+# A fold node, as {v_x i}: the sinks under it carry their current at VDS v_x, less half
+# the tail, and the n common-gate device above it, its gate on CN and its drain at v_drain,
+# must carry the rest. Its VGS rises as its VDS falls near its knee, which a step of fixed
+# point can swing across, so v_x is found by bisection on the balance, which falls as v_x
+# rises. Where the sinks carry less than half the tail the node must rise, and where the
+# tables reach no VGS for the current at that VDS it must fall.
+proc swelt::loop::fold_node {corner records v_ibias v_cn v_drain i_half} {
+    set low 0.0
+    set high [expr {min($v_cn, $v_drain)}]
+    for {set i 0} {$i < 32} {incr i} {
+        set v_x [expr {($low + $high) / 2}]
+        set current [expr {[dict get [swelt::model::at $corner [dict get $records sinks] $v_ibias $v_x 0] id] - $i_half}]
+        if {$current <= 0} {
+            set low $v_x
+            continue
+        }
+        # a current that the tables do not reach at this VDS needs more VDS
+        if {[catch {swelt::model::vgs $corner [dict get $records cascode_n] $current [expr {$v_drain - $v_x}] $v_x} vgs]} {
+            set high $v_x
+            continue
+        }
+        if {$v_cn - $vgs > $v_x} {set low $v_x} else {set high $v_x}
+    }
+    set v_x [expr {($low + $high) / 2}]
+    return [list $v_x [expr {[dict get [swelt::model::at $corner [dict get $records sinks] $v_ibias $v_x 0] id] - $i_half}]]
+}
+
 # dc operating point of the regulator at a load and code. The buffer and the pass
 # device come from swelt::model with the divider current added to the load. The
 # amplifier is taken in balance: half the tail in each input device, and the
@@ -174,44 +234,54 @@ proc swelt::loop::operating_point {corner vin load code buffer pass core passive
     set v_ref [expr {$beta * $v_out}]
 
     # tail: its source current, the pfet diode that takes it, and the mirror
-    set v_tg [expr {$vin - 1.0}]
-    for {set i 0} {$i < 4} {incr i} {
-        set i_source [tail_source $corner [dict get $r tail_source] $v_ibias [dict get $passives r_tail] $v_tg]
-        set v_tg [expr {$vin - [swelt::model::vgs $corner [dict get $r unit_p] $i_source [expr {$vin - $v_tg}] 0]}]
-    }
+    lassign [generator $corner $r $v_ibias [dict get $passives r_tail] $vin] i_source v_tg
 
-    set v_t [expr {$v_ref + 0.6}]
-    set v_x1 0.1
-    set v_x2 0.1
-    set v_cn 0.6
-    set v_cp [expr {$vin - 1.2}]
-    set v_p1 [expr {$vin - 0.15}]
-    set v_p2 $v_p1
-    set v_n1 [expr {$vin - 1.0}]
-    for {set i 0} {$i < 12} {incr i} {
-        set i_tail [dict get [swelt::model::at $corner [dict get $r tail] [expr {$vin - $v_tg}] [expr {$vin - $v_t}] 0] id]
-        set i_half [expr {$i_tail / 2}]
-        set v_t [expr {$v_ref + [swelt::model::vgs $corner [dict get $r pair] $i_half [expr {$v_t - $v_x2}] 0]}]
+    lassign [p_bias $corner $r $v_ibias $vin [dict get $passives r_drop]] v_cp v_q
+    # The balance is found by steps of fixed point, each fold node moved once a step. Where
+    # that fails, as when the common-gate device nears its knee and a step swings across it,
+    # the steps are taken again with each fold node found by bisection, which is slower.
+    foreach robust {0 1} {
+        set v_t [expr {$v_ref + 0.6}]
+        set v_x1 0.1
+        set v_x2 0.1
+        set v_cn 0.6
+        set v_p1 [expr {$vin - 0.15}]
+        set v_p2 $v_p1
+        set v_n1 [expr {$vin - 1.0}]
+        set failed [catch {
+            for {set i 0} {$i < 12} {incr i} {
+                set i_tail [dict get [swelt::model::at $corner [dict get $r tail] [expr {$vin - $v_tg}] [expr {$vin - $v_t}] 0] id]
+                set i_half [expr {$i_tail / 2}]
+                set v_t [expr {$v_ref + [swelt::model::vgs $corner [dict get $r pair] $i_half [expr {$v_t - $v_x2}] 0]}]
 
-        set i_cn [dict get [swelt::model::at $corner [dict get $r unit_p] $v_pb [expr {$vin - $v_cn}] 0] id]
-        set v_cn [swelt::model::vgs $corner [dict get $r cascode_n_bias] $i_cn $v_cn 0]
+                set i_cn [dict get [swelt::model::at $corner [dict get $r unit_p] $v_pb [expr {$vin - $v_cn}] 0] id]
+                set v_cn [swelt::model::vgs $corner [dict get $r cascode_n_bias] $i_cn $v_cn 0]
 
-        set i_1 [expr {[dict get [swelt::model::at $corner [dict get $r sinks] $v_ibias $v_x1 0] id] - $i_half}]
-        set i_2 [expr {[dict get [swelt::model::at $corner [dict get $r sinks] $v_ibias $v_x2 0] id] - $i_half}]
-        if {$i_1 <= 0 || $i_2 <= 0} {error "$corner: the sinks carry less than the input devices"}
-        set v_x1 [expr {$v_cn - [swelt::model::vgs $corner [dict get $r cascode_n] $i_1 [expr {$v_n1 - $v_x1}] $v_x1]}]
-        set v_x2 [expr {$v_cn - [swelt::model::vgs $corner [dict get $r cascode_n] $i_2 [expr {$v_ea - $v_x2}] $v_x2]}]
-        if {$v_x1 <= 0.01 || $v_x2 <= 0.01} {
-            error "$corner: a fold node sits at [format %.3f [expr {min($v_x1, $v_x2)}]] V, too low for the sinks"
-        }
+                if {$robust} {
+                    lassign [fold_node $corner $r $v_ibias $v_cn $v_n1 $i_half] v_x1 i_1
+                    lassign [fold_node $corner $r $v_ibias $v_cn $v_ea $i_half] v_x2 i_2
+                } else {
+                    set i_1 [expr {[dict get [swelt::model::at $corner [dict get $r sinks] $v_ibias $v_x1 0] id] - $i_half}]
+                    set i_2 [expr {[dict get [swelt::model::at $corner [dict get $r sinks] $v_ibias $v_x2 0] id] - $i_half}]
+                }
+                if {$i_1 <= 0 || $i_2 <= 0} {error "$corner: the sinks carry less than the input devices"}
+                if {!$robust} {
+                    set v_x1 [expr {$v_cn - [swelt::model::vgs $corner [dict get $r cascode_n] $i_1 [expr {$v_n1 - $v_x1}] $v_x1]}]
+                    set v_x2 [expr {$v_cn - [swelt::model::vgs $corner [dict get $r cascode_n] $i_2 [expr {$v_ea - $v_x2}] $v_x2]}]
+                }
+                if {$v_x1 <= 0.01 || $v_x2 <= 0.01} {
+                    error "$corner: a fold node sits at [format %.3f [expr {min($v_x1, $v_x2)}]] V, too low for the sinks, with\
+                        the amplifier output at [format %.3f $v_ea] V"
+                }
 
-        set i_cp [dict get [swelt::model::at $corner [dict get $r unit_n] $v_ibias $v_cp 0] id]
-        set v_q [expr {$vin - $i_cp * [dict get $passives r_drop]}]
-        set v_cp [expr {$v_q - [swelt::model::vgs $corner [dict get $r cascode_p_bias] $i_cp [expr {$v_q - $v_cp}] [expr {$vin - $v_q}]]}]
-        set v_p1 [expr {$v_cp + [swelt::model::vgs $corner [dict get $r cascode_p] $i_1 [expr {$v_p1 - $v_n1}] [expr {$vin - $v_p1}]]}]
-        set v_p2 [expr {$v_cp + [swelt::model::vgs $corner [dict get $r cascode_p] $i_2 [expr {$v_p2 - $v_ea}] [expr {$vin - $v_p2}]]}]
-        set v_n1 [expr {$vin - [swelt::model::vgs $corner [dict get $r mirror] $i_1 [expr {$vin - $v_p1}] 0]}]
-        if {$v_p1 >= $vin || $v_p2 >= $vin} {error "$corner: the mirror load has no headroom under VIN"}
+                set v_p1 [expr {$v_cp + [swelt::model::vgs $corner [dict get $r cascode_p] $i_1 [expr {$v_p1 - $v_n1}] [expr {$vin - $v_p1}]]}]
+                set v_p2 [expr {$v_cp + [swelt::model::vgs $corner [dict get $r cascode_p] $i_2 [expr {$v_p2 - $v_ea}] [expr {$vin - $v_p2}]]}]
+                set v_n1 [expr {$vin - [swelt::model::vgs $corner [dict get $r mirror] $i_1 [expr {$vin - $v_p1}] 0]}]
+                if {$v_p1 >= $vin || $v_p2 >= $vin} {error "$corner: the mirror load has no headroom under VIN"}
+            }
+        } message options]
+        if {!$failed} break
+        if {$robust} {return -options $options $message}
     }
     set op [dict create buffer_op $buffer_point]
     foreach name {vin load code v_out i_divider v_gate v_ea v_ibias v_pb v_tg i_source v_ref v_t v_cn v_x1 v_x2 v_cp v_q v_p1 v_p2 v_n1 i_tail i_half i_1 i_2} {
@@ -493,7 +563,7 @@ proc swelt::loop::stability_deck {root corner load code esr {cells {}} {path {}}
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set count [regsub -line {^\.lib .*$} $text [string trimright [swelt::predict::header $corner]] text]
+    set count [regsub -line {^\.lib .*$} $text [string map {\\ \\\\ & \\&} [string trimright [swelt::predict::header $corner]]] text]
     if {$count != 1} {error "$path must hold exactly one .lib line"}
     foreach cell {ldo_buffer ldo_pass ldo_core} {
         set count [regsub -line "^\\.include \\S*$cell\\.spice$" $text ".include [file join $cells $cell.spice]" text]

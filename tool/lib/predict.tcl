@@ -42,7 +42,7 @@ proc swelt::predict::compare {rows tolerance} {
 }
 
 proc swelt::predict::header {corner} {
-    return "[swelt::ngspice::lib [dict get $corner process]]\n.temp [dict get $corner temp]\n"
+    return "[swelt::ngspice::corner_models $corner]\n"
 }
 
 proc swelt::predict::passives_deck {corner buffer} {
@@ -68,7 +68,7 @@ proc swelt::predict::bench_deck {root corner load} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set count [regsub -line {^\.lib .*$} $text [string trimright [header $corner]] text]
+    set count [regsub -line {^\.lib .*$} $text [string map {\\ \\\\ & \\&} [string trimright [header $corner]]] text]
     if {$count != 1} {error "$path must hold exactly one .lib line"}
     foreach cell {ldo_buffer ldo_pass} {
         set count [regsub -line "^\\.include \\S*$cell\\.spice$" $text ".include [file join $root cells $cell.spice]" text]

@@ -28,7 +28,8 @@ namespace eval swelt::size {
     variable overridable {
         pass {fingers length}
         buffer {pulldown shift}
-        core {divider tail cascode pair divider_cap cc co}
+        core {divider tail cascode pair divider_cap cc co tail_resistor cascode_n_bias cascode_p_drop cascode_n_cap
+            switch_long}
     }
 }
 
@@ -1040,6 +1041,16 @@ proc swelt::size::core_report {core} {
     }
     lappend lines [format "  chosen: %d um per segment, the design's resistance at tt" [dict get $divider length]]
 
+    set generator [dict get $core generator]
+    lappend lines "" [format "resistor of the tail's generator (%s), its source carrying one unit of %s at tt" \
+        [dict get $core core tail_resistor] [si [dict get $generator unit] uA 1e6]]
+    lappend lines [format "  %-8s %12s %12s" corner resistance "source current"]
+    foreach row [dict get $generator rows] {
+        lappend lines [format "  %-8s %12s %12s" [dict get $row corner] [si [dict get $row resistance] kOhm 1e-3] \
+            [si [dict get $row current] uA 1e6]]
+    }
+    lappend lines [format "  chosen: %d um, the whole length nearest the unit at tt" [dict get $generator length]]
+
     set counts [dict get $core counts]
     lappend lines "" [format "counts of ldo_core from the amplifier's budget of %s at no load, the worst corner of each" \
         [si [dict get $core core current_budget] uA 1e6]]
@@ -1051,6 +1062,21 @@ proc swelt::size::core_report {core} {
     }
     lappend lines [format "  chosen: a tail of %d units, %d sinks on each fold node and %d mirror devices a side, the most within\
         the budget" [dict get $counts tail] [dict get $counts sinks] [dict get $counts mirror]]
+
+    set biases [dict get $core biases]
+    lassign [dict get $core core cascode_n_bias] bias_device bias_length
+    lappend lines "" [format "biases of the common-gate devices: the fold sinks' VDS and the mirror's VSD against their knee (2 ID / gm\
+        from the tables), least over the corners at the full load and the top code"]
+    lappend lines [format "  %-7s %-22s %-24s %10s %-8s %s" group "n bias diode, um" "p bias resistor, um" room corner trial]
+    foreach row [dict get $biases rows] {
+        lappend lines [format "  %-7s %-22s %-24s %10s %-8s %s" [dict get $row group] "$bias_device [dict get $row width]/$bias_length" \
+            "[dict get $core core cascode_p_drop] [dict get $row length]" \
+            [expr {[dict get $row room] eq "-Inf" ? "no point" : [si [dict get $row room] mV 1e3]}] [dict get $row corner] \
+            [dict get $row role]]
+    }
+    lappend lines [format "  chosen: the n bias diode %s %s/%g, the widest on the grid that keeps the sinks at their knee, and\
+        the p bias resistor %s of %d um, the least that keeps the mirror at its knee" $bias_device [dict get $biases width] \
+        $bias_length [dict get $core core cascode_p_drop] [dict get $biases length]]
 
     set cascode [dict get $core cascode]
     lappend lines "" [format "common-gate devices of ldo_core at their ratios of width to length, from the gain: the worst load\
@@ -1086,19 +1112,34 @@ proc swelt::size::core_report {core} {
     }
     lappend lines [format "  chosen: %d x %s/%g um, the least whole width at the target" $count [dict get $core pair width] $length]
 
+    set cn [dict get $core cn]
+    lappend lines "" [format "capacitor on CN: %g times the gate capacitance of the two n common-gate devices, greatest over the\
+        corners at the full load and the top code" [dict get $core core cn_cap_ratio]]
+    lappend lines [format "  %s of gate at %s, %s a unit of %s: %d units" [si [dict get $cn gate] pF 1e12] [dict get $cn corner] \
+        [si [dict get $cn each] pF 1e12] [dict get $core core cascode_n_cap] [dict get $cn count]]
+    set switches [dict get $core switches]
+    lappend lines "" [format "long sleep switches (pfet_01v8, W %g um) on EA, the tail's gate and PB: the off current with the\
+        drain at the window's floor and VIN at its highest, worst over the corners, against %s" [dict get $switches width] \
+        [si [dict get $switches limit] nA 1e9]]
+    lappend lines [format "  %-10s %12s %-8s" "length, um" "off current" corner]
+    foreach row [dict get $switches rows] {
+        lappend lines [format "  %-10g %12s %-8s" [dict get $row length] [si [dict get $row leakage] nA 1e9] [dict get $row corner]]
+    }
+    lappend lines [format "  chosen: %g um, the least length within the limit" [dict get $switches length]]
+
     set cc [dict get $core cc]
     lappend lines "" "Cc of ldo_core from the loop model at every corner, both end codes and the loads of the design, ESR\
         [si [dict get $core esr] mOhm 1e3]"
-    lappend lines {*}[margin_lines [dict get $cc results]]
+    lappend lines {*}[margin_lines [dict get $cc results] [dict get $core cc full]]
     lappend lines [format "  chosen: %d units, the greatest least margin with load" [dict get $cc count]]
     if {[dict get $cc shortfall] ne ""} {lappend lines "  missed: [dict get $cc shortfall]"}
     set co [dict get $core co]
     lappend lines "" "Co of ldo_core by the same rule, with Cc in place"
-    lappend lines {*}[margin_lines [dict get $co results]]
+    lappend lines {*}[margin_lines [dict get $co results] [dict get $core cc full]]
     lappend lines [format "  chosen: %d units" [dict get $co count]]
     set ff [dict get $core divider_cap]
     lappend lines "" "capacitor across the upper half of the divider by the same rule, with Cc and Co in place"
-    lappend lines {*}[margin_lines [dict get $ff results]]
+    lappend lines {*}[margin_lines [dict get $ff results] [dict get $core cc full]]
     lappend lines [format "  chosen: %d units" [dict get $ff count]]
 
     lappend lines "" "load regulation from the amplifier's gain, the pass gate's swing from no load to the full load"
@@ -1143,13 +1184,14 @@ proc swelt::size::core_report {core} {
 }
 
 # the least margins of the loop model for each count of a capacitor
-proc swelt::size::margin_lines {results} {
-    set lines [list [format "  %-6s %-34s %s" count "least margin" "least margin with load"]]
+proc swelt::size::margin_lines {results full} {
+    set lines [list [format "  %-6s %-40s %s" count "least margin" "least margin with load"]]
     dict for {count result} $results {
         lassign [dict get $result least] least where
         lassign [dict get $result loaded] loaded loaded_where
-        lappend lines [format "  %-6d %-34s %s" $count "[format %.1f $least] deg at [join $where { }]" \
-            "[format %.1f $loaded] deg at [join $loaded_where { }]"]
+        lappend lines [format "  %-6d %-40s %s" $count \
+            "[format %.1f $least] deg at [swelt::coresize::point_text $where $full]" \
+            "[format %.1f $loaded] deg at [swelt::coresize::point_text $loaded_where $full]"]
     }
     return $lines
 }

@@ -18,6 +18,11 @@ lload cap_esl cap_esr @INDUCTANCE@
 rload cap_esr 0 {esr_mohm * 1m}
 iload vout 0 pwl(0 {light_ma * 1m} 5u {light_ma * 1m} @RISE_END@ {heavy_ma * 1m} 40u {heavy_ma * 1m} @FALL_END@ {light_ma * 1m})
 
+* a resistor of 1 TOhm from every node to ground, at most 2 pA: without it ngspice, with the
+* settings of signoff run (ngbehavior=hsa), stalled for more than ten minutes on the sized
+* core at ss_cold and ss_hot and 1.62 V while the circuit sat still before the step
+.option rshunt=1e12
+
 .control
 set num_threads=1
 tran 10n 70u

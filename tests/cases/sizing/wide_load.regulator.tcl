@@ -1,7 +1,3 @@
-# the design's choices of spec/regulator.tcl for the second specification, without the
-# override of Cc, whose reason is a bench run at the first specification's 5 mA. The
-# override of the common-gate length stays: without it the tool takes 4 um for the gain,
-# and then its own loop model finds no count of Cc that keeps 45 degrees (44.0 degrees
-# at best, 5 units, at ss_hot, 10 mA and code 31, in make sizing-wide)
+# the design's choices of spec/regulator.tcl for the second specification, with the one
+# override that spec/regulator.tcl keeps, that of the buffer's level shift
 source [file join [file dirname [info script]] .. .. .. spec regulator.tcl]
-dict unset regulator overrides core.cc

@@ -6,7 +6,7 @@ Three cells of the LDO core exist. `ldo_buffer` is a PMOS-input buffer with the 
 
 `ldo_core` closes the loop with a PMOS-input folded-cascode error amplifier, current-buffer compensation and the divider (doc/core.rst). The amplifier is sized for matching, its output carries a shelf of a resistor and a capacitor that keeps the phase margin at every load, and its tail follows temperature so that the shelf holds over the corners. Its benches measure stability, load and line regulation, dropout, PSRR, the load-step undershoot, its own supply current, its headroom at ss_cold and the spread of VOUT under mismatch. It has no layout yet, so those rows hold on the schematic.
 
-The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, sizes the pass device, the buffer and, in the core, the divider, the amplifier's counts, its common-gate length, the width of its input pair and the compensation from the specification's limits and the design's budgets in `spec/regulator.tcl`, writes the benches of the core from the specification, compares the three buffers of the paper at one bias current, writes the three cells, predicts r_o,buf and p3 of the buffer, models the regulator's loop gain, each for comparison with ngspice, and finds the share of each matched group of the core in the spread of VOUT (doc/tool.rst). The other sizes of the error amplifier (the widths and lengths of its sinks, mirror and bias devices, its biases, shelf and switches) are still the design's choices in `spec/regulator.tcl`. The reference and the selector are not built yet, and signoff/pending lists every item still open.
+The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, sizes the pass device, the buffer and, in the core, the divider, the tail's generator, the amplifier's counts, the biases, length and gate capacitor of its common-gate devices, the width of its input pair, the long sleep switches and the compensation from the specification's limits and the design's budgets in `spec/regulator.tcl`, writes the benches of the core from the specification, compares the three buffers of the paper at one bias current, writes the three cells, predicts r_o,buf and p3 of the buffer, models the regulator's loop gain, each for comparison with ngspice, and finds the share of each matched group of the core in the spread of VOUT (doc/tool.rst). The other sizes of the error amplifier (the widths and lengths of its sinks, mirror and bias devices, its biases, shelf and switches) are still the design's choices in `spec/regulator.tcl`. The reference and the selector are not built yet, and signoff/pending lists every item still open.
 
 ## Commands
 
