@@ -3,7 +3,7 @@ export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SWELT = tool/swelt
 CELLS = ldo_buffer ldo_pass ldo_core
-DRAWN = ldo_buffer ldo_pass
+DRAWN = ldo_buffer ldo_pass ldo_core
 CONFIG = signoff/ldo.toml
 
 .PHONY: all tables sizing sizing-wide netlists decks layouts buffers predict loop bode figures headroom mismatch tests check bench-times p3-hand characterise clean
@@ -57,7 +57,9 @@ bode: tables netlists
 
 layouts: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl cells/%.spice spec/%.tcl
+build/gds/ldo_core.gds: build/gds/ldo_buffer.gds build/gds/ldo_pass.gds
+
+build/gds/%.gds: layout/%.tcl layout/lib.tcl cells/%.spice spec/%.tcl
 	mkdir -p build/gds
 	$(MAGIC) $< > build/gds/$*.out 2>&1 || (tail -20 build/gds/$*.out; exit 1)
 	test -s $@

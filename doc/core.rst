@@ -1,7 +1,7 @@
 Regulator core
 ==============
 
-``ldo_core`` closes the loop of the regulator: a PMOS-input folded-cascode error amplifier after the paper "LDO Linear Regulator Using Efficient Buffer Frequency Compensation" (Section IV, Fig. 5), the current-buffer compensation, ``ldo_buffer``, ``ldo_pass`` and the divider. ``tool/swelt netlist`` writes ``cells/ldo_core.spice`` from the sizing of ``tool/swelt size`` (doc/tool.rst), which sizes the divider, the width of the input pair and Cc and takes the rest from the design's choices in ``spec/regulator.tcl``. The cell has no layout yet.
+``ldo_core`` closes the loop of the regulator: a PMOS-input folded-cascode error amplifier after the paper "LDO Linear Regulator Using Efficient Buffer Frequency Compensation" (Section IV, Fig. 5), the current-buffer compensation, ``ldo_buffer``, ``ldo_pass`` and the divider. ``tool/swelt netlist`` writes ``cells/ldo_core.spice`` from the sizing of ``tool/swelt size`` (doc/tool.rst), which sizes the divider, the tail's resistor, the counts of the tail, the sinks and the mirror, the biases of the common-gate devices and their length, the input pair, the capacitor on CN, the long sleep switches, Cc, Co and the divider's capacitor, and takes the rest from the design's choices in ``spec/regulator.tcl``. Its layout is described in doc/layout.rst.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -48,7 +48,7 @@ The amplifier pole r_o,ea C_EA and the Cc zero beta gm_ea / Cc form such a step,
 Benches
 -------
 
-Each bench holds ``ldo_core`` with an ideal VREF of (0.80 V + code x 20 mV) / 2 and an ideal 1 uA into IBIAS. The stability, PSRR and transient benches hold the 1 uF capacitor with 1 nH of ESL and the row's ESR (1 mOhm unless the row names it). Every row is measured on the schematic of ``ldo_core``, because the cell has no layout yet, and each binding and project row stands in signoff/pending with that reason.
+Each bench holds ``ldo_core`` with an ideal VREF of (0.80 V + code x 20 mV) / 2 and an ideal 1 uA into IBIAS. The stability, PSRR and transient benches hold the 1 uF capacitor with 1 nH of ESL and the row's ESR (1 mOhm unless the row names it). Every row is measured on the netlist that signoff extracts from the layout of ``ldo_core`` (doc/layout.rst), the buffer and the pass device included.
 
 .. list-table:: Benches of ldo_core
    :header-rows: 1
@@ -85,61 +85,76 @@ The regulation bench steps its sweeps because one step of 5 mA let the solver se
 
 The locked quiescent_current row needs ``ldo_top``. Until then the project row core_quiescent holds the core's share against 42 uA, the sum of the budgets of the architecture for the amplifier (20 uA), the buffer (15 uA) and the divider (7 uA). The project row zero_load_gate requires the pass gate at 0 mA to sit at least 50 mV under VIN, below the buffer's reach of VIN - 50 mV, so that the loop and not the pass leakage holds VOUT at no load. The rows amplifier_headroom and gate_headroom hold the amplifier output above the 0.10 V floor of the headroom stack and the pass gate above the buffer's VG,min of 0.6 V at the least headroom (ss_cold, 1.62 V, code 31, 5 mA). The row phase_margin_mid holds the limit of the phase_margin row at 0.01 mA, 0.03 mA, 0.1 mA, 0.3 mA, 1 mA and 2 mA. The row core_spread holds the sigma of the VOUT error of 20 fixed-seed mismatch samples at tt, 1.8 V and 1 mA, at codes 0 and 31, against the core's share of 0.20% in the accuracy budget of the architecture.
 
-.. list-table:: Worst value of each row over the corners of the specification (``signoff run`` of the sized core with the tool's generator, biases, pair of 4 x 37/20, capacitor on CN and sleep switches, a scratch run of the committed cell; schematic of ldo_core)
+.. list-table:: Worst value of each row over the corners of the specification, on the schematic (``signoff run`` of the sized core, a scratch run of the committed cell) and on the extracted layout (``signoff run`` of the drawn core, before its CI run)
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst
-     - Where
+     - Schematic
+     - Extracted
+     - Where, extracted
    * - phase_margin
      - at least 45 deg
-     - 55.2 deg
-     - ff_hot, code 0, 1 mOhm, 0 mA, 1.98 V
+     - 55.2 deg, ff_hot, code 0, 0 mA, 1.98 V
+     - 54.7 deg
+     - ff_hot, code 31, 1 mOhm, 5 mA, 1.62 V
    * - phase_margin_mid
      - at least 45 deg
-     - 56.9 deg
+     - 56.9 deg, ff_hot, code 0, 2 mA, 1.62 V
+     - 50.5 deg
      - ff_hot, code 0, 2 mA, 1.62 V
    * - load_regulation
      - at most 5 mV
      - 1.86 mV
+     - 1.91 mV
      - ss_cold, code 31, 1.62 V
    * - line_regulation
      - at most 10 mV/V
      - 2.12 mV/V
+     - 2.14 mV/V
      - ss_cold, code 31, 5 mA
    * - dropout
      - at most 200 mV
      - 91.5 mV
-     - ss_cold
+     - 92.1 mV
+     - ss_cold, code 31
    * - psrr (stretch)
      - at least 40 dB
+     - 36.4 dB, missed
      - 36.4 dB, missed
      - ss_cold, code 20, 5 mA, 1.62 V
    * - undershoot (stretch)
      - at most 30 mV
      - 6.77 mV
+     - 7.57 mV
      - ff_hot, code 20, 1.62 V
    * - zero_load_gate
      - at least 50 mV
+     - 117 mV
      - 117 mV
      - ff_hot, code 0, 1.98 V
    * - core_quiescent
      - at most 42 uA
      - 40.2 uA
+     - 40.2 uA
      - ff_hot, code 31, 1.98 V
    * - amplifier_headroom
      - at least 0 mV
      - 111 mV
-     - ss_cold
+     - 111 mV
+     - ss_cold, code 31, 5 mA, 1.62 V
    * - gate_headroom
      - at least 0 mV
      - 24.4 mV
-     - ss_cold
+     - 24.4 mV
+     - ss_cold, code 31, 5 mA, 1.62 V
    * - core_spread
      - at most 0.2 %
-     - 0.158 %
-     - tt, code 0 (0.095 % at code 31)
+     - 0.158 % (0.095 % at code 31)
+     - 0.182 % (0.107 % at code 31)
+     - tt, code 0
+
+Extraction costs margin at ff_hot and the high loads, and little elsewhere. The drawn EA carries 85 fF of wiring, 1.6 times Co, and with it the least margin at 5 mA fell from 63.9 degrees on the schematic (``tool/swelt size -compare``) to 54.7 degrees, and at 2 mA from 56.9 to 50.5 degrees. A first drawing with the mirror at the top and its cascodes at the far end of the mirror row gave EA 163 fF and 47.3 degrees at ff_hot, code 31, 5 mA and 1.62 V, and 44.5 degrees at 3 mA, under the row. The same stability deck with every parasitic capacitor of EA taken out of the extracted netlist gave 61.7 degrees, and with those of X2, VFB, T, VSENSE or the pass gate taken out instead 46.3 to 48.4 degrees (scratch runs of the extracted deck, not kept), so EA's wiring is the cause, as R41 of doc/design_review.rst expected. The larger share of the 85 fF left is the buffer's input pin line, 88 um of metal2 between the lines of VIN and FB_GATE (21 fF to VIN and 19 fF to FB in the extracted netlist).
 
 Load regulation at ff_hot, where the old amplifier came within 1.3 times of the limit, is now at most 1.23 mV (code 0, 1.62 V), 4.1 times inside it, and at worst 1.86 mV at ss_cold, within the 2.5 mV that the architecture's 2x margin asks (3.02 mV with the biases drawn before). At ff_hot, 1.98 V, code 0 and 0 mA, where the pass device leaks most, the pass gate sits 117 mV under VIN, so the loop and not leakage holds VOUT there. The divider of 438 um (200 kOhm at tt) draws about 7% more than the 470 um of the runs below, which raised the margin at no load by about 0.8 degrees and the core's current at ff_hot by 0.5 uA.
 
@@ -218,7 +233,7 @@ With the biases drawn before (the fold sinks under their knee, and the pair of 4
 
 At 5 mA and 1 mOhm f_u lies between 286 kHz and 529 kHz (the same runs). The least margin is at 0 mA at ff_hot, where the crossing (about 1 kHz) lies closest to the shelf's corner, and at 2 mA to 3 mA at ff_hot, where it lies closest to the Cc zero. At every point of the phase_margin row an ESR of 100 mOhm gives a margin at least as high as 1 mOhm does (the same runs), and the row's worst value is at 1 mOhm, so the design does not rely on ESR.
 
-The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. The patch shrinks M4 in the committed sizing, which ``tool/swelt netlist -sizing spec`` reads, because ``tool/swelt size`` refuses that pull-up on the p3 row (test pulldown-weak-pullup of tests/size.test). In the fault gate of the ``signoff run`` of the sized core (a scratch run of the committed cell) it fell to 39.5 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 11 of 80 values under 45 degrees (40.7 degrees and 10 values with the biases drawn before).
+The planted fault ``tests/faults/shrink_m4.patch`` shrinks M4 of ``ldo_buffer`` from 10/0.5 to 0.42/0.5, which collapses the second shunt loop. The ``[[fault]]`` entry shrink_m4 of ``signoff/ldo.toml`` requires the phase_margin row to fail. The patch shrinks M4 in the committed sizing, which ``tool/swelt netlist -sizing spec`` reads, because ``tool/swelt size`` refuses that pull-up on the p3 row (test pulldown-weak-pullup of tests/size.test), and in the device table of the buffer's layout, and the entry's build redraws the layouts, so that the extracted core carries the fault. On the schematic the margin fell to 39.5 degrees at ff_hot, code 31, 5 mA and 1.62 V, with 11 of 80 values under 45 degrees (fault gate of the ``signoff run`` of the sized core). On the extracted core it fell to 31.1 degrees at the same point, with 26 of 80 values under 45 degrees (the entry's build and run by hand on a copy of the drawn core, as the fault gate runs them).
 
 Accuracy under mismatch
 -----------------------

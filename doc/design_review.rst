@@ -19,17 +19,17 @@ First review
      - ss_cold, VIN 1.62 V, 5 mA. A regular pfet_01v8 as buffer input M1 puts VG,min at 1.2 V to 1.33 V, where no pass device can carry 5 mA.
      - M1 is pfet_01v8_lvt in its own well tied to its source. Since the repair of R11 the pass gate sits a resistor drop of about 0.43 V above the buffer input, not one VSG. The amplifier floor is at most 0.1 V. ``tool/swelt size`` sizes that drop from the headroom stack over the resistor corners and stops when no length meets both ends.
      - Row vg_min of the buffer bench at every corner (0.488 V at ss_cold on the extracted cells in the ``signoff run`` of ``make check``, see doc/headroom.rst). ``tool/swelt headroom`` on the tables with its tests just past each limit (tests/equations.test), and the headroom bench of ldo_core at ss_cold, 1.62 V, code 31 and 5 mA (rows amplifier_headroom and gate_headroom: the amplifier output at 0.211 V, the pass gate at 0.624 V, 24 mV above VG,min, on the schematic in the ``signoff run`` of ``make check``).
-     - yes, core on the schematic
+     - yes, the core extracted since its layout
    * - R2
      - ff_hot, VIN 1.98 V, code 0, 0 mA. At L = 0.15 um the pass device leaks 34 nA/um, more than the divider draws, and VOUT climbs at no load.
      - L = 0.22 um from the leakage probe, 1.05 uA at 33,600 um and VSG 50 mV. VG,max of at least VIN - 50 mV.
      - Probe pass_leak in make headroom. Rows vg_max and pass_off, met at ff_hot since the repair of R11. Tests pass-length-short and pass-length-drawn in tests/equations.test, which reject L = 0.15 um and accept L = 0.22 um on the 200 um tables. load_regulation at ff_hot and the project row zero_load_gate: at 1.98 V, code 0 and 0 mA VOUT sits 0.1 mV above target and the pass gate 117 mV under VIN (schematic of ldo_core, ``signoff run`` of the sized core).
-     - yes, core on the schematic
+     - yes, the core extracted since its layout
    * - R3
      - ss_cold, VIN 1.62 V, code 31. A pfet_01v8 input pair needs about 1.05 V of VSG, and only codes 0 to 2 can regulate.
      - The amplifier's input pair is pfet_01v8_lvt with its well tied to the tail.
      - Tool headroom case, stability and regulation rows at ss_cold and code 31. On the schematic of ldo_core at ss_cold and code 31 the phase margin is at least 60.7 degrees, load regulation 1.86 mV, line regulation 2.12 mV/V and dropout 91.5 mV (``signoff run`` of the sized core with the tool's biases and its pair of 4 x 37/20, doc/core.rst).
-     - stability and regulation yes (schematic), tool case not yet
+     - stability and regulation yes (extracted core), tool case not yet
    * - R4
      - Wake at any corner. An LDO enabled straight at code 0 sees a 0.8 V step and charges 1 uF with the saturated pass current, hundreds of mA.
      - VREF ramps from 0 V, and the pass device meets a third condition of 23.4 mA at ss_cold, 0.55 V of gate and 0.42 V of VSD. That condition sets the width, 3.7 times the drive condition.
@@ -43,8 +43,8 @@ First review
    * - R6
      - Phase margin on the extracted ldo_core. Tian's probe needs a series source inside the loop, which an extracted cell has no place for.
      - ldo_core and ldo_top get a VSENSE pin. The buffer uses the same idea for its own loops (R14).
-     - Stability bench on the extracted ldo_core, and the M4 fault there. ldo_core has the pin, and the bench breaks the loop between VOUT and VSENSE on the schematic, where the fault shrink_m4 is caught.
-     - schematic yes, extracted not yet
+     - Stability bench on the extracted ldo_core, and the M4 fault there. The bench breaks the loop between VOUT and VSENSE on the extracted core in the ``signoff run`` of ``make check``, and the fault shrink_m4 redraws the layouts with the shrunk pull-up before its run.
+     - yes
    * - R7
      - tt, 5 mA, with a loop gain of 400. The unity-gain frequency falls on the 5 MHz resonance of 1 uF with 1 nH.
      - The loop model holds the Cc zero, the folding pole, ESR and ESL, and sizes to 55 degrees.
@@ -219,7 +219,7 @@ R28 and R29 were found while the device tables and the buffer comparison were bu
      - tt and ff_hot, buffer input within 0.45 V of VIN. The dual-loop buffer holds its output at the rail through M4 alone, so its r_o,buf rises to about 1 kOhm, above the super source follower, and the ordering of Fig. 4 breaks there.
      - None in the cell. The pass device is off there, so the comparison orders the buffers only where every output lies below VIN - 50 mV, and prints the points it leaves out. At 0 mA the divider's 4 uA holds the gate about 0.1 V below VIN even at ff_hot (1.05 uA at 50 mV from the leakage probe, with about 100 mV per decade), so the closed loop works inside the window.
      - ``tool/swelt buffers`` and tests window-* in tests/buffers.test. The phase_margin row at 0 mA (56.1 degrees at worst) and the project row zero_load_gate (the gate at least 117 mV under VIN) on the schematic of ldo_core, in the ``signoff run`` of the sized core.
-     - yes, core on the schematic
+     - yes, the core extracted since its layout
 
 Regulation benches
 ------------------
@@ -238,7 +238,7 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
    * - R30
      - ff_hot, 1.62 V, code 0, 0 mA to 5 mA. Load regulation of 12.3 mV, because the fold sinks and the load mirror of the amplifier sat in triode at 125 C and the amplifier gain was about 80.
      - The common-gate bias comes from a long nfet_01v8_lvt diode whose drop over the common-gate devices grows with temperature, and the mirror's cascode bias from 250 um of drop resistor. Load regulation was 3.96 mV at worst, and the redesign of R34 brought it to 2.92 mV (ss_cold, 1.62 V, code 31), 2.90 mV with the sized divider and 3.02 mV with the sized pair of 4 x 39/20. ``tool/swelt size`` now takes the diode's width so that the fold sinks sit at their knee at every corner (2/4 against 2.5/4), and the resistor's length so that the mirror does (215 um against 250 um), which brought it to 1.86 mV.
-     - Row load_regulation on the schematic of ldo_core in the ``signoff run`` of ``make check``, and over all codes in ``make characterise``.
+     - Row load_regulation on the extracted ldo_core in the ``signoff run`` of ``make check``, and over all codes on the schematic in ``make characterise``.
      - yes, schematic
    * - R31
      - ss_hot, 1.98 V, 0.1 mA. With the gain that R30 needs, the crossing passes the doublet of the amplifier pole and the Cc zero between the two loads of the phase_margin row, and the margin falls under 45 degrees there.
@@ -273,8 +273,8 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
    * - R34
      - tt, 1.8 V, code 20, 20 mismatch samples. The old amplifier's VOUT sigma was 3.6% (21.8 mV at the amplifier input), and the core's share of the accuracy budget is 0.20%.
      - One accuracy budget, with the core's share of 0.20% of VOUT. The pair is 4 x 37/20 of pfet_01v8_lvt per side, its width sized by ``tool/swelt size`` from the core's share, each sink carries three input currents in six nfet_01v8 20/20, the mirror is four pfet_01v8 20/20 per side, and the divider is res_high_po_2p85.
-     - Project row core_spread over 20 samples at tt, codes 0 and 31 (0.158% and 0.095% on the schematic in the ``signoff run`` of the sized core), and the budget of ``tool/swelt mismatch -samples 40``, whose largest share (the mirror) agrees with the hand calculation within 18%. The extracted netlist waits for the layout.
-     - schematic yes, extracted not yet
+     - Project row core_spread over 20 samples at tt, codes 0 and 31 (0.158% and 0.095% on the schematic in the ``signoff run`` of the sized core, 0.182% and 0.107% on the extracted core in the ``signoff run`` of the drawn core), and the budget of ``tool/swelt mismatch -samples 40``, whose largest share (the mirror) agrees with the hand calculation within 18%.
+     - yes
    * - R35
      - Quiescent current at 125 C. 160 uS of gm_ea with the common-gate rule needs 34 uA to 46 uA against the amplifier's 20 uA.
      - gm_ea follows from the budget: a tail of 2.8 uA to 4.8 uA and 6 uA in each sink. The amplifier draws 15.5 uA to 16.7 uA with its bias at 125 C (the scratch runs of the review of R39 to R41). ``tool/swelt size`` now takes the tail's count from the budget, with the sinks at 3/2 of it: 4 units, 16.1 uA at ff_hot in its model, where 6 units would draw 21.3 uA.
@@ -305,6 +305,16 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
      - The transient bench, written by ``tool/swelt benches``, ties every node to ground through 1 TOhm (``.option rshunt=1e12``, at most 2 pA). Both decks then ended in 6 s and 8 s with the undershoot of the Gear method within 1 uV. ``.option gmin=1e-10`` did as well, and a longer ``trtol`` or a smaller step did not.
      - The transient items of the ``signoff run`` of ``make check``, and scratch runs of the two decks (not kept).
      - yes
+   * - B3
+     - First extraction of the drawn ldo_core. X1, X2, VFB and VREF were shorted to each other and to VSS, and LVS failed. Where the two rows of a channel hold the same devices, a drop of the upper row and one of the lower row stood at the same x and ran past each other's track, and the short-channel switches of two fingers took a gate contact at each end, where the drops run.
+     - The lower row stands 2 um or more right of the upper one, at the first offset that a trial drawing finds clear, ``check_drops`` stops the script where two drops of different nets meet, the tracks of the upper row's nets lie above those of the lower row's, and the short switches are one finger each.
+     - LVS of ldo_core in the ``signoff run`` of ``make check``.
+     - yes
+   * - B4
+     - First extraction of the drawn ldo_core. The capacitor columns were not joined to their lanes. The via4 of ``layout/lib.tcl`` was drawn 0.8 um wide, and Magic writes no cut for a via4 contact under 1.18 um (via4.1 with its enclosure), so the GDS held no via and Magic's DRC of the cell found nothing.
+     - The via4 contact is drawn 1.18 um wide.
+     - LVS of ldo_core in the ``signoff run`` of ``make check``.
+     - yes
    * - R39
      - Wake from EN at ff_cold, 1.98 V, code 20 and 0 mA, with the ramp of VREF starting at EN. The IBIAS line now carries about 6,000 um2 of gate and settles 9 us to 13 us after EN, against under 1 us before. Meanwhile the buffer is enabled, the pass gate falls to 0.72 V, VIN draws up to 0.54 A and VOUT ends at 1.331 V, outside the band of 1.188 V to 1.212 V. With the bias given 30 us before the ramp, VOUT still ends at 1.215 V, because at no load the loop tracks the ramp in bursts of up to 0.14 A and only the divider brings an overshoot down. The old amplifier ended at 1.2149 V in the same case.
      - ldo_core must take the bias enable of ldo_top apart from EN, so that its bias settles in the bias phase of the wake sequence before the buffer is released, and the ramp and the VOUT discharge of R12 and R13 must bring the no-load wake into the band. The core's ports stay as they are until ldo_top and refctl are built.
@@ -318,8 +328,8 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
    * - R41 (moderate)
      - ff_hot, 1.98 V, code 0, 2 mA to 3 mA. EA carries only 53 fF of Co, so wiring decides its capacitance. 0.1 pF more at EA takes the margin from 59.6 to 50.8 degrees, and 0.2 pF to 44.8 degrees. Junction areas, the fringe of the shelf resistor and 50 fF of wiring gave 46.0 degrees.
      - None in the schematic, because a larger Co with a larger Cc lowers the folding pole by the same factor. The layout must keep the wiring of EA short (the buffer's input, the drains of the two cascodes, Co and the head of the shelf resistor), and 3 mA joins the loads of phase_margin_mid.
-     - The rows phase_margin and phase_margin_mid on the extracted ldo_core.
-     - not yet
+     - The rows phase_margin and phase_margin_mid on the extracted ldo_core: 54.7 and 50.5 degrees with 85 fF of wiring on EA, and 47.3 and 44.5 degrees with the 163 fF of a first drawing, whose margin came back to 61.7 degrees at ff_hot, code 31, 5 mA and 1.62 V with EA's parasitic capacitors taken out of the extracted netlist (doc/core.rst, scratch runs not kept).
+     - yes
    * - R42 (moderate)
      - ss_cold, 1.62 V, code 31, 5 mA, and 20 mismatch samples of the buffer bench at ss_cold. ``tool/swelt size`` centres the level shift in the window of the headroom stack and chose 56 um segments. On those cells the amplifier output at full load fell from 0.211 V to 0.197 V, 43 mV above the knee of its output branch (todo:amp_floor), the dropout at ss_cold rose from 86.9 mV to 99.7 mV, and the gate lag at 200 kHz reached 11.9 degrees in one sample, over the 11.3 degrees of the gate_lag row, which carries no samples. VG,max, which the pull-up holds near VIN, gained 2 mV.
      - The chain stays at 54 um as an override in ``spec/regulator.tcl``, which the report prints beside the tool's 56 um. The tool's rule sees neither the amplifier's real floor nor the gate lag, so the sizing of the amplifier must check its floor against the buffer's shift, and the gate lag needs a model before the override can go.

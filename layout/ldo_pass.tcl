@@ -10,15 +10,8 @@ set stripes 20
 set half_strap 0.13
 set clearance 0.3
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc mirrored {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}]
-}
+set top ldo_pass
+source layout/lib.tcl
 
 # finger device
 # min_allc 0 keeps a gate contact at both ends of every finger. At this

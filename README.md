@@ -4,7 +4,7 @@ Swelt turns a regulator specification into sized, simulated and laid-out SKY130 
 
 Three cells of the LDO core exist. `ldo_buffer` is a PMOS-input buffer with the two shunt feedback loops of the paper (Section III), M1-M2 and M1-M3-M4, built around a differential pair whose second half is driven from the output through a resistor drop, so that the pass gate sits a fixed shift above the buffer input at every corner. The level above joins its pins FB_DRIVE and FB_GATE, which a probe can break. `ldo_pass` is the sky130_fd_pr__pfet_01v8 pass device. The buffer's benches drive its input from the error amplifier's floor of 0.1 V to its ceiling of VIN - 0.4 V (doc/headroom.rst).
 
-`ldo_core` closes the loop with a PMOS-input folded-cascode error amplifier, current-buffer compensation and the divider (doc/core.rst). The amplifier is sized for matching, its output carries a shelf of a resistor and a capacitor that keeps the phase margin at every load, and its tail follows temperature so that the shelf holds over the corners. Its benches measure stability, load and line regulation, dropout, PSRR, the load-step undershoot, its own supply current, its headroom at ss_cold and the spread of VOUT under mismatch. It has no layout yet, so those rows hold on the schematic.
+`ldo_core` closes the loop with a PMOS-input folded-cascode error amplifier, current-buffer compensation and the divider (doc/core.rst). The amplifier is sized for matching, its output carries a shelf of a resistor and a capacitor that keeps the phase margin at every load, and its tail follows temperature so that the shelf holds over the corners. Its benches measure stability, load and line regulation, dropout, PSRR, the load-step undershoot, its own supply current, its headroom at ss_cold and the spread of VOUT under mismatch, all on the extracted layout (doc/layout.rst).
 
 The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equations, sizes the pass device, the buffer and, in the core, the divider, the tail's generator, the amplifier's counts, the biases, length and gate capacitor of its common-gate devices, the width of its input pair, the long sleep switches and the compensation from the specification's limits and the design's budgets in `spec/regulator.tcl`, writes the benches of the core from the specification, compares the three buffers of the paper at one bias current, writes the three cells, predicts r_o,buf and p3 of the buffer, models the regulator's loop gain, each for comparison with ngspice, and finds the share of each matched group of the core in the spread of VOUT (doc/tool.rst). The other sizes of the error amplifier (the widths and lengths of its sinks, mirror and bias devices, its biases, shelf and switches) are still the design's choices in `spec/regulator.tcl`. The reference and the selector are not built yet, and signoff/pending lists every item still open.
 
@@ -15,7 +15,7 @@ The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equatio
 
 CI (`.ci/run`) runs both, `make` first.
 
-`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs every bench at every corner through `signoff run` with the planted faults, on the extracted buffer and pass cells and on the schematic of ldo_core until it has a layout, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make characterise` runs the benches of ldo_core outside CI over all 32 codes, loads from 0 mA to 5 mA, temperatures from -40 C to 125 C and the crossings of process and passives (doc/characterisation.rst), in about 40 minutes on six cores. `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling and the floor of the amplifier's output branch, and `tool/swelt headroom` reproduces that report from the tables. `make mismatch` runs the mismatch budget of doc/core.rst, in about 5 minutes on five cores. The sweeps use every core unless `SWELT_JOBS` sets a count.
+`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs every bench at every corner through `signoff run` with the planted faults on the extracted cells, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make characterise` runs the benches of ldo_core outside CI over all 32 codes, loads from 0 mA to 5 mA, temperatures from -40 C to 125 C and the crossings of process and passives (doc/characterisation.rst), in about 40 minutes on six cores. `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling and the floor of the amplifier's output branch, and `tool/swelt headroom` reproduces that report from the tables. `make mismatch` runs the mismatch budget of doc/core.rst, in about 5 minutes on five cores. The sweeps use every core unless `SWELT_JOBS` sets a count.
 
 ## Tools
 
@@ -41,7 +41,7 @@ Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN m
 | `tool/` | the sizing tool `swelt` and its Tcl packages in `tool/lib/` |
 | `spec/` | the design's choices (`regulator.tcl`) and the committed copies of the sizing of ldo_pass, ldo_buffer and ldo_core |
 | `cells/` | schematics as SPICE subcircuits, written by `tool/swelt netlist` |
-| `layout/` | Magic Tcl layout scripts |
+| `layout/` | Magic Tcl layout scripts and their shared procedures (`lib.tcl`) |
 | `benches/` | ngspice testbenches that signoff runs |
 | `sweeps/headroom/` | model probes of the headroom report and their runner |
 | `sweeps/tables/`, `sweeps/buffers/` | the decks of the device tables and of the buffer comparison |
