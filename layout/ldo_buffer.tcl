@@ -83,15 +83,7 @@ chain $zero bottom left -1.0 [expr {$bottom_outer - 0.9}]
 
 # drops into the channel
 load ldo_buffer
-set reach {}
-foreach drop $drops {
-    lassign $drop net x from tap line
-    set y [dict get $track_y $net]
-    centred m1 $x [expr {($from + $y) / 2.0}] 0.13 [expr {abs($from - $y) / 2.0 + 0.16}]
-    via via1 $x $y
-    if {$net eq $tap} {via mcon $x $line}
-    dict lappend reach $net $x
-}
+set reach [wire_drops $track_y]
 
 # mim capacitors over the transistors and resistors, centred as a group
 # No via2 may sit under a mim cap, so each bottom plate takes its via2 on the contact strip
