@@ -24,7 +24,8 @@ sizing: $(SIZED)
 $(SIZED) &: build/tables/done spec/regulator.tcl signoff/ldo.limits.toml tool/size.tcl tool/buffers.tcl tool/lib/size.tcl tool/lib/coresize.tcl tool/lib/loop.tcl tool/lib/limits.tcl tool/lib/model.tcl tool/lib/ngspice.tcl benches/buffer.sp benches/dropout.sp
 	$(SWELT) size -compare
 
-# the second specification, 0 mA to 10 mA, printed and not gating
+# the second specification, 0 mA to 10 mA, printed and not gating, 6 to 8 minutes on two
+# cores outside CI
 sizing-wide: tables
 	-$(SWELT) size -limits tests/cases/sizing/wide_load.limits.toml -regulator tests/cases/sizing/wide_load.regulator.tcl -out build/sizing_wide -compare -corners "tt ss_cold ss_hot"
 
@@ -87,7 +88,7 @@ tests:
 	@echo "listed misses (in signoff/pending, not gating):"
 	-tclsh tests/misses.tcl
 
-check: netlists decks layouts tables tests buffers predict loop sizing-wide
+check: netlists decks layouts tables tests
 	@echo "pending items:"
 	@cat signoff/pending
 	signoff run $(CONFIG)

@@ -108,7 +108,7 @@ Bad input stops the command with a message and removes the files of an earlier s
 
 The figures are those of the sizing with its override, 54 um. VG,min is the floor plus the shift at the floor, and the bench's gate sits 30 mV to 85 mV lower. VG,max is the lesser of the ceiling plus the shift and VIN less the drop of the pull-up in triode carrying the chain's current. pass_off is the leakage of the pass device at that gate. The dropout is the drop at which the pass device carries the full load with its gate at VG,min and VOUT 1% low at the top code. A scratch study of the dropout bench found that the gate's floor sets the edge at every corner, not the amplifier's tail, which leaves its saturation some 55 mV earlier at ss_cold and costs about 9 mV there.
 
-The second specification, ``tests/cases/sizing/wide_load.limits.toml``, is the project's limits file with a load of 0 mA to 10 mA in every row that names one, and with the dropout and wake rows at 10 mA. ``make sizing-wide`` sizes it into ``build/sizing_wide`` and runs its benches at tt and ss_cold on the schematic, with ldo_core as it is. It does not gate CI. The table below is from its run before the core's biases were sized; since then the tool stops at the core's Cc for this specification (below, and todo:second_specification), and ``make sizing-wide`` writes no files.
+The second specification, ``tests/cases/sizing/wide_load.limits.toml``, is the project's limits file with a load of 0 mA to 10 mA in every row that names one, and with the dropout and wake rows at 10 mA. ``make sizing-wide`` sizes it into ``build/sizing_wide`` and runs its benches at tt and ss_cold on the schematic, with ldo_core as it is. It runs outside CI, and took 6 to 8 minutes on two cores in the runs of ``make sizing-wide`` beside a ``make sizing`` on two other cores. The table below is from its run before the core's biases were sized; since then the tool stops at the core's Cc for this specification (below, and todo:second_specification), and ``make sizing-wide`` writes no files.
 
 .. list-table:: The second specification (``make sizing-wide``, schematic)
    :header-rows: 1

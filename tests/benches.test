@@ -30,10 +30,10 @@ test spice-garbled {a value that is not a positive number fails} -body {
 
 test values-project {the placeholders take the specification's figures} -body {
     set values [swelt::benches::values $limits $choices]
-    lmap name {VDD VIN_MIN VIN_MAX VIN_STEP FULL_MA FULL_A CODE CODE_MAX ESR_MOHM CAPACITANCE INDUCTANCE LIGHT_MA RISE_END FALL_END DROPOUT_LOW} {
+    lmap name {VDD VIN_MIN VIN_MAX VIN_STEP FULL_MA FULL_A CODE CODE_MAX ESR_MOHM CAPACITANCE INDUCTANCE LIGHT_MA RISE_END FALL_END DROPOUT_LOW DROPOUT_HIGH} {
         dict get $values $name
     }
-} -result {1.8 1.62 1.98 0.036 5 5m 20 31 1 1u 1n 0.1 6u 41u 1.36}
+} -result {1.8 1.62 1.98 0.036 5 5m 20 31 1 1u 1n 0.1 6u 41u 1.36 1.67}
 
 test values-wide {the second specification's benches run at 10 mA} -body {
     set values [swelt::benches::values [file join $tests cases sizing wide_load.limits.toml] $choices]

@@ -67,6 +67,7 @@ proc swelt::benches::values {limits_path regulator_path} {
         INDUCTANCE [spice [dict get $regulator output inductance]] \
         UNIT [spice [dict get $regulator buffer unit]] \
         DROPOUT_LOW [format %.2f [expr {[dict get $spec vout_max] - 0.06}]] \
+        DROPOUT_HIGH [format %.2f [expr {[dict get $spec vout_max] + [dict get $spec dropout] + 0.05}]] \
         LIGHT_MA [format %g $light] \
         EDGE_US [format %g $edge] \
         RISE_END "[format %g [expr {5 + $edge}]]u" \

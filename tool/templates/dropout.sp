@@ -16,8 +16,12 @@ iload vout 0 {load_ma * 1m}
 
 .control
 set num_threads=1
-dc vsupply @VIN_MAX@ @DROPOUT_LOW@ -0.005
-let vout_top=v(vout)[0]
+* VOUT at the highest supply, then the sweep from 50 mV above the edge that the row's
+* limit allows, so that the steps far above dropout are not solved one by one
+op
+let vout_top=v(vout)
+dc vsupply @DROPOUT_HIGH@ @DROPOUT_LOW@ -0.005
+let vout_top=op1.vout_top
 let edge=0.99*vout_top
 meas dc vin_edge find v(vin) when v(vout)=edge fall=1
 let dropout_mv=1000*(vin_edge-edge)

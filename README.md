@@ -11,11 +11,11 @@ The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equatio
 ## Commands
 
     make          # builds the tables, sizes the pass device, the buffer and the core, writes the netlists and layouts, prints the sizing's comparison with the benches, the buffer comparison, the prediction check, the loop model and its comparison, and the bench figures at tt
-    make check    # runs the tests, the sizing of a second specification, the buffer comparison, the prediction check, the loop model's comparison and `signoff run signoff/ldo.toml`
+    make check    # runs the tests and `signoff run signoff/ldo.toml`
 
 CI (`.ci/run`) runs both, `make` first.
 
-`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs every bench at every corner through `signoff run` with the planted faults on the extracted cells, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make characterise` runs the benches of ldo_core outside CI over all 32 codes, loads from 0 mA to 5 mA, temperatures from -40 C to 125 C and the crossings of process and passives (doc/characterisation.rst), in about 40 minutes on six cores. `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling and the floor of the amplifier's output branch, and `tool/swelt headroom` reproduces that report from the tables. `make mismatch` runs the mismatch budget of doc/core.rst, in about 5 minutes on five cores. The sweeps use every core unless `SWELT_JOBS` sets a count.
+`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs every bench at every corner through `signoff run` with the planted faults on the extracted cells, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make characterise` runs the benches of ldo_core outside CI over all 32 codes, loads from 0 mA to 5 mA, temperatures from -40 C to 125 C and the crossings of process and passives (doc/characterisation.rst), in about 40 minutes on six cores. `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling and the floor of the amplifier's output branch, and `tool/swelt headroom` reproduces that report from the tables. `make mismatch` runs the mismatch budget of doc/core.rst, in about 5 minutes on five cores. `make sizing-wide` sizes the second specification of doc/tool.rst, in 6 to 8 minutes on two cores; like `make characterise` and `make mismatch` it is not part of CI, which holds its 60 minutes on two cores since the core is simulated after extraction. The sweeps use every core unless `SWELT_JOBS` sets a count.
 
 ## Tools
 
