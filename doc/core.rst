@@ -64,7 +64,7 @@ Each bench holds ``ldo_core`` with an ideal VREF of (0.80 V + code x 20 mV) / 2 
      - DC sweep of the load from 0 mA to 5 mA in steps of 0.5 mA at the row's VIN, then of VIN from 1.62 V to 1.98 V in steps of 36 mV at the row's load
    * - ``dropout``
      - dropout_mv
-     - DC sweep of VIN from 1.98 V down to 1.36 V in 5 mV steps at code 31 and 5 mA, VIN - VOUT where VOUT first falls 1% below its value at 1.98 V
+     - VOUT at 1.98 V, then a DC sweep of VIN from 1.67 V (50 mV above the edge that the row's limit allows) down to 1.36 V in 5 mV steps at code 31 and 5 mA, VIN - VOUT where VOUT first falls 1% below its value at 1.98 V
    * - ``psrr``
      - psrr_10k_db
      - AC from VIN to VOUT

@@ -37,7 +37,7 @@ Sizing tool
      - the cells, ``benches/accuracy.sp``, the kit's matching constants
      - the share of VOUT sigma of each matched group of ``ldo_core`` and a hand calculation of the pair, sinks and mirror, ``build/mismatch/report.txt``
 
-``make`` builds the tables, sizes the output stage and the core, writes the netlists and the layouts, prints the buffer comparison, the prediction check and the loop model, and runs the benches at tt. ``make bode`` writes the Bode plots of doc/. ``make check`` adds the tests, the sizing of the second specification and ``signoff run``. ``spec/ldo_pass.tcl`` and ``spec/ldo_buffer.tcl`` are copies of the sizing, the cells in ``cells/`` are written by ``tool/swelt netlist``, and all of them are committed. ``signoff run`` compares each with a fresh build (the ``[[rebuilt]]`` entries).
+``make`` builds the tables, sizes the output stage and the core, writes the netlists and the layouts, prints the buffer comparison, the prediction check and the loop model, and runs the benches at tt. ``make bode`` writes the Bode plots of doc/. ``make check`` adds the tests and ``signoff run``, and ``make sizing-wide`` sizes the second specification outside CI. ``spec/ldo_pass.tcl`` and ``spec/ldo_buffer.tcl`` are copies of the sizing, the cells in ``cells/`` are written by ``tool/swelt netlist``, and all of them are committed. ``signoff run`` compares each with a fresh build (the ``[[rebuilt]]`` entries).
 
 Sizing
 ------
