@@ -5,8 +5,10 @@ SWELT = tool/swelt
 CELLS = ldo_buffer ldo_pass ldo_core
 DRAWN = ldo_buffer ldo_pass ldo_core
 CONFIG = signoff/ldo.toml
+PYTHON_EXE ?= python3
+KIT_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-.PHONY: all tables sizing sizing-wide netlists decks layouts buffers predict loop bode figures headroom mismatch tests check bench-times p3-hand characterise clean
+.PHONY: all tables sizing sizing-wide netlists decks layouts rings density buffers predict loop bode figures headroom mismatch tests check bench-times p3-hand characterise clean
 
 all: tables sizing netlists decks layouts buffers predict loop figures
 
@@ -65,6 +67,14 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl cells/%.spice spec/%.tcl
 	$(MAGIC) $< > build/gds/$*.out 2>&1 || (tail -20 build/gds/$*.out; exit 1)
 	test -s $@
 
+# guard rings of every cell, and the pass device's source and drain metal in ldo_pass and ldo_core
+rings: layouts
+	$(PYTHON_EXE) layout/rings.py $(DRAWN:%=build/gds/%.gds)
+
+density: layouts
+	$(PYTHON_EXE) layout/density.py $(KIT_LEF) spec/ldo_pass.tcl build/gds/ldo_pass.gds ldo_pass ldo_pass_pfet VOUT VIN
+	$(PYTHON_EXE) layout/density.py $(KIT_LEF) spec/ldo_pass.tcl build/gds/ldo_core.gds ldo_core ldo_pass_pfet VOUT VIN
+
 # schematic figures at tt, because signoff sim extracts the 168 pass fingers again (about 4 min)
 figures: netlists
 	signoff sim $(CONFIG) buffer --corner tt --schematic
@@ -82,13 +92,13 @@ mismatch: netlists
 characterise:
 	tclsh benches/characterise.tcl
 
-tests:
+tests: layouts
 	tclsh tests/all.tcl
 	for suite in tests/*.test; do tclsh $$suite || exit 1; done
 	@echo "listed misses (in signoff/pending, not gating):"
 	-tclsh tests/misses.tcl
 
-check: netlists decks layouts tables tests
+check: netlists decks layouts tables tests rings density
 	@echo "pending items:"
 	@cat signoff/pending
 	signoff run $(CONFIG)

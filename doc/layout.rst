@@ -62,13 +62,85 @@ The capacitors are columns of four cap_mim_m3_2 on metal4 and metal5 over the ro
    * - Pin
      - Where
    * - VIN, VOUT
-     - on the metal3 buses of ``ldo_pass``; a metal3 strap over the rows takes VIN to the amplifier
+     - across the ends of two metal4 straps at the bottom edge of the cell, 40.5 um wide, which join the metal3 buses of ``ldo_pass`` through a band of via3 3.5 um high at the foot of each bus; a metal3 strap over the rows takes VIN to the amplifier
    * - VSS
      - on the p-tap ring of ``ldo_pass``, which a metal2 strap under the rows joins to the VSS spine
    * - VSENSE
      - on metal4 over the VOUT bus at the top of the pass array, so that the level above joins it to VOUT with one via3 there and the drop along the output metal stays out of the loop
    * - VREF, EN, IBIAS
      - at the top of their spines, on metal3
+
+Guard rings
+-----------
+
+``layout/rings.py`` (``make rings``, run with ``$PYTHON_EXE``) reads the GDS of each cell, flattened in KLayout, and proves that every MOS device lies inside a closed ring of its kind. A device is a diffusion island under at least one gate, so a multi-finger device or a row of devices that share one diffusion counts once. It is NMOS outside the n-well and PMOS inside it. A ring is a merged polygon of tap, a substrate tie outside the n-well and an n-well tie inside it, and it is closed when the polygon has a hole. A device belongs to the innermost closed ring of its kind whose hole holds the whole island. The check fails on a tap polygon with no hole (a ring with a gap), on a closed ring with no licon, on a device outside every closed ring of its kind, and on a diffusion or tap that crosses the edge of an n-well. Every tap of the three cells is a ring.
+
+.. list-table:: Rings found by ``make rings`` on the three cells
+   :header-rows: 1
+
+   * - Cell
+     - Rings
+     - Devices
+   * - ``ldo_pass``
+     - 2: one n-well ring with a hole for each of the four pfet devices of ``ldo_pass_pfet``, and the p-tap ring around the array
+     - 4, all in the n-well ring
+   * - ``ldo_buffer``
+     - 6: two substrate rings and two n-well rings of the rows, and the rings of its two resistor chains
+     - 16, in groups of 6, 2, 7 and 1
+   * - ``ldo_core``
+     - 21: the 8 of ``ldo_buffer`` and ``ldo_pass``, 5 substrate rings of the rows (the four rows of the fold sinks, and the n common-gate devices with their bias and the switches), 4 n-well rings (the two rows of the pair, the mirror with its cascodes, and the tail, the p biases and the switches), and the rings of 4 resistors of the core
+     - 45, of which 25 are the core's own
+
+The tests of tests/rings.test draw their cases in ``tests/cases/ring_cases.py``: a closed ring and one of bars that only touch pass, and a bar 1 nm short, no ring, a ring without contact, a device across its ring, a PMOS in a substrate ring only, a missing, a garbled and a truncated GDS fail. A device in two rings belongs to the inner one whichever is drawn first. The planted fault ``tests/faults/ring_gap.patch`` erases 1 um of the tap of the substrate ring around the n cascodes of ``ldo_core``, and its ``[[fault]]`` entry requires ``make rings`` to fail with "is not a closed ring".
+
+Current density
+---------------
+
+``layout/density.py`` (``make density``) holds the source and drain metal of the pass device to the kit's electromigration limits, in ``ldo_pass`` up to its metal3 buses and in ``ldo_core`` up to its VIN and VOUT pins. For each pin it takes the net's metal1 to metal5 and its vias within the device's cells and the pin, grown by 2 um, and divides every rectangle of that metal into cells of at most 1 um, joined by the sheet resistance of the layer and each cut by the kit's resistance per cut. The current enters at the contacts of the device's diffusion: each gate passes its share of the load by width into the diffusion strip on its side that belongs to the net, spread evenly over that strip's contacts. It leaves at the pin shapes under the pin's label, or, where a cell draws only the label (``ldo_pass``), across the whole shape under it. The network is solved by conjugate gradients to a residual of 1e-10 within 40,000 iterations, and the current that reaches the pin must equal the current put in within one part in a million, or the check fails. Each edge of a mesh cell then carries a current per um of its length, and each cut its own current. The width printed with a segment is the length of that edge, which is the whole width of a strap narrower than 1 um.
+
+The limits are those of the kit's technology LEF (SkyWater SKY130 PDK, technology LEF of the sky130_fd_sc_hd library, nominal corner, the LAYER sections of met1 to met5, mcon and via to via4, keys DCCURRENTDENSITY AVERAGE and ACCURRENTDENSITY RMS), which gives them at a junction of 90 C and gives no peak limit. The check takes them to 125 C by Black's equation at equal lifetime with a current exponent of 2 and an activation energy of 0.9 eV, a factor of 0.282, so the limits at 125 C are the project's derating and not figures of the kit. The full load of 5 mA is held to the derated average limit. The wake peak of 23.83 mA (doc/headroom.rst) is held to the derated rms limit of each metal, which is on the safe side because the rms of a pulse never exceeds its peak, and, since the kit gives cuts no rms figure, to the derated average limit of each cut. Local interconnect and licon have no figure in the kit and are not judged.
+
+.. list-table:: Limits at 125 C (kit's figure at 90 C times 0.282)
+   :header-rows: 1
+
+   * - Layer
+     - Average
+     - rms
+   * - met1, met2
+     - 0.791 mA/um
+     - 1.723 mA/um
+   * - met3, met4
+     - 1.921 mA/um
+     - 4.209 mA/um
+   * - met5
+     - 2.873 mA/um
+     - 6.311 mA/um
+   * - mcon, via, via2, via3, via4 (a cut)
+     - 0.102, 0.082, 0.136, 0.136, 0.703 mA
+     - none in the kit
+
+.. list-table:: Worst segments (``make density``)
+   :header-rows: 1
+
+   * - Cell and pin
+     - At 5 mA
+     - At the wake peak of 23.83 mA
+   * - ``ldo_pass`` VOUT
+     - met2 stripe at the edge of its via2, 0.0308 mA/um, margin 25.7
+     - the same segment, 0.147 mA/um, margin 11.7
+   * - ``ldo_pass`` VIN
+     - met2 stripe at the edge of its via2, 0.0309 mA/um, margin 25.6
+     - the same segment, margin 11.7
+   * - ``ldo_core`` VOUT
+     - met2 stripe near the foot of the bus, 0.0681 mA/um, margin 11.6
+     - via3 at the corner of the band, 0.0429 mA, margin 3.16
+   * - ``ldo_core`` VIN
+     - met2 stripe near the foot of the bus, 0.0595 mA/um, margin 13.3
+     - via3 at the corner of the band, 0.0459 mA, margin 2.96
+
+The figures were compared once with a hand calculation of one strap (test hand-strap of tests/density.test, on ``build/gds/ldo_pass.gds``). An interior drain strip of ``ldo_pass`` carries two fingers' current, 2 x 5 mA / 168 = 59.5 uA, spread evenly over its 200 um, and all of the 10.35 um of it below the via band of the first VOUT stripe flows into that band on the metal1 strap of 0.26 um, 59.5 uA x 10.35 / 200 = 3.08 uA. The check gives 2.90 uA there, a ratio of 0.94, and the test holds the ratio between 0.8 and 1.25. The strap of ``ldo_core`` below its via3 band gives a second figure by hand, 5 mA over 40.5 um or 0.124 mA/um, against 0.132 mA/um of the worst met4 segment in the check, where the current turns out of the band.
+
+The tests of tests/density.test draw their cases in ``tests/cases/density_cases.py``: a strap of 0.2 um at 0.99 and at 1.01 of its limit at 5 mA and at the wake peak, a via1 cut at 0.99 and 1.01 of its limit, a strap whose narrow part lies next to the device or next to the pin, a broken path, a pin without label, a device cell that is not there, a missing, a garbled and a truncated GDS, a sizing file without the wake current or with words for numbers, and a technology LEF without the average limit of met3. The planted fault ``tests/faults/narrow_source_strap.patch`` narrows the VIN strap of ``ldo_core`` to 2 um, and its ``[[fault]]`` entry requires ``make density`` to fail on VIN of ``ldo_core``. Both currents come from the sizing of the pass device, which writes them into ``spec/ldo_pass.tcl``.
 
 Figures
 -------

@@ -56,7 +56,7 @@ Sizing
    * - pull-down count
      - Both terms of equation (4) grow with the current of the output branches, so the count is the largest whose buffer current (from the operating point of ``swelt::model``) stays within the 15 uA budget at every corner at the full load. p3 from equation (3), with r_o,buf of (4) and C_P of the sized pass device, must then reach 5 times the highest unity-gain frequency at every corner.
 
-The pass device comes out at 168 fingers of 200/0.22 um, as drawn before the tool existed, with the wake condition binding. The pull-down count comes out at four, as drawn. The level shift comes out at 56 um a segment, 71 mV inside both ends of the window (ss_hot at the floor, ff_cold at the ceiling), where the 54 um of the drawn chain leave 87 mV at the floor and 63 mV at the ceiling. The chain stays at 54 um as the one override of ``spec/regulator.tcl``. On cells with 56 um, the gate lag at 200 kHz reached 11.9 degrees at ss_cold in one of 20 mismatch samples, against 10.3 degrees at 54 um and the 11.3 degrees of the gate_lag row. The amplifier's output at full load lost 14 mV of headroom, and the dropout at ss_cold rose from 86.9 mV to 99.7 mV. VG,max, which the pull-up holds near VIN, gained 2 mV. Those were a ``signoff run`` and ``signoff sim`` runs with 20 samples of the 56 um cells, which are not kept (finding R42 of doc/design_review.rst). A single pull-down would meet p3 alone (6.3 MHz at ff_hot from equation (3)), and four give 14.1 MHz. The report lists every device with its drain current, gm/ID and VDS against VDSsat (2 ID / gm) at the corner where that margin is least. It flags the fold sinks of the buffer, whose VDS of 0.109 V at ss_hot lies under that estimate of VDSsat (0.155 V). The followers of the buffer comparison are sized at the bias of M1 (2 uA) from the sized pair, and the report gives their r_o from the tables in the order of Fig. 4 at tt: 28.7 kOhm for the source follower, 472 Ohm for the super source follower and 187 Ohm for the dual-loop buffer.
+The pass device comes out at 168 fingers of 200/0.22 um, as drawn before the tool existed, with the wake condition binding. Its sizing file also names the two currents of its source and drain metal, the full load (5 mA) and the current of the wake condition (23.83 mA), which ``make density`` holds against the kit's limits (doc/layout.rst). The pull-down count comes out at four, as drawn. The level shift comes out at 56 um a segment, 71 mV inside both ends of the window (ss_hot at the floor, ff_cold at the ceiling), where the 54 um of the drawn chain leave 87 mV at the floor and 63 mV at the ceiling. The chain stays at 54 um as the one override of ``spec/regulator.tcl``. On cells with 56 um, the gate lag at 200 kHz reached 11.9 degrees at ss_cold in one of 20 mismatch samples, against 10.3 degrees at 54 um and the 11.3 degrees of the gate_lag row. The amplifier's output at full load lost 14 mV of headroom, and the dropout at ss_cold rose from 86.9 mV to 99.7 mV. VG,max, which the pull-up holds near VIN, gained 2 mV. Those were a ``signoff run`` and ``signoff sim`` runs with 20 samples of the 56 um cells, which are not kept (finding R42 of doc/design_review.rst). A single pull-down would meet p3 alone (6.3 MHz at ff_hot from equation (3)), and four give 14.1 MHz. The report lists every device with its drain current, gm/ID and VDS against VDSsat (2 ID / gm) at the corner where that margin is least. It flags the fold sinks of the buffer, whose VDS of 0.109 V at ss_hot lies under that estimate of VDSsat (0.155 V). The followers of the buffer comparison are sized at the bias of M1 (2 uA) from the sized pair, and the report gives their r_o from the tables in the order of Fig. 4 at tt: 28.7 kOhm for the source follower, 472 Ohm for the super source follower and 187 Ohm for the dual-loop buffer.
 
 Bad input stops the command with a message and removes the files of an earlier sizing from the output folder: a missing or unreadable limits file or ``spec/regulator.tcl``, a section or key missing from it, a negative load or a full load of zero, a VOUT range that the lowest VIN and the dropout limit do not allow, an override of a size the tool does not choose or without a reason, and a specification that no size meets, whose message names the binding row (pass_off for the pass device, vg_min and vg_max for the shift, buffer_current and p3 for the pull-downs). Each is a test in tests/size.test.
 

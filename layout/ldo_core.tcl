@@ -327,6 +327,7 @@ foreach pin {G VIN VOUT VSS} {
 }
 select top cell
 lassign [lmap v [select bbox] {magic::i2u $v}] pass_x1 pass_y1 pass_x2 pass_y2
+lassign [extent m3] - bus_bottom bus_right
 load ldo_core
 set pass_x [expr {$block_right + 4.0 - $pass_x1}]
 set pass_y [expr {[dict get $lane_y GATE]}]
@@ -350,6 +351,7 @@ rect m3 [expr {$spine - 0.15}] [expr {$y - 0.5}] [expr {$vin_x + 0.5}] [expr {$y
 rect m3 [expr {$vin_x - 0.5}] [expr {$pass_top - 1.0}] [expr {$vin_x + 0.5}] [expr {$y + 0.5}]
 dict lappend taps VIN $y
 set y [expr {min($block_bottom, $pass_bottom) - 2.0}]
+set edge [expr {$y - 0.5}]
 set spine [dict get $spines VSS]
 rect m2 [expr {$spine - 0.2}] [expr {$y - 0.5}] [expr {$vss_x + 0.5}] [expr {$y + 0.5}]
 rect m1 [expr {$vss_x - 0.15}] $y [expr {$vss_x + 0.15}] [expr {$pass_bottom + 1.0}]
@@ -362,6 +364,16 @@ set y [dict get $lane_y VSENSE]
 set sense_x [expr {$vout_x}]
 rect m4 [expr {$sense_x - 0.6}] [expr {$pass_top - 3.0}] [expr {$sense_x + 0.6}] [expr {$y + 0.6}]
 dict lappend lane_reach VSENSE $sense_x
+
+# VIN and VOUT straps from the bottom of the pass device's buses to the cell's edge
+set half_strap [expr {($bus_right - 5.0) / 2.0}]
+set band_bottom [expr {$pass_y + $bus_bottom + 0.3}]
+foreach net {VIN VOUT} {
+    set x [expr {$pass_x + [lindex [dict get $pass_pins $net] 0]}]
+    rect via3 [expr {$x - $half_strap + 0.2}] $band_bottom [expr {$x + $half_strap - 0.2}] [expr {$band_bottom + 3.5}]
+    rect m4 [expr {$x - $half_strap}] $edge [expr {$x + $half_strap}] [expr {$band_bottom + 3.7}]
+    dict set strap_ends $net [list [expr {$x - $half_strap}] $edge [expr {$x + $half_strap}] [expr {$edge + 1.0}]]
+}
 
 # lanes to their spines
 dict set lane_reach VSENSE_LOW [concat [dict get $lane_reach VSENSE_LOW]]
@@ -385,9 +397,11 @@ dict for {net ys} $taps {
 }
 
 # ports
-foreach {net x y layer} [list VIN $vin_x [expr {$pass_y + [lindex [dict get $pass_pins VIN] 1]}] m3 \
-        VOUT $vout_x [expr {$pass_y + [lindex [dict get $pass_pins VOUT] 1]}] m3 \
-        VSS $vss_x [expr {$pass_y + [lindex [dict get $pass_pins VSS] 1]}] m1 \
+dict for {net end} $strap_ends {
+    box values {*}[lmap v $end {format %.3fum $v}]
+    label_port $net m4
+}
+foreach {net x y layer} [list VSS $vss_x [expr {$pass_y + [lindex [dict get $pass_pins VSS] 1]}] m1 \
         VSENSE $sense_x [expr {$pass_top - 2.5}] m4] {
     box values [um [expr {$x - 0.1}]]um [um [expr {$y - 0.1}]]um [um [expr {$x + 0.1}]]um [um [expr {$y + 0.1}]]um
     label_port $net $layer

@@ -730,6 +730,10 @@ proc swelt::size::sizing_files {result limits_path regulator_path} {
     foreach key {device fingers finger_width per_instance length} {
         lappend lines "dict set pass $key [dict get $pass $key]"
     }
+    set conditions [dict get $result pass_result conditions]
+    lappend lines "" "# currents of its source and drain metal (A): the full load, and the peak of the wake" \
+        "dict set pass load [dict get $result spec load]" \
+        "dict set pass wake [format %.6g [dict get $conditions wake limit]]"
     dict set files ldo_pass.tcl [join $lines \n]\n
 
     set lines [list $title "# each entry: device, width, length (um), and a count of repeated instances;" \

@@ -15,7 +15,7 @@ The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equatio
 
 CI (`.ci/run`) runs both, `make` first.
 
-`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs every bench at every corner through `signoff run` with the planted faults on the extracted cells, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make characterise` runs the benches of ldo_core outside CI over all 32 codes, loads from 0 mA to 5 mA, temperatures from -40 C to 125 C and the crossings of process and passives (doc/characterisation.rst), in about 40 minutes on six cores. `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling and the floor of the amplifier's output branch, and `tool/swelt headroom` reproduces that report from the tables. `make mismatch` runs the mismatch budget of doc/core.rst, in about 5 minutes on five cores. `make sizing-wide` sizes the second specification of doc/tool.rst, in 6 to 8 minutes on two cores; like `make characterise` and `make mismatch` it is not part of CI, which holds its 60 minutes on two cores since the core is simulated after extraction. The sweeps use every core unless `SWELT_JOBS` sets a count.
+`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs the project's two layout checks (`make rings`, a closed guard ring of its kind around every device of every cell, and `make density`, the current density of the pass device's source and drain metal in ldo_pass and ldo_core at the full load and the wake peak, doc/layout.rst), runs every bench at every corner through `signoff run` with the planted faults on the extracted cells, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make characterise` runs the benches of ldo_core outside CI over all 32 codes, loads from 0 mA to 5 mA, temperatures from -40 C to 125 C and the crossings of process and passives (doc/characterisation.rst), in about 40 minutes on six cores. `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling and the floor of the amplifier's output branch, and `tool/swelt headroom` reproduces that report from the tables. `make mismatch` runs the mismatch budget of doc/core.rst, in about 5 minutes on five cores. `make sizing-wide` sizes the second specification of doc/tool.rst, in 6 to 8 minutes on two cores; like `make characterise` and `make mismatch` it is not part of CI, which holds its 60 minutes on two cores since the core is simulated after extraction. The sweeps use every core unless `SWELT_JOBS` sets a count.
 
 ## Tools
 
@@ -27,6 +27,7 @@ The project needs these tools on PATH, with the sky130A kit under PDK_ROOT (defa
 | ngspice | benches and model probes |
 | Magic | layouts, from the kit's device generators |
 | netgen, KLayout | run by `signoff` for LVS and DRC |
+| Python with the klayout and numpy modules (`PYTHON_EXE`, default python3) | the project's guard-ring and current-density checks of the layouts |
 | tclsh with tcltest | the sizing tool, the probe runner and the tests |
 | gnuplot (Debian package gnuplot-nox) | the plot of the buffer comparison |
 | patch | the planted faults |
@@ -41,7 +42,7 @@ Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN m
 | `tool/` | the sizing tool `swelt` and its Tcl packages in `tool/lib/` |
 | `spec/` | the design's choices (`regulator.tcl`) and the committed copies of the sizing of ldo_pass, ldo_buffer and ldo_core |
 | `cells/` | schematics as SPICE subcircuits, written by `tool/swelt netlist` |
-| `layout/` | Magic Tcl layout scripts and their shared procedures (`lib.tcl`) |
+| `layout/` | Magic Tcl layout scripts, their shared procedures (`lib.tcl`), and the KLayout Python checks of guard rings (`rings.py`) and current density (`density.py`) |
 | `benches/` | ngspice testbenches that signoff runs |
 | `sweeps/headroom/` | model probes of the headroom report and their runner |
 | `sweeps/tables/`, `sweeps/buffers/` | the decks of the device tables and of the buffer comparison |
