@@ -8,9 +8,9 @@ CONFIG = signoff/ldo.toml
 PYTHON_EXE ?= python3
 KIT_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-.PHONY: all tables sizing sizing-wide netlists decks layouts rings density buffers predict loop bode figures headroom mismatch tests check bench-times p3-hand characterise clean
+.PHONY: all tables sizing sizing-wide netlists decks layouts pictures rings density buffers predict loop bode figures headroom mismatch tests check bench-times p3-hand characterise clean
 
-all: tables sizing netlists decks layouts buffers predict loop figures
+all: tables sizing netlists decks layouts pictures buffers predict loop figures
 
 tables: build/tables/done
 
@@ -66,6 +66,13 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl cells/%.spice spec/%.tcl
 	mkdir -p build/gds
 	$(MAGIC) $< > build/gds/$*.out 2>&1 || (tail -20 build/gds/$*.out; exit 1)
 	test -s $@
+
+# the picture of doc/ldo_core_layout.png
+pictures: build/pictures/ldo_core.png
+
+build/pictures/ldo_core.png: build/gds/ldo_core.gds layout/render.py
+	mkdir -p build/pictures
+	$(PYTHON_EXE) layout/render.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ 900
 
 # guard rings of every cell, and the pass device's source and drain metal in ldo_pass and ldo_core
 rings: layouts

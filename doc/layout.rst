@@ -32,6 +32,8 @@ ldo_core
 
 .. image:: ldo_core_layout.png
 
+The picture is a copy of ``build/pictures/ldo_core.png``, which ``make pictures`` renders from the GDS in KLayout with the kit's layer colours.
+
 The core is a stack of channels, each a set of metal2 tracks between a row of devices above and one below. Every source, drain and gate stub drops on metal1 straight into its track. From the top: the input pair, the fold sinks and their bias devices in two channels, the mirror with its cascodes, the tail and the biases of the pfet side, and the common-gate devices with the enable and sleep switches and the resistors of the tail and of the cascode bias. The mirror sits beside the common-gate devices, so that EA, the node whose capacitance decides the margin at the high loads (R41 of doc/design_review.rst), takes its tracks only in the lowest channels. ``ldo_buffer`` stands right of the last channel, the shelf resistor and the divider below it, and ``ldo_pass`` right of the whole stack. Nets that leave a channel run on one metal3 spine each, left of the rows.
 
 The lower row of each channel is placed 2 um or more right of the upper one. The script tries that offset on a scratch cell in steps of 0.25 um until no drop of one row would run into a drop of the other, and ``check_drops`` stops it where two drops of different nets meet. Both checks were added after the first extraction found X1, X2, VFB and VREF shorted by drops of the two rows of the pair and of the sinks, which stood over each other.

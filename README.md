@@ -10,7 +10,7 @@ The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equatio
 
 ## Commands
 
-    make          # builds the tables, sizes the pass device, the buffer and the core, writes the netlists and layouts, prints the sizing's comparison with the benches, the buffer comparison, the prediction check, the loop model and its comparison, and the bench figures at tt
+    make          # builds the tables, sizes the pass device, the buffer and the core, writes the netlists and layouts, renders the picture of the core's layout, prints the sizing's comparison with the benches, the buffer comparison, the prediction check, the loop model and its comparison, and the bench figures at tt
     make check    # runs the tests and `signoff run signoff/ldo.toml`
 
 CI (`.ci/run`) runs both, `make` first.
@@ -42,7 +42,7 @@ Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN m
 | `tool/` | the sizing tool `swelt` and its Tcl packages in `tool/lib/` |
 | `spec/` | the design's choices (`regulator.tcl`) and the committed copies of the sizing of ldo_pass, ldo_buffer and ldo_core |
 | `cells/` | schematics as SPICE subcircuits, written by `tool/swelt netlist` |
-| `layout/` | Magic Tcl layout scripts, their shared procedures (`lib.tcl`), and the KLayout Python checks of guard rings (`rings.py`) and current density (`density.py`) |
+| `layout/` | Magic Tcl layout scripts, their shared procedures (`lib.tcl`), the KLayout Python checks of guard rings (`rings.py`) and current density (`density.py`), and the renderer of the layout picture (`render.py`) |
 | `benches/` | ngspice testbenches that signoff runs |
 | `sweeps/headroom/` | model probes of the headroom report and their runner |
 | `sweeps/tables/`, `sweeps/buffers/` | the decks of the device tables and of the buffer comparison |
