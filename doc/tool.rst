@@ -189,7 +189,7 @@ After the output stage the command sizes the divider, the resistor of the tail's
    * - line regulation check
      - The mirror's gate and, with the pass gate, the amplifier's output follow VIN, so to first order the amplifier keeps its balance as VIN rises. Two terms remain, each a current over gm_ea and beta: the pass gate moves by gds / gm of the pass device more than VIN, which the output conductance takes, and the n cascode at EA draws g_n2 a volt against g_n1 on the mirror's side, which the mirror returns at gm_m2 / gm_m1. Each is taken at the lowest and the highest VIN and averaged, at every corner, at no load and the full load and both end codes (test line-terms-hand). A worst figure over the line_regulation row stops the command. The worst is 2.02 mV/V at ss_cold, 5 mA and code 31.
 
-The operating points do not depend on Cc, so one set of 80 serves every count. The whole sizing took 443 s in ``make sizing`` on two cores with no other simulation running, output stage included (609 s with ``make sizing-wide`` on two other cores), most of it in the loop model's 80 operating points for nine counts of Cc, four of Co and four of the divider's capacitor, the 5 operating points of each of about 50 trials of the biases, the 20 points of each common-gate length, the pair's trials and the 40 points of line regulation, against 4.0 s for one run of the stability bench in ngspice at tt, 5 mA and code 20 on one core. The tool gives the divider 438 um a segment, against the 470 um (215 kOhm at tt) drawn before it, and the divider then draws 4.0 uA at code 0 and 7.1 uA at code 31 at tt, and 8.5 uA at code 31 at ff_cold. Every size of the core that the tool chooses is the committed one, with no override: a ``signoff run`` of the core with the tool's generator, biases, pair, capacitor on CN and switches met every ldo_core row on the schematic (doc/core.rst), and its load regulation fell from 3.02 mV to 1.87 mV, because the fold sinks now sit at their knee. The tool's Cc of 8 units and common-gate length of 2 um, which were overrides before, are its own choices since its model takes each corner's resistor and capacitor models (R49 of doc/design_review.rst): the model's load regulation is 3.73 mV at ss_cold and code 31, and the bench gives 1.87 mV there.
+The operating points do not depend on Cc, so one set of 80 serves every count. The whole sizing took 554 s in ``tool/swelt size`` on two cores with no other simulation running, output stage included, most of it in the operating points of the loop model (the 80 points for the counts of Cc, Co and the divider's capacitor, four times, the 5 points of each of 82 trials of the biases, the 20 points of each common-gate length, the pair's trials and the 40 points of line regulation) and the frequency sweeps of the loop gain for the counts. In a run of the tool with each procedure timed, before the change below, the core took 1085 s, of which 692 s went to 556 operating points and 284 s to 2,810 sweeps. One run of the stability bench in ngspice at tt, 5 mA and code 20 takes 3.2 s on one core. Before ``swelt::tables::vgs_at`` read the drain currents of a row of the grid in one scan, the same sizing took 1075 s in a CI run on a clean clone, with the same output (test currents-row of tests/tables.test holds the row equal to the lookups). The tool gives the divider 438 um a segment, against the 470 um (215 kOhm at tt) drawn before it, and the divider then draws 4.0 uA at code 0 and 7.1 uA at code 31 at tt, and 8.5 uA at code 31 at ff_cold. Every size of the core that the tool chooses is the committed one, with no override: a ``signoff run`` of the core with the tool's generator, biases, pair, capacitor on CN and switches met every ldo_core row on the schematic (doc/core.rst), and its load regulation fell from 3.02 mV to 1.87 mV, because the fold sinks now sit at their knee. The tool's Cc of 8 units and common-gate length of 2 um, which were overrides before, are its own choices since its model takes each corner's resistor and capacitor models (R49 of doc/design_review.rst): the model's load regulation is 3.73 mV at ss_cold and code 31, and the bench gives 1.87 mV there.
 
 The shelf is not sized by the loop model, because the model ranks its sizes against the bench at the mid loads, where it is 7 to 8 degrees optimistic at ff_hot (the comparison below). Before the model took each corner's resistors and capacitors, and before the biases were sized, over 16 to 40 segments of the shelf resistor and 8 to 24 units of its capacitor the model's least margin is 64.1 degrees with 32 segments and 12 units against 60.2 degrees with the drawn 24 and 16. A ``signoff run`` of the core with the pair of 4 x 38/20 and 32 and 12 (a scratch run, not kept) gave 58.6 degrees at worst on the phase_margin row against 56.0 degrees with 24 and 16, but 54.5 degrees on phase_margin_mid at ff_hot, 2 mA and 1.98 V against 61.2 degrees, and 37.2 dB of PSRR against 35.5 dB, so it was not taken.
 

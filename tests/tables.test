@@ -159,6 +159,22 @@ foreach {name corner device length width vgs vds vsb} {
     } -result 1
 }
 
+test currents-row {the currents that vgs_at scans equal the lookup at every vgs of the grid, off the vds and vsb grid} -body {
+    use slice
+    set key [swelt::tables::block ss_cold pfet_01v8_lvt 1]
+    lassign $swelt::tables::blocks($key) vgs_grid vds_grid vsb_grid data
+    set differ 0
+    foreach {vds vsb} {1.7 0.5 0.6 0 0.055 0.099 1.234 0.777} {
+        lassign [swelt::tables::locate vds $vds_grid $vds] j tj
+        lassign [swelt::tables::locate vsb $vsb_grid $vsb] k tk
+        set row [swelt::tables::currents $data [llength $vgs_grid] [llength $vds_grid] $j $tj $k $tk]
+        foreach vgs $vgs_grid current $row {
+            if {$current != [dict get [swelt::tables::lookup ss_cold pfet_01v8_lvt 1 5 $vgs $vds $vsb] id]} {incr differ}
+        }
+    }
+    list [expr {[llength $row] == [llength $vgs_grid]}] $differ
+} -result {1 0}
+
 test vgs-at-above {a current above the table at that vds and vsb fails} -body {
     use slice
     set greatest [dict get [swelt::tables::lookup tt nfet_01v8 0.15 5 1.98 0.6 0.4] id]

@@ -82,10 +82,7 @@ proc swelt::tables::vgs_at {corner device length width id vds vsb} {
     lassign [locate vsb $vsbGrid $vsb] k tk
     set count [llength $vgsGrid]
     set nvds [llength $vdsGrid]
-    set currents {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend currents [lindex [interpolate $data $count $nvds $i 0 $j $tj $k $tk] 0]
-    }
+    set currents [currents $data $count $nvds $j $tj $k $tk]
 
     # first crossing from the bottom of the table, exactly the inverse of lookup along vgs
     set target [expr {$id / $scale}]
@@ -417,6 +414,21 @@ proc swelt::tables::interpolate {data nvgs nvds i ti j tj k tk} {
                 lappend ends $values
             }
             lappend lines [blend $ends $ti]
+        }
+        lappend sheets [blend $lines $tj]
+    }
+    return [blend $sheets $tk]
+}
+
+# drain currents along the whole vgs axis, blended over vds and vsb in the order of
+# interpolate, so that each equals its lookup; one scan reads a row of the grid
+proc swelt::tables::currents {data nvgs nvds j tj k tk} {
+    set sheets {}
+    foreach kk [neighbours $k $tk] {
+        set lines {}
+        foreach jj [neighbours $j $tj] {
+            binary scan $data @[expr {($kk * $nvds + $jj) * $nvgs * 56}]d[expr {$nvgs * 7}] values
+            lappend lines [lmap {id - - - - - -} $values {set id}]
         }
         lappend sheets [blend $lines $tj]
     }
