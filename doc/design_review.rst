@@ -259,7 +259,7 @@ R30 to R33 were found while the regulation, dropout, PSRR, transient and quiesce
 Review of the amplifier's matching and load range
 -------------------------------------------------
 
-R34 to R38 were found by a reviewer who read the plan's sections on matching and load range against the requirements and worked their figures by hand. They led to the redesign of the error amplifier in doc/core.rst. B1 to B5 are faults of the build, the benches and the layout, numbered apart. R39 to R41 were found afterwards by a reviewer who had no part in the redesign, who read the changed amplifier with the requirements and the plan and simulated its schematic (transients of wake from EN at the corners, 702 stability runs over the corners and the crossings of process and passives, and the margin with added capacitance at EA). The reviewer's decks were scratch runs and are not kept. R42 and R43 were found when ``tool/swelt size`` first sized the level shift and the divider, R48 when it first sized the common-gate devices from the gain, and R49 when it first sized their biases. R44 to R47 belong to the review of the reference plan and wait for the bandgap.
+R34 to R38 were found by a reviewer who read the plan's sections on matching and load range against the requirements and worked their figures by hand. They led to the redesign of the error amplifier in doc/core.rst. B1 to B6 are faults of the build, the benches, the layout and the docs, numbered apart. R39 to R41 were found afterwards by a reviewer who had no part in the redesign, who read the changed amplifier with the requirements and the plan and simulated its schematic (transients of wake from EN at the corners, 702 stability runs over the corners and the crossings of process and passives, and the margin with added capacitance at EA). The reviewer's decks were scratch runs and are not kept. R42 and R43 were found when ``tool/swelt size`` first sized the level shift and the divider, R48 when it first sized the common-gate devices from the gain, and R49 when it first sized their biases. R44 to R47 belong to the review of the reference plan and wait for the bandgap.
 
 .. list-table::
    :header-rows: 1
@@ -316,9 +316,14 @@ R34 to R38 were found by a reviewer who read the plan's sections on matching and
      - LVS of ldo_core in the ``signoff run`` of ``make check``.
      - yes
    * - B5
-     - First run of the current-density check on the drawn ldo_core. The VIN and VOUT pins were labels of 0.2 um on the metal3 buses of ``ldo_pass``, with no metal drawn to take the 5 mA, and 23.8 mA at the wake peak, out of the cell, and the check refused them because no cell of its mesh lies under such a pin.
-     - VIN and VOUT leave on metal4 straps of 40.5 um at the bottom edge of the core, each over a band of via3 at the foot of its bus, with the pin across the strap's end (doc/layout.rst). The worst margin is then 2.96, at a via3 of the VIN band at the wake peak.
+     - First run of the current-density check on the drawn ldo_core. The VIN and VOUT pins were labels of 0.2 um on the metal3 buses of ``ldo_pass``, with no metal drawn to take the 5 mA, and 23.8 mA of the wake condition, out of the cell, and the check refused them because no cell of its mesh lies under such a pin.
+     - VIN and VOUT leave on metal4 straps of 40.5 um at the bottom edge of the core, each over a band of via3 at the foot of its bus, with the pin across the strap's end (doc/layout.rst). The worst margin is then 2.96, at a via3 of the VIN band at the wake condition.
      - ``make density`` of ``make check``, and the fault narrow_source_strap.
+     - yes
+   * - B6
+     - Docs called the sizing's wake condition of 23.83 mA the wake peak; signoff/pending gave wake_unloaded as unbuilt only.
+     - Words corrected; wake_unloaded and todo:core_bias_enable cite R39.
+     - signoff/pending, printed by ``make check``.
      - yes
    * - R39
      - Wake from EN at ff_cold, 1.98 V, code 20 and 0 mA, with the ramp of VREF starting at EN. The IBIAS line now carries about 6,000 um2 of gate and settles 9 us to 13 us after EN, against under 1 us before. Meanwhile the buffer is enabled, the pass gate falls to 0.72 V, VIN draws up to 0.54 A and VOUT ends at 1.331 V, outside the band of 1.188 V to 1.212 V. With the bias given 30 us before the ramp, VOUT still ends at 1.215 V, because at no load the loop tracks the ramp in bursts of up to 0.14 A and only the divider brings an overshoot down. The old amplifier ended at 1.2149 V in the same case.

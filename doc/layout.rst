@@ -100,7 +100,7 @@ Current density
 
 ``layout/density.py`` (``make density``) holds the source and drain metal of the pass device to the kit's electromigration limits, in ``ldo_pass`` up to its metal3 buses and in ``ldo_core`` up to its VIN and VOUT pins. For each pin it takes the net's metal1 to metal5 and its vias within the device's cells and the pin, grown by 2 um, and divides every rectangle of that metal into cells of at most 1 um, joined by the sheet resistance of the layer and each cut by the kit's resistance per cut. The current enters at the contacts of the device's diffusion: each gate passes its share of the load by width into the diffusion strip on its side that belongs to the net, spread evenly over that strip's contacts. It leaves at the pin shapes under the pin's label, or, where a cell draws only the label (``ldo_pass``), across the whole shape under it. The network is solved by conjugate gradients to a residual of 1e-10 within 40,000 iterations, and the current that reaches the pin must equal the current put in within one part in a million, or the check fails. Each edge of a mesh cell then carries a current per um of its length, and each cut its own current. The width printed with a segment is the length of that edge, which is the whole width of a strap narrower than 1 um.
 
-The limits are those of the kit's technology LEF (SkyWater SKY130 PDK, technology LEF of the sky130_fd_sc_hd library, nominal corner, the LAYER sections of met1 to met5, mcon and via to via4, keys DCCURRENTDENSITY AVERAGE and ACCURRENTDENSITY RMS), which gives them at a junction of 90 C and gives no peak limit. The check takes them to 125 C by Black's equation at equal lifetime with a current exponent of 2 and an activation energy of 0.9 eV, a factor of 0.282, so the limits at 125 C are the project's derating and not figures of the kit. The full load of 5 mA is held to the derated average limit. The wake peak of 23.83 mA (doc/headroom.rst) is held to the derated rms limit of each metal, which is on the safe side because the rms of a pulse never exceeds its peak, and, since the kit gives cuts no rms figure, to the derated average limit of each cut. Local interconnect and licon have no figure in the kit and are not judged.
+The limits are those of the kit's technology LEF (SkyWater SKY130 PDK, technology LEF of the sky130_fd_sc_hd library, nominal corner, the LAYER sections of met1 to met5, mcon and via to via4, keys DCCURRENTDENSITY AVERAGE and ACCURRENTDENSITY RMS), which gives them at a junction of 90 C and gives no peak limit. The check takes them to 125 C by Black's equation at equal lifetime with a current exponent of 2 and an activation energy of 0.9 eV, a factor of 0.282, so the limits at 125 C are the project's derating and not figures of the kit. The full load of 5 mA is held to the derated average limit. The wake condition of the sizing, 23.83 mA (doc/headroom.rst), is held to the derated rms limit of each metal and, since the kit gives cuts no rms figure, to the derated average limit of each cut. It is not the peak of a wake. At no load the loop charges the capacitor in bursts of up to 0.14 A, and of up to 0.54 A when the ramp starts at EN (R39 of doc/design_review.rst). The kit gives no peak limit, so the peak is not judged. Local interconnect and licon have no figure in the kit and are not judged.
 
 .. list-table:: Limits at 125 C (kit's figure at 90 C times 0.282)
    :header-rows: 1
@@ -126,7 +126,7 @@ The limits are those of the kit's technology LEF (SkyWater SKY130 PDK, technolog
 
    * - Cell and pin
      - At 5 mA
-     - At the wake peak of 23.83 mA
+     - At the wake condition of 23.83 mA
    * - ``ldo_pass`` VOUT
      - met2 stripe at the edge of its via2, 0.0308 mA/um, margin 25.7
      - the same segment, 0.147 mA/um, margin 11.7
@@ -142,7 +142,7 @@ The limits are those of the kit's technology LEF (SkyWater SKY130 PDK, technolog
 
 The figures were compared once with a hand calculation of one strap (test hand-strap of tests/density.test, on ``build/gds/ldo_pass.gds``). An interior drain strip of ``ldo_pass`` carries two fingers' current, 2 x 5 mA / 168 = 59.5 uA, spread evenly over its 200 um, and all of the 10.35 um of it below the via band of the first VOUT stripe flows into that band on the metal1 strap of 0.26 um, 59.5 uA x 10.35 / 200 = 3.08 uA. The check gives 2.90 uA there, a ratio of 0.94, and the test holds the ratio between 0.8 and 1.25. The strap of ``ldo_core`` below its via3 band gives a second figure by hand, 5 mA over 40.5 um or 0.124 mA/um, against 0.132 mA/um of the worst met4 segment in the check, where the current turns out of the band.
 
-The tests of tests/density.test draw their cases in ``tests/cases/density_cases.py``: a strap of 0.2 um at 0.99 and at 1.01 of its limit at 5 mA and at the wake peak, a via1 cut at 0.99 and 1.01 of its limit, a strap whose narrow part lies next to the device or next to the pin, a broken path, a pin without label, a device cell that is not there, a missing, a garbled and a truncated GDS, a sizing file without the wake current or with words for numbers, and a technology LEF without the average limit of met3. The planted fault ``tests/faults/narrow_source_strap.patch`` narrows the VIN strap of ``ldo_core`` to 2 um, and its ``[[fault]]`` entry requires ``make density`` to fail on VIN of ``ldo_core``. Both currents come from the sizing of the pass device, which writes them into ``spec/ldo_pass.tcl``.
+The tests of tests/density.test draw their cases in ``tests/cases/density_cases.py``: a strap of 0.2 um at 0.99 and at 1.01 of its limit at 5 mA and at the wake condition, a via1 cut at 0.99 and 1.01 of its limit, a strap whose narrow part lies next to the device or next to the pin, a broken path, a pin without label, a device cell that is not there, a missing, a garbled and a truncated GDS, a sizing file without the wake current or with words for numbers, and a technology LEF without the average limit of met3. The planted fault ``tests/faults/narrow_source_strap.patch`` narrows the VIN strap of ``ldo_core`` to 2 um, and its ``[[fault]]`` entry requires ``make density`` to fail on VIN of ``ldo_core``. Both currents come from the sizing of the pass device, which writes them into ``spec/ldo_pass.tcl``.
 
 Figures
 -------

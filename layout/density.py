@@ -436,7 +436,7 @@ def line(cell, pin, case, row):
 
 
 def currents(path):
-    """the full load and the wake peak that the sizing of the pass device names"""
+    """the full load and the wake condition that the sizing of the pass device names"""
     try:
         text = open(path).read()
     except OSError as error:
@@ -469,7 +469,7 @@ def main(arguments):
             print(f"{cell} {pin}: {result['nodes']} cells of at most {MESH} um, limits derated "
                   f"by {DERATING:.3f} to 125 C")
             for case, scale, kind in [(f"dc at {load * 1e3:g} mA", 1.0, "average"),
-                                      (f"peak at {wake * 1e3:g} mA", wake / load, "rms")]:
+                                      (f"wake at {wake * 1e3:g} mA", wake / load, "rms")]:
                 rows = worst(result, scale, kind, limits)
                 for row in rows:
                     print("    " + line(cell, pin, case, row))

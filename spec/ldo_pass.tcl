@@ -8,6 +8,6 @@ dict set pass finger_width 200
 dict set pass per_instance 4
 dict set pass length 0.22
 
-# currents of its source and drain metal (A): the full load, and the peak of the wake
+# currents of its source and drain metal (A): the full load, and the wake condition of the sizing
 dict set pass load 0.005
 dict set pass wake 0.0238333

@@ -49,13 +49,13 @@ test strap-just-over {a 0.2 um strap at 1.01 of the met1 limit fails} -body {
     list $code [regexp {FAIL strap OUT dc .* met1 .* margin 0.99} $output]
 } -result {1 1}
 
-test peak-against-rms {the wake peak is held to the derated rms limit} -body {
+test wake-against-rms {the wake condition is held to the derated rms limit} -body {
     set load [expr {0.5 * 0.2 * $met1_average}]
     set passing [expr {0.99 * 0.2 * 6.1e-3 * $derating}]
     set failing [expr {1.01 * 0.2 * 6.1e-3 * $derating}]
-    lassign [density [sizing peak_in $load $passing] [case strap] strap dev OUT] one
-    lassign [density [sizing peak_over $load $failing] [case strap] strap dev OUT] two output
-    list $one $two [regexp {FAIL strap OUT peak .* margin 0.99} $output]
+    lassign [density [sizing wake_in $load $passing] [case strap] strap dev OUT] one
+    lassign [density [sizing wake_over $load $failing] [case strap] strap dev OUT] two output
+    list $one $two [regexp {FAIL strap OUT wake .* margin 0.99} $output]
 } -result {0 1 1}
 
 test worst-both-orders {the narrow part of a strap is the worst, before or after the wide part} -body {

@@ -731,7 +731,7 @@ proc swelt::size::sizing_files {result limits_path regulator_path} {
         lappend lines "dict set pass $key [dict get $pass $key]"
     }
     set conditions [dict get $result pass_result conditions]
-    lappend lines "" "# currents of its source and drain metal (A): the full load, and the peak of the wake" \
+    lappend lines "" "# currents of its source and drain metal (A): the full load, and the wake condition of the sizing" \
         "dict set pass load [dict get $result spec load]" \
         "dict set pass wake [format %.6g [dict get $conditions wake limit]]"
     dict set files ldo_pass.tcl [join $lines \n]\n

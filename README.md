@@ -15,7 +15,7 @@ The sizing tool `tool/swelt` sweeps the device tables, holds the paper's equatio
 
 CI (`.ci/run`) runs both, `make` first.
 
-`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs the project's two layout checks (`make rings`, a closed guard ring of its kind around every device of every cell, and `make density`, the current density of the pass device's source and drain metal in ldo_pass and ldo_core at the full load and the wake peak, doc/layout.rst), runs every bench at every corner through `signoff run` with the planted faults on the extracted cells, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make characterise` runs the benches of ldo_core outside CI over all 32 codes, loads from 0 mA to 5 mA, temperatures from -40 C to 125 C and the crossings of process and passives (doc/characterisation.rst), in about 40 minutes on six cores. `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling and the floor of the amplifier's output branch, and `tool/swelt headroom` reproduces that report from the tables. `make mismatch` runs the mismatch budget of doc/core.rst, in about 5 minutes on five cores. `make sizing-wide` sizes the second specification of doc/tool.rst, in 6 to 8 minutes on two cores; like `make characterise` and `make mismatch` it is not part of CI, which holds its 60 minutes on two cores since the core is simulated after extraction. The sweeps use every core unless `SWELT_JOBS` sets a count.
+`make` prints the figures of the schematics, because a simulation of the extracted cells starts with an extraction of the 168 pass fingers. `make check` prints signoff/pending, runs the project's two layout checks (`make rings`, a closed guard ring of its kind around every device of every cell, and `make density`, the current density of the pass device's source and drain metal in ldo_pass and ldo_core at the full load and at the wake condition of the sizing (23.83 mA), doc/layout.rst), runs every bench at every corner through `signoff run` with the planted faults on the extracted cells, prints the wall time of each bench, and compares the measured p3 of the pass gate with a hand calculation (`make p3-hand`). `make characterise` runs the benches of ldo_core outside CI over all 32 codes, loads from 0 mA to 5 mA, temperatures from -40 C to 125 C and the crossings of process and passives (doc/characterisation.rst), in about 40 minutes on six cores. `make headroom` runs the model probes behind doc/headroom.rst, among them the ceiling and the floor of the amplifier's output branch, and `tool/swelt headroom` reproduces that report from the tables. `make mismatch` runs the mismatch budget of doc/core.rst, in about 5 minutes on five cores. `make sizing-wide` sizes the second specification of doc/tool.rst, in 6 to 8 minutes on two cores; like `make characterise` and `make mismatch` it is not part of CI, which holds its 60 minutes on two cores since the core is simulated after extraction. The sweeps use every core unless `SWELT_JOBS` sets a count.
 
 ## Tools
 
