@@ -100,7 +100,7 @@ Current density
 
 ``layout/density.py`` (``make density``) holds the source and drain metal of the pass device to the kit's electromigration limits, in ``ldo_pass`` up to its metal3 buses and in ``ldo_core`` up to its VIN and VOUT pins. For each pin it takes the net's metal1 to metal5 and its vias within the device's cells and the pin, grown by 2 um, and divides every rectangle of that metal into cells of at most 1 um, joined by the sheet resistance of the layer and each cut by the kit's resistance per cut. The current enters at the contacts of the device's diffusion: each gate passes its share of the load by width into the diffusion strip on its side that belongs to the net, spread evenly over that strip's contacts. It leaves at the pin shapes under the pin's label, or, where a cell draws only the label (``ldo_pass``), across the whole shape under it. The network is solved by conjugate gradients to a residual of 1e-10 within 40,000 iterations, and the current that reaches the pin must equal the current put in within one part in a million, or the check fails. Each edge of a mesh cell then carries a current per um of its length, and each cut its own current. The width printed with a segment is the length of that edge, which is the whole width of a strap narrower than 1 um.
 
-The limits are those of the kit's technology LEF (SkyWater SKY130 PDK, technology LEF of the sky130_fd_sc_hd library, nominal corner, the LAYER sections of met1 to met5, mcon and via to via4, keys DCCURRENTDENSITY AVERAGE and ACCURRENTDENSITY RMS), which gives them at a junction of 90 C and gives no peak limit. The check takes them to 125 C by Black's equation at equal lifetime with a current exponent of 2 and an activation energy of 0.9 eV, a factor of 0.282, so the limits at 125 C are the project's derating and not figures of the kit. The full load of 5 mA is held to the derated average limit. The wake condition of the sizing, 23.83 mA (doc/headroom.rst), is held to the derated rms limit of each metal and, since the kit gives cuts no rms figure, to the derated average limit of each cut. It is not the peak of a wake. At no load the loop charges the capacitor in bursts of up to 0.14 A, and of up to 0.54 A when the ramp starts at EN (R39 of doc/design_review.rst). The kit gives no peak limit, so the peak is not judged. Local interconnect and licon have no figure in the kit and are not judged.
+The limits are those of the kit's technology LEF (SkyWater SKY130 PDK, technology LEF of the sky130_fd_sc_hd library, nominal corner, the LAYER sections of met1 to met5, mcon and via to via4, keys DCCURRENTDENSITY AVERAGE and ACCURRENTDENSITY RMS), which gives them at a junction of 90 C. The check takes them to 125 C by Black's equation at equal lifetime with a current exponent of 2 and an activation energy of 0.9 eV, a factor of 0.282, so the limits at 125 C are the project's derating and not figures of the kit. The full load of 5 mA is held to the derated average limit. The wake condition of the sizing, 23.83 mA (doc/headroom.rst), is held to the derated rms limit of each metal and, since the kit gives cuts no rms figure, to the derated average limit of each cut. It is not the peak of a wake. At no load the loop charges the capacitor in bursts of up to 0.14 A, and of up to 0.54 A when the ramp starts at EN (R39 of doc/design_review.rst). The kit gives no peak limit, so the peak is not judged. Local interconnect and licon have no figure in the kit and are not judged.
 
 .. list-table:: Limits at 125 C (kit's figure at 90 C times 0.282)
    :header-rows: 1
